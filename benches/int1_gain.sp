@@ -1,0 +1,100 @@
+int1_gain: DC gain, boost and net conductance of the first integrator
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/tonebit.sp
+.param vdd=1.8
+
+* supplies and bias
+vdda vdda 0 {vdd}
+vpd pd 0 0
+vrst rst 0 0
+vgc1 gcen1 0 {vdd}
+vgc2 gcen2 0 {vdd}
+xbias pd ib1 ib2 vcm vdda 0 bias
+
+* input and feedback sources, 100 Ohm per side
+vin vin 0 0
+vdac vdac 0 0
+vmid mid 0 {vdd/2}
+ein1 sp mid vin 0 0.5
+ein2 sn mid vin 0 -0.5
+edac1 dsp mid vdac 0 0.5
+edac2 dsn mid vdac 0 -0.5
+rs1 sp inp 100
+rs2 sn inn 100
+rd1 dsp dm 100
+vmeas dm dp 0
+rd2 dsn dn 100
+rd3 mid dq 100
+rd4 mid dr 100
+
+* first integrator, loaded by the second with its compensation held on
+xdut inp inn dp dn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
+xload y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
+
+.control
+* balance point with compensation on
+dc vin -0.05 0.05 0.0002
+meas dc offset when v(y1p)=v(y1n)
+let offset_mv = 1e3*offset
+set offset_mv = $&offset_mv
+alter vin dc = offset
+op
+let tail = min(min(v(xdut.xgmc1.tail), v(xdut.xgmc2.tail)), v(xdut.xgmc3.tail))
+let cm = (v(y1p)+v(y1n))/2
+set tail = $&tail
+set cm = $&cm
+
+* small-signal gains from the feedback sources
+tf v(y1p,y1n) vdac
+let t = transfer_function
+set t1 = $&t
+tf v(xdut.sump,xdut.sumn) vdac
+let t = transfer_function
+set t2 = $&t
+tf i(vmeas) vdac
+let t = transfer_function
+set t3 = $&t
+tf v(y1p,y1n) vin
+let t = transfer_function
+set t4 = $&t
+
+* balance point with compensation off
+alter vgc1 dc = 0
+dc vin -0.05 0.05 0.0002
+meas dc offset_off when v(y1p)=v(y1n)
+alter vin dc = offset_off
+tf v(y1p,y1n) vdac
+let t = transfer_function
+set t5 = $&t
+tf v(xdut.sump,xdut.sumn) vdac
+let t = transfer_function
+set t6 = $&t
+tf i(vmeas) vdac
+let t = transfer_function
+set t7 = $&t
+tf v(y1p,y1n) vin
+let t = transfer_function
+set t8 = $&t
+
+* net conductance from the Norton current of the feedback path
+let rdac = (0.5-$t2/2)/$t3
+let g_net = 1e9/(rdac*$t1)
+let rdac_off = (0.5-$t6/2)/$t7
+let g_net_off = 1e9/(rdac_off*$t5)
+let gain_on = db($t4)
+let gain_off = db($t8)
+echo "gain_on_db = $&gain_on"
+echo "gain_off_db = $&gain_off"
+echo "g_net_ns = $&g_net"
+echo "g_net_off_ns = $&g_net_off"
+echo "offset_mv = $offset_mv"
+echo "tail_vds_v = $tail"
+echo "output_cm_v = $cm"
+if g_net > 0
+  let boost = gain_on - gain_off
+  echo "boost_db = $&boost"
+else
+  echo "ERROR: net output conductance $&g_net nS is not positive, so the integrator latches"
+end
+.endc
+.end

@@ -1,0 +1,57 @@
+* integrator1
+.subckt integrator1 inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa
+
+* bias diode, four units for 4.8 uA
+xd1 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input resistors, five 20.8 kOhm units per side for 104 kOhm
+xra1 inp ra1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xra2 ra1 ra2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xra3 ra2 ra3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xra4 ra3 ra4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xra5 ra4 sump vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrb1 inn rb1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrb2 rb1 rb2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrb3 rb2 rb3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrb5 rb4 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+
+* feedback resistors, the same units as the input resistors
+xrc1 dacp rc1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrc2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrc3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrc4 rc3 rc4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrc5 rc4 sump vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrd1 dacn rd1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrd2 rd1 rd2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrd3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrd4 rd3 rd4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrd5 rd4 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+
+* integrating capacitors, 1.8 pF per side for T1 = 187.5 ns
+xc1 sump outn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xc2 sumn outp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+
+* reset switches
+xs1 outn rst sump vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum W and long L keep the off leakage far below the net conductance at 125 C
+xs2 outp rst sumn vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3 outn pd sump vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 outp pd sumn vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* amplifier
+xota sump sumn outp outn vcm ibias pd vdda vssa ota
+
+* leak compensation, three units for gc near 0.85 of 19.2 uS
+xgmc1 sump sumn vcm ibias gcen vdda vssa gmc
+xgmc2 sump sumn vcm ibias gcen vdda vssa gmc
+xgmc3 sump sumn vcm ibias gcen vdda vssa gmc
+
+* wire load estimate
+cw1 sump vssa 10f
+* wire load estimate
+cw2 sumn vssa 10f
+.ends integrator1
