@@ -1,0 +1,1 @@
+"""tonebit measurements."""
