@@ -3,71 +3,80 @@
 .subckt bias pd ib1 ib2 vcm vdda vssa
 
 * Invert power-down
-Xpdinv_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-Xpdinv_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+Xinvert_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
 
-* Reference devices
-Xref_0 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, 0.6 uA in moderate inversion
-Xref_1 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, 0.6 uA in moderate inversion
-Xref_2 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, 0.6 uA in moderate inversion
-Xref_3 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, 0.6 uA in moderate inversion
-Xwide_0 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_1 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_2 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_3 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_4 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_5 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_6 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_7 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_8 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_9 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_10 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_11 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_12 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_13 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_14 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xwide_15 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ unit, K = 4 against the reference
-Xres rtop rbot vssa sky130_fd_pr__res_high_po w=1.41 l=119 $ sets 0.6 uA per unit at tt
-Xfoot rbot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV at 4.8 uA, common to both branches
+* Set the reference current
+* Four units at 0.6 uA form the reference device and sixteen form the wide device, so K = 4.
+* The gmc pairs copy this unit at the same current, so their gm follows 1/R.
+Xdiode_0 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, gm/Id near 14 at 0.6 uA
+Xdiode_1 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, gm/Id near 14 at 0.6 uA
+Xdiode_2 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, gm/Id near 14 at 0.6 uA
+Xdiode_3 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, gm/Id near 14 at 0.6 uA
+Xwide_0 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_1 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_2 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_3 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_4 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_5 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_6 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_7 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_8 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_9 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_10 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_11 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_12 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_13 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_14 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_15 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+* R is 27.68 kOhm at tt and 27 C, and moves by -9% to +10% over the corners.
+* Benches that need the absolute current divide by a replica of this resistor.
+Xresistor rtop rbot vssa sky130_fd_pr__res_high_po w=1.41 l=119 $ integrator width, length for 0.6 uA per unit at tt
+* The footer carries both branches, so its drop stays out of the voltage across R.
+Xfooter rbot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 2 mV at 4.8 uA
 
-* PMOS mirror
-Xmir_a0 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmir_a1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmir_b0 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmir_b1 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xout1_0 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 4.8 uA
-Xout1_1 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 4.8 uA
-Xout1_2 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 4.8 uA
-Xout1_3 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 4.8 uA
-Xout2_0 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 4.8 uA
-Xout2_1 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 4.8 uA
-Xout2_2 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 4.8 uA
-Xout2_3 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 4.8 uA
+* Mirror the reference
+Xmirror_feed0 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
+Xmirror_feed1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
+Xmirror_diode0 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
+Xmirror_diode1 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
+Xoutput1_0 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput1_1 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput1_2 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput1_3 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_0 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_1 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_2 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_3 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
 
 * Hold the reference off in power-down
-Xoff_p pgate pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch
-Xoff_n ngate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch
+Xhold_p pgate pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only leakage to overcome
+Xhold_n ngate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only leakage to overcome
 
-* Start-up
-Xsense_p sense pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy
-Xsense_n sense pgate sense_src vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once up
-Xsense_sw sense_src pdb ngate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-Xsense_rst sense pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-Xstart ngate sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ start-up
+* Start the reference
+* In the zero-current state pgate sits near vdda and ngate near vssa, so sense_n pulls sense down to ngate
+* and the start-up device feeds ngate. Once the reference runs, pgate lies below ngate plus a threshold
+* at every corner, sense_p lifts sense to vdda, and no current flows in the start-up path.
+Xsense_p sense pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, holds sense at vdda
+Xsense_n sense pgate sense_source vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for sub-nA leakage at ff_hot
+Xsense_switch sense_source pdb ngate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xsense_reset sense pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xstart ngate sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few uA into ngate at ss_cold
 
-* Switched divider
-Xdiv_p div_top pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-Xdiv_a div_top div_m1 vssa sky130_fd_pr__res_high_po w=0.35 l=150 $ div
-Xdiv_b div_m1 vcm vssa sky130_fd_pr__res_high_po w=0.35 l=150 $ div
-Xdiv_c vcm div_m2 vssa sky130_fd_pr__res_high_po w=0.35 l=150 $ div
-Xdiv_d div_m2 div_bot vssa sky130_fd_pr__res_high_po w=0.35 l=150 $ div
-Xdiv_n div_bot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+* Divide vdda for vcm
+* Both ends switch off in power-down, so vcm is released.
+Xdivider_top divider_upper pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance equal to the bottom switch
+Xdivider_0 divider_upper divider_a vssa sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm segment, 3 uA in total
+Xdivider_1 divider_a vcm vssa sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm segment, 3 uA in total
+Xdivider_2 vcm divider_b vssa sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm segment, 3 uA in total
+Xdivider_3 divider_b divider_lower vssa sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm segment, 3 uA in total
+Xdivider_bottom divider_lower pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance equal to the top switch
 
-* Wire loads
-Cw_pgate pgate vssa 20f $ wire load estimate
-Cw_ngate ngate vssa 10f $ wire load estimate
-Cw_ib1 ib1 vssa 50f $ wire load estimate
-Cw_ib2 ib2 vssa 50f $ wire load estimate
-Cw_vcm vcm vssa 50f $ wire load estimate
+* Add wire loads
+Cwire_pgate pgate vssa 20f $ wire load estimate
+Cwire_ngate ngate vssa 10f $ wire load estimate
+Cwire_ib1 ib1 vssa 50f $ wire load estimate
+Cwire_ib2 ib2 vssa 50f $ wire load estimate
+Cwire_vcm vcm vssa 50f $ wire load estimate
 
 .ends bias
