@@ -36,7 +36,7 @@ Xvcm_load2 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.5
 Xvcm_load3 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Replica of the reference resistor
-* Keep w and l equal to Xres in cells/bias.sp. The replica gives the corner's own R, so iref is the true resistor current.
+* Keep w and l equal to Xresistor in cells/bias.sp. The replica gives the corner's own R, so iref is the true resistor current.
 Xres_replica replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=119
 Vreplica replica 0 0.1
 

@@ -4,11 +4,12 @@ bias start-up after a slow supply ramp
 .include ../cells/bias.sp
 .param vdd=1.8 vddd=1.8
 
-* Ramp the supply over 100 us
+* Ramp both supplies over 100 us
 Vsupply vdda 0 PWL(0 0 100u {vdd} 120u {vdd})
+Vdigital vddd 0 PWL(0 0 100u {vddd} 120u {vddd})
 
 * Hold power-down low through a kit inverter
-Xpd_driver vdda 0 0 vdda vdda pd sky130_fd_sc_hd__inv_2
+Xpd_driver vddd 0 0 vddd vddd pd sky130_fd_sc_hd__inv_2
 
 Xbias pd ib1 ib2 vcm vdda 0 bias
 
@@ -29,7 +30,7 @@ Xvcm_load2 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.5
 Xvcm_load3 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Replica of the reference resistor
-* Keep w and l equal to Xres in cells/bias.sp. The replica gives the corner's own R, so iref is the true resistor current.
+* Keep w and l equal to Xresistor in cells/bias.sp. The replica gives the corner's own R, so iref is the true resistor current.
 Xres_replica replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=119
 Vreplica replica 0 0.1
 
