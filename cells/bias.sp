@@ -33,7 +33,7 @@ Xwide_15 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 
 * Benches that need the absolute current divide by a replica of this resistor.
 Xresistor rtop rbot vssa sky130_fd_pr__res_high_po w=1.41 l=119 $ integrator width, length for 0.6 uA per unit at tt
 * The footer carries both branches, so its drop stays out of the voltage across R.
-Xfooter rbot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 2 mV at 4.8 uA
+Xfooter rbot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.5 mV at 4.8 uA
 
 * Mirror the reference
 Xmirror_feed0 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
