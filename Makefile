@@ -2,8 +2,10 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test clean
+.PHONY: all rtl run test pytest signoff clean
 
 all: rtl
 
@@ -14,9 +16,24 @@ build/rtl/tonebit_dig_cosim.vvp: rtl/tonebit_dig.sv benches/tonebit_dig_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tonebit_dig_cosim -o $@ $^
 
-# Run the measurement tests
-test:
+# Convert a -6 dBFS sine at typical and keep its spectrum
+run: rtl
+	$(SIGNOFF) sim signoff/tonebit.toml sine --corner tt
+	mkdir -p build/run
+	cp build/signoff/tonebit.sim.sine/spec/sine/tt/spectrum.png build/run/spectrum.png
+	@echo "spectrum written to build/run/spectrum.png"
+
+# Run what CI runs
+test: pytest signoff
+
+pytest:
 	$(PYTHON) -m pytest -q tests
 
+signoff: rtl
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
 clean:
-	rm -rf build/rtl
+	rm -rf build

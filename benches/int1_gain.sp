@@ -43,6 +43,10 @@ let tail = min(min(v(xdut.xgmc1.tail), v(xdut.xgmc2.tail)), v(xdut.xgmc3.tail))
 let cm = (v(y1p)+v(y1n))/2
 set tail = $&tail
 set cm = $&cm
+let residue = abs(v(y1p)-v(y1n))
+if residue > 0.05
+  echo "ERROR: no balance point, the output rests $&residue V from balance, so the integrator latches"
+end
 
 * small-signal gains from the feedback sources
 tf v(y1p,y1n) vdac
@@ -81,8 +85,8 @@ let rdac = (0.5-$t2/2)/$t3
 let g_net = 1e9/(rdac*$t1)
 let rdac_off = (0.5-$t6/2)/$t7
 let g_net_off = 1e9/(rdac_off*$t5)
-let gain_on = db($t4)
-let gain_off = db($t8)
+let gain_on = db(abs($t4))
+let gain_off = db(abs($t8))
 echo "gain_on_db = $&gain_on"
 echo "gain_off_db = $&gain_off"
 echo "g_net_ns = $&g_net"

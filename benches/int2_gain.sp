@@ -46,6 +46,10 @@ let tail = min(v(xdut.xgmc1.tail), v(xdut.xgmc2.tail))
 let cm = (v(y2p)+v(y2n))/2
 set tail = $&tail
 set cm = $&cm
+let residue = abs(v(y2p)-v(y2n))
+if residue > 0.05
+  echo "ERROR: no balance point, the output rests $&residue V from balance, so the integrator latches"
+end
 
 * small-signal gains from the feedback sources
 tf v(y2p,y2n) vdac
@@ -78,8 +82,8 @@ let rdac = (0.5-$t2/2)/$t3
 let g_net = 1e9/(rdac*$t1)
 let rdac_off = (0.5-$t5/2)/$t6
 let g_net_off = 1e9/(rdac_off*$t4)
-let gain_on = db($t1)
-let gain_off = db($t4)
+let gain_on = db(abs($t1))
+let gain_off = db(abs($t4))
 echo "gain_on_db = $&gain_on"
 echo "gain_off_db = $&gain_off"
 echo "g_net_ns = $&g_net"

@@ -4,3 +4,42 @@
 .include integrator1.sp
 .include integrator2.sp
 .include bias.sp
+.include comparator.sp
+.include dac.sp
+
+.subckt tonebit inp inn clk pd rst gcen dout vdda vssa
+
+* bias
+xbias pd ib1 ib2 vcm vdda vssa bias
+
+* loop filter, feedback subtracted by crossing the DAC pairs
+xint1 inp inn d1n d1p y1p y1n vcm ib1 gcen rst pd vdda vssa integrator1
+xint2 y1p y1n d2n d2p y2p y2n vcm ib2 gcen rst pd vdda vssa integrator2
+
+* quantizer and feedback
+xcomp y2p y2n clk pd q qb vdda vssa comparator
+xdac q qb pd d1p d1n d2p d2n vdda vssa dac
+
+* output buffer
+xb1n qx q vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1p qx q vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb2n dout qx vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb2p dout qx vdda vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* wire load estimate
+cw1 y1p vssa 20f
+* wire load estimate
+cw2 y1n vssa 20f
+* wire load estimate
+cw3 y2p vssa 20f
+* wire load estimate
+cw4 y2n vssa 20f
+* wire load estimate
+cw5 d1p vssa 30f
+* wire load estimate
+cw6 d1n vssa 30f
+* wire load estimate
+cw7 d2p vssa 30f
+* wire load estimate
+cw8 d2n vssa 30f
+.ends tonebit

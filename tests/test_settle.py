@@ -134,3 +134,23 @@ def test_command_fails_on_garbled_file(tmp_path, capsys):
         settle.main([str(path), "--start", "0"])
     assert exit.value.code != 0
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_command_takes_a_start_for_each_file(tmp_path, capsys, order):
+    time, first = exponential(1e-6, 0.0, 1.0, TAU, step=1e-9)
+    _, second = exponential(2e-6, 0.0, 1.0, 2 * TAU, step=1e-9)
+    one = write_table(tmp_path / "one.txt", [time, first])
+    two = write_table(tmp_path / "two.txt", [time, second])
+    files, starts = [str(one), str(two)][::order], ["1e-6", "2e-6"][::order]
+    settle.main([*files, "--start", starts[0], "--start", starts[1]])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["settle_us"]) == pytest.approx(2 * TAU * np.log(100) * 1e6, rel=0.005)
+
+
+def test_command_fails_on_a_start_count_that_fits_no_file(tmp_path):
+    time, first = exponential(1e-6, 0.0, 1.0, TAU, step=1e-9)
+    paths = [str(write_table(tmp_path / f"{name}.txt", [time, first])) for name in ("one", "two", "three")]
+    with pytest.raises(SystemExit) as exit:
+        settle.main([*paths, "--start", "1e-6", "--start", "1e-6"])
+    assert "start times" in str(exit.value.code)

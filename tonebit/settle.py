@@ -82,19 +82,31 @@ def worst_settle_time(waveforms, start, fraction=FRACTION, tail=TAIL):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tonebit.settle", description="settling time of ngspice wrdata waveforms")
     parser.add_argument("files", nargs="+", help="wrdata files")
-    parser.add_argument("--start", type=float, required=True, help="start time in seconds, such as the pd release")
+    parser.add_argument("--start", type=float, action="append", required=True,
+                        help="start time in seconds, such as the pd release; once for all files or once for each file in turn")
     parser.add_argument("--fraction", type=float, default=FRACTION, help=f"band around the final value (default {FRACTION})")
     parser.add_argument("--name", default="settle_us", help="name of the printed figure (default settle_us)")
     arguments = parser.parse_args(argv)
 
+    starts = arguments.start
+    if len(starts) == 1:
+        starts = starts * len(arguments.files)
+    if len(starts) != len(arguments.files):
+        sys.exit(f"error: {len(starts)} start times for {len(arguments.files)} files; give one, or one for each file")
+
+    # Judge each file from its own start
+    results = []
     try:
-        waveforms = [waveform for path in arguments.files for waveform in read_waveforms(path)]
-        worst, slowest = worst_settle_time(waveforms, arguments.start, arguments.fraction)
+        for path, start in zip(arguments.files, starts):
+            waveforms = read_waveforms(path)
+            for name, time, value in waveforms:
+                results.append((settle_time(time, value, start, arguments.fraction), f"{path}: {name}"))
     except (RecordError, ValueError) as error:
         sys.exit(f"error: {error}")
 
-    for name, time, value in waveforms:
-        print(f"{name}: {settle_time(time, value, arguments.start, arguments.fraction) * 1e6:.4f} us")
+    for seconds, name in results:
+        print(f"{name}: {seconds * 1e6:.4f} us")
+    worst, slowest = max(results, key=lambda pair: pair[0])
     print(f"slowest: {slowest}")
     print(f"{arguments.name} = {worst * 1e6:.4f}")
 

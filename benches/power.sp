@@ -1,0 +1,37 @@
+power: analog supply power while converting
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/tonebit.sp
+.include logic.inc
+.param vdd=1.8 vddd=1.8
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* clock and enable
+vclock clock 0 pulse(0 {vddd} 0 50p 50p 15.575n 31.25n)
+venable enable_source 0 pwl(0 0 100n {vddd})
+renable enable_source enable 100
+
+* logic and pin drivers
+xlogic clock enable dout pd rst clk valid vddd 0 tonebit_logic
+xgcen 0 0 0 vddd vddd gcen sky130_fd_sc_hd__inv_2
+
+* input at mid-scale, 100 Ohm per side
+vinp sp 0 {vdd/2}
+vinn sn 0 {vdd/2}
+rs1 sp inp 100
+rs2 sn inn 100
+
+* modulator
+xdut inp inn clk pd rst gcen dout vdda 0 tonebit
+cdout dout 0 10f
+
+.options xtrtol=7
+.save v(pd) i(vdda)
+.tran 0.5n 8u 0 1n
+
+* 128 clock periods after reset has ended
+.meas tran idd avg i(vdda) from=4u to=8u
+.meas tran analog_mw param='-idd*vdd*1e3'
+.end

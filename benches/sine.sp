@@ -1,0 +1,37 @@
+sine: whole modulator converting a -6 dBFS sine
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/tonebit.sp
+.include logic.inc
+.param vdd=1.8 vddd=1.8
+
+* 7 cycles in 4096 clock periods, coherent in the analysed window
+.param fin={7*32e6/4096}
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* clock and enable
+vclock clock 0 pulse(0 {vddd} 0 50p 50p 15.575n 31.25n)
+venable enable_source 0 pwl(0 0 100n {vddd})
+renable enable_source enable 100
+
+* logic and pin drivers
+xlogic clock enable dout pd rst clk valid vddd 0 tonebit_logic
+xgcen 0 0 0 vddd vddd gcen sky130_fd_sc_hd__inv_2
+
+* input, half of full scale differential, 100 Ohm per side
+vinp sp 0 sin({vdd/2} {vdd/4} {fin})
+vinn sn 0 sin({vdd/2} {-vdd/4} {fin})
+rs1 sp inp 100
+rs2 sn inn 100
+
+* modulator
+xdut inp inn clk pd rst gcen dout vdda 0 tonebit
+cdout dout 0 10f
+
+.options xtrtol=7
+.save v(dout) v(pd)
+.tran 0.5n 136.6u 0 1n
+.meas tran pd_release when v(pd)={vdd/2} fall=1
+.end
