@@ -163,7 +163,8 @@ def run(folder, loops):
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if "error" in line.lower() or "failed" in line.lower()]
+    lines = [line.strip() for line in text.splitlines() if not line.strip().lower().startswith("warning")]
+    errors = [line for line in lines if "error" in line.lower() or "failed" in line.lower()]
     if result.returncode != 0 or errors or "finished" not in text.split():
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise RuntimeError(f"ngspice failed ({detail}), see {log}")
