@@ -15,14 +15,17 @@ xm4 p pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=15 ad=0.29 as=0.29 pd=2.58 
 * long and narrow, so their current noise and gds stay small beside 1/R
 xm5 n pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* common-mode correction
-xm6 vdda p ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
+* common-mode correction, a five-transistor amplifier whose output drives the loads
+xm6 sense p ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
 * gates only on p and n, so the sense adds no conductance there
-xm7 vdda n ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xm7 sense n ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xm8 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xm9 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xm10 ctail bn vssa vssa sky130_fd_pr__nfet_01v8 W=2.8 L=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xm11 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm11 sense sense vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm17 pg sense vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the high-impedance output at pg is the loop's dominant pole, set well below the summing nodes' common-mode pole
+xm18 vdda pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * enable
 xm12 enb en vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

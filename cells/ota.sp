@@ -25,10 +25,14 @@ xr6 s5 s6 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xr7 s6 s7 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xr8 s7 cms vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 
+* sense bypass, so the sense resistance adds no pole inside the common-mode loop
+xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2 outn cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
 * common-mode amplifier
-xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a diode output keeps the loads' gate a low-impedance, non-dominant pole
-xm7 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long channel lowers the loop's crossover below the load gate's pole, wide for ctail headroom at ss_cold
+xm7 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm8 ctail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=84 L=2 nf=21 ad=12.18 as=12.18 pd=109.18 ps=109.18
 * 21 bias units, half of it in the diode at balance
 xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
