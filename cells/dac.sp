@@ -9,7 +9,7 @@ Xpdn_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * Drive the PMOS gates of the q side
 Xgpp_na gpp q gpp_m vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair sets the rise delay
 Xgpp_nb gpp_m pdb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair sets the rise delay
-Xgpp_pa gpp q vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the PMOS off early
+Xgpp_pa gpp q vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the PMOS off early
 Xgpp_pb gpp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down only
 
 * Drive the NMOS gates of the q side
@@ -21,7 +21,7 @@ Xgnp_nb gnp pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * Drive the PMOS gates of the qb side
 Xgpn_na gpn qb gpn_m vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair sets the rise delay
 Xgpn_nb gpn_m pdb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair sets the rise delay
-Xgpn_pa gpn qb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the PMOS off early
+Xgpn_pa gpn qb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the PMOS off early
 Xgpn_pb gpn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down only
 
 * Drive the NMOS gates of the qb side
@@ -31,16 +31,16 @@ Xgnn_na gnn qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xgnn_nb gnn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down only
 
 * Drive the first integrator
-Xd1p_p d1p gpp vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ Ron under 200 Ohm at ss_cold
-Xd1p_n d1p gnp vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ Ron under 200 Ohm at ss_cold
-Xd1n_p d1n gpn vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ Ron under 200 Ohm at ss_cold
-Xd1n_n d1n gnn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ Ron under 200 Ohm at ss_cold
+Xd1p_p d1p gpp vdda vdda sky130_fd_pr__pfet_01v8 w=27 l=0.18 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ Ron under 200 Ohm at ss_cold
+Xd1p_n d1p gnp vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron under 200 Ohm at ss_cold
+Xd1n_p d1n gpn vdda vdda sky130_fd_pr__pfet_01v8 w=27 l=0.18 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ Ron under 200 Ohm at ss_cold
+Xd1n_n d1n gnn vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron under 200 Ohm at ss_cold
 
 * Drive the second integrator
-Xd2p_p d2p gpp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Ron under 416 Ohm at ss_cold
-Xd2p_n d2p gnp vssa vssa sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ Ron under 416 Ohm at ss_cold
-Xd2n_p d2n gpn vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Ron under 416 Ohm at ss_cold
-Xd2n_n d2n gnn vssa vssa sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ Ron under 416 Ohm at ss_cold
+Xd2p_p d2p gpp vdda vdda sky130_fd_pr__pfet_01v8 w=13.5 l=0.18 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ Ron under 416 Ohm at ss_cold
+Xd2p_n d2p gnp vssa vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ Ron under 416 Ohm at ss_cold
+Xd2n_p d2n gpn vdda vdda sky130_fd_pr__pfet_01v8 w=13.5 l=0.18 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ Ron under 416 Ohm at ss_cold
+Xd2n_n d2n gnn vssa vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ Ron under 416 Ohm at ss_cold
 
 * Wire loads
 Cw_d1p d1p vssa 5f $ wire load estimate

@@ -1,0 +1,119 @@
+* tonebit comparator
+
+.subckt comparator inp inn clk pd q qb vdda vssa
+
+* Gate the clock with power-down
+Xpdn_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xpdn_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xgate_na ckn clk gate_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the inverter
+Xgate_nb gate_mid pdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the inverter
+Xgate_pa ckn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the clk pin
+Xgate_pb ckn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the clk branch
+
+* Buffer the sampling clock
+Xbuf_n cks ckn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives tail, resets and the delay chain
+Xbuf_p cks ckn vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ fast reset edge
+
+* StrongARM input pair and tail
+Xin_p xp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 0.81 V common mode at ss_cold, small for low kickback
+Xin_n xn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 0.81 V common mode at ss_cold, small for low kickback
+Xtail tail cks vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the pair source low
+
+* StrongARM latch
+Xlat_np set_n reset_n xp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gm against output load
+Xlat_nn reset_n set_n xn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gm against output load
+Xlat_pp set_n reset_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, small for light output load
+Xlat_pn reset_n set_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, small for light output load
+
+* Reset the StrongARM while the clock is low
+Xrst_op set_n cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a period
+Xrst_on reset_n cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a period
+Xrst_xp xp cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pair drains, no memory
+Xrst_xn xn cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pair drains, no memory
+
+* Buffer the StrongARM outputs so that both see the same load
+Xbs1_n set set_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light, equal load on the latch
+Xbs1_p set set_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light, equal load on the latch, long for leakage
+Xbr1_n reset reset_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light, equal load on the latch
+Xbr1_p reset reset_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light, equal load on the latch, long for leakage
+Xbs2_n set_d set vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the SR latch input
+Xbs2_p set_d set vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores during reset only
+Xbr2_n reset_d reset vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the SR latch input
+Xbr2_p reset_d reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores during reset only
+
+* Hold the decision in a NAND SR latch
+Xsr_pa dec set_d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set edge, long for leakage
+Xsr_pb dec decb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holding only
+Xsr_na dec decb sr_mp vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+Xsr_nb sr_mp set_d vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+Xsr_pc decb reset_d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset edge, long for leakage
+Xsr_pd decb dec vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holding only
+Xsr_nc decb dec sr_mn vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+Xsr_nd sr_mn reset_d vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+
+* Delay the retiming clock
+Xdly1_n dly1 cks vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+Xdly1_p dly1 cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+Xdly2_n dly2 dly1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+Xdly2_p dly2 dly1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+Xdly3_n dly3 dly2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+Xdly3_p dly3 dly2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+Xdly4_n dly4 dly3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+Xdly4_p dly4 dly3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+Xdly5_n ckdb dly4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares the slow edge
+Xdly5_p ckdb dly4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the slow edge
+Xdly6_n ckd ckdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives eight gates
+Xdly6_p ckd ckdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives eight gates
+
+* Retime master, open while ckd is low
+Xms_tan ma ckdb decb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xms_tap ma ckd decb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xms_tbn mb ckdb dec vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xms_tbp mb ckd dec vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xms_ian na ma vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one slave pass gate
+Xms_iap na ma vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one slave pass gate
+Xms_ibn nb mb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one slave pass gate
+Xms_ibp nb mb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one slave pass gate
+Xms_kap1 ms_kap na vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kap2 ma ckdb ms_kap vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kan2 ma ckd ms_kan vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kan1 ms_kan na vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kbp1 ms_kbp nb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kbp2 mb ckdb ms_kbp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kbn2 mb ckd ms_kbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kbn1 ms_kbn nb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+
+* Retime slave, open while ckd is high
+Xsl_tan sa ckd na vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xsl_tap sa ckdb na vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xsl_tbn sb ckd nb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xsl_tbp sb ckdb nb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xsl_kbp1 sl_kbp sa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kbp2 sb ckd sl_kbp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kbn2 sb ckdb sl_kbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kbn1 sl_kbn sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+
+* Clear the slave in power-down
+Xsl_kap1 sl_kap1 sb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kap2 sl_kap2 pd sl_kap1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kap3 sa ckd sl_kap2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kan3 sa ckdb sl_kan vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kan1 sl_kan sb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kan2 sl_kan pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls sa low in power-down
+
+* Drive q and qb
+Xout_qn q sb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the DAC gate logic
+Xout_qp q sb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the DAC gate logic
+Xout_qbn qb sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the DAC gate logic
+Xout_qbp qb sa vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the DAC gate logic
+
+* Wire loads
+Cw_cks cks vssa 3f $ wire load estimate
+Cw_ckd ckd vssa 2f $ wire load estimate
+Cw_ckdb ckdb vssa 2f $ wire load estimate
+Cw_setn set_n vssa 0.5f $ wire load estimate
+Cw_resetn reset_n vssa 0.5f $ wire load estimate
+Cw_q q vssa 3f $ wire load estimate
+Cw_qb qb vssa 3f $ wire load estimate
+
+.ends comparator
