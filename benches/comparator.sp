@@ -93,7 +93,7 @@ Xr2n d2n cm 0 sky130_fd_pr__res_high_po w=1.41 l=900
 
 .control
 set num_threads=1
-save v(vdda_cmp) v(clk) v(q) v(qb) v(xcmp.dec) v(xcmp.cks) v(xcmp.ckd) v(xcmp.set_n) v(xcmp.reset_n) i(vcmp) i(vdac)
+save v(inp) v(inn) v(vdda_cmp) v(clk) v(q) v(qb) v(xcmp.dec) v(xcmp.cks) v(xcmp.ckd) v(xcmp.set_n) v(xcmp.reset_n) i(vcmp) i(vdac)
 tran 0.1n 10937.5n
 let supply = v(vdda_cmp)[0]
 let half = supply/2
@@ -107,6 +107,8 @@ let retime_min = 1
 let retime_max = 0
 let segment = 0
 let sign = 1
+let vdiff = v(inp) - v(inn)
+let vcommon = (v(inp) + v(inn))/2
 
 * Walk the sweep, one preset edge and two test edges per 531.25 ns segment
 foreach level 0p1 0p1 0p3 0p3 1 1 3 3 10 10 30 30 100 100 300 300 700 700
@@ -174,10 +176,19 @@ foreach level 0p1 0p1 0p3 0p3 1 1 3 3 10 10 30 30 100 100 300 300 700 700
     let k = k + 1
   end
 
-* Keep the 1 mV figures
+* Keep the 1 mV figures and the kickback at the +1 mV edge
   if segment eq 4
     let decision_pos = decision
     let retime_pos = retime
+    let kick_end = edge + 15n
+    meas tran diff_rest find vdiff at=$&look
+    meas tran diff_max max vdiff from=$&look to=$&kick_end
+    meas tran diff_min min vdiff from=$&look to=$&kick_end
+    meas tran common_rest find vcommon at=$&look
+    meas tran common_max max vcommon from=$&look to=$&kick_end
+    meas tran common_min min vcommon from=$&look to=$&kick_end
+    let kick_diff = max(diff_max - diff_rest, diff_rest - diff_min)
+    let kick_common = max(common_max - common_rest, common_rest - common_min)
   end
   if segment eq 5
     let decision_neg = decision
@@ -230,6 +241,10 @@ echo "retime_ns = $&value"
 let value = (retime_max - retime_min)*1e12
 echo "retime_spread_ps = $&value"
 echo "wrong_bits = $&wrong"
+let value = kick_diff*1e3
+echo "kickback_diff_mv = $&value"
+let value = kick_common*1e3
+echo "kickback_common_mv = $&value"
 echo "sweep_wrong_bits = $&sweep_wrong"
 echo "late_decisions = $&late"
 let value = -idd_toggle*1e6

@@ -10,10 +10,18 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vcm vcm 0 {vdd/2}
 
-* Drive q, qb and pd through kit inverters
-Vq_src q_src 0 PWL(0 {vddd} 50n {vddd} 50.1n 0 150n 0 150.1n {vddd} 250n {vddd} 250.1n 0 350n 0 350.1n {vddd})
-Vqb_src qb_src 0 PWL(0 0 50n 0 50.1n {vddd} 150n {vddd} 150.1n 0 250n 0 250.1n {vddd} 350n {vddd} 350.1n 0)
-Vpd_src pd_src 0 PWL(0 {vddd} 400n {vddd} 400.1n 0)
+* Drive q, qb and pd through kit inverters, toggling q every period from 400 ns
+Vq_src q_src 0 PWL(
++ 0n {vddd} 50n {vddd} 50.1n 0 150n 0 150.1n {vddd} 250n {vddd} 250.1n 0 350n 0
++ 350.1n {vddd} 400n {vddd} 400.1n 0 431.25n 0 431.35n {vddd} 462.5n {vddd} 462.6n 0 493.75n 0
++ 493.85n {vddd} 525n {vddd} 525.1n 0 556.25n 0 556.35n {vddd} 587.5n {vddd} 587.6n 0 618.75n 0
++ 618.85n {vddd})
+Vqb_src qb_src 0 PWL(
++ 0n 0 50n 0 50.1n {vddd} 150n {vddd} 150.1n 0 250n 0 250.1n {vddd} 350n {vddd}
++ 350.1n 0 400n 0 400.1n {vddd} 431.25n {vddd} 431.35n 0 462.5n 0 462.6n {vddd} 493.75n {vddd}
++ 493.85n 0 525n 0 525.1n {vddd} 556.25n {vddd} 556.35n 0 587.5n 0 587.6n {vddd} 618.75n {vddd}
++ 618.85n 0)
+Vpd_src pd_src 0 PWL(0 {vddd} 700n {vddd} 700.1n 0)
 Xinv_q q_src 0 0 vddd vddd q sky130_fd_sc_hd__inv_2
 Xinv_qb qb_src 0 0 vddd vddd qb sky130_fd_sc_hd__inv_2
 Xinv_pd pd_src 0 0 vddd vddd pd sky130_fd_sc_hd__inv_2
@@ -34,7 +42,7 @@ Vs2n r2n vcm 0
 .control
 set num_threads=1
 save v(vdda) v(q) v(qb) v(d1p) v(d1n) v(d2p) v(d2n) i(vdda) i(vs1p) i(vs1n) i(vs2p) i(vs2n)
-tran 20p 900n
+tran 20p 1200n
 let half = v(vdda)[0]/2
 let fails = 0
 
@@ -95,17 +103,20 @@ let skew_d2n = abs(d2n_rise - d2n_fall)
 let skew_max = max(max(skew_d1p, skew_d1n), max(skew_d2p, skew_d2n))
 let delay_max = max(max(d1p_rise, d1p_fall), max(d1n_rise, d1n_fall))
 
+* Average the supply current with q toggling every period
+meas tran idd_toggle avg i(vdda) from=425n to=675n
+
 * Average the currents in power-down
-meas tran idd_pd avg i(vdda) from=600n to=900n
-meas tran i1p_pd avg i(vs1p) from=600n to=900n
-meas tran i1n_pd avg i(vs1n) from=600n to=900n
-meas tran i2p_pd avg i(vs2p) from=600n to=900n
-meas tran i2n_pd avg i(vs2n) from=600n to=900n
+meas tran idd_pd avg i(vdda) from=900n to=1200n
+meas tran i1p_pd avg i(vs1p) from=900n to=1200n
+meas tran i1n_pd avg i(vs1n) from=900n to=1200n
+meas tran i2p_pd avg i(vs2p) from=900n to=1200n
+meas tran i2n_pd avg i(vs2n) from=900n to=1200n
 let load_pd = abs(i1p_pd) + abs(i1n_pd) + abs(i2p_pd) + abs(i2n_pd)
 
 * Check that power-down floats the outputs
-meas tran v1p_pd find v(d1p) at=890n
-meas tran v1n_pd find v(d1n) at=890n
+meas tran v1p_pd find v(d1p) at=1190n
+meas tran v1n_pd find v(d1n) at=1190n
 if (abs(v1p_pd - half) gt 0.05) or (abs(v1n_pd - half) gt 0.05)
   echo "Error: an output is still driven in power-down"
   let fails = fails + 1
@@ -140,6 +151,8 @@ let value = d2n_fall*1e12
 echo "d2n_fall_ps = $&value"
 let value = skew_max*1e12
 echo "edge_mismatch_ps = $&value"
+let value = -idd_toggle*1e6
+echo "idd_toggle_ua = $&value"
 let value = -idd_pd*1e9
 echo "pd_idd_na = $&value"
 let value = load_pd*1e9

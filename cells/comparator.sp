@@ -2,17 +2,20 @@
 
 .subckt comparator inp inn clk pd q qb vdda vssa
 
+* PMOS that sit off with the full supply across them in power-down use
+* L = 0.2 um or longer. At L = 0.15 um they leak about 1.3 uA at ff_hot.
+
 * Gate the clock with power-down
 Xpdn_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-Xpdn_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xpdn_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long for leakage
 Xgate_na ckn clk gate_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the inverter
 Xgate_nb gate_mid pdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the inverter
 Xgate_pa ckn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the clk pin
 Xgate_pb ckn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the clk branch
 
 * Buffer the sampling clock
-Xbuf_n cks ckn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives tail, resets and the delay chain
-Xbuf_p cks ckn vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ fast reset edge
+Xbuf_n cks ckn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset edge, drives tail, resets and the delay chain
+Xbuf_p cks ckn vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ sharp sampling edge
 
 * StrongARM input pair and tail
 Xin_p xp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 0.81 V common mode at ss_cold, small for low kickback
@@ -31,22 +34,24 @@ Xrst_on reset_n cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 Xrst_xp xp cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pair drains, no memory
 Xrst_xn xn cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pair drains, no memory
 
-* Buffer the StrongARM outputs so that both see the same load
+* Buffer the StrongARM outputs
+* Inverters isolate the latch nodes from the SR latch, whose input load
+* depends on its state. Driven directly, it moved decisions by 0.1 to 0.3 mV.
 Xbs1_n set set_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light, equal load on the latch
-Xbs1_p set set_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light, equal load on the latch, long for leakage
+Xbs1_p set set_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light, equal load on the latch
 Xbr1_n reset reset_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light, equal load on the latch
-Xbr1_p reset reset_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light, equal load on the latch, long for leakage
+Xbr1_p reset reset_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light, equal load on the latch
 Xbs2_n set_d set vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the SR latch input
 Xbs2_p set_d set vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores during reset only
 Xbr2_n reset_d reset vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the SR latch input
 Xbr2_p reset_d reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores during reset only
 
 * Hold the decision in a NAND SR latch
-Xsr_pa dec set_d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set edge, long for leakage
+Xsr_pa dec set_d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set edge
 Xsr_pb dec decb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holding only
 Xsr_na dec decb sr_mp vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
 Xsr_nb sr_mp set_d vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
-Xsr_pc decb reset_d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset edge, long for leakage
+Xsr_pc decb reset_d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset edge
 Xsr_pd decb dec vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holding only
 Xsr_nc decb dec sr_mn vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
 Xsr_nd sr_mn reset_d vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
@@ -113,6 +118,8 @@ Cw_ckd ckd vssa 2f $ wire load estimate
 Cw_ckdb ckdb vssa 2f $ wire load estimate
 Cw_setn set_n vssa 0.5f $ wire load estimate
 Cw_resetn reset_n vssa 0.5f $ wire load estimate
+Cw_dec dec vssa 1f $ wire load estimate
+Cw_decb decb vssa 1f $ wire load estimate
 Cw_q q vssa 3f $ wire load estimate
 Cw_qb qb vssa 3f $ wire load estimate
 
