@@ -15,6 +15,8 @@ Vddd vddd 0 {vddd}
 Vcm cm 0 {vdd/2}
 
 * Preset the decision against the sign, then step the differential input
+* Each 531.25 ns segment has its preset edge at 218.75 ns and test edges at
+* 468.75 ns and 500 ns. The steady, toggling and power-down runs follow from 9562.5 ns.
 Vdiff_p inp_step cm PWL(
 + 0n -2.5m 238.75n -2.5m 239.75n 0.05m 536.25n 0.05m 537.25n 2.5m 770n 2.5m
 + 771n -0.05m 1067.5n -0.05m 1068.5n -2.5m 1301.25n -2.5m 1302.25n 0.15m 1598.75n 0.15m
@@ -83,7 +85,7 @@ Xclk_drv clk_n 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
 Vpd_src pd_src 0 PWL(0 {vddd} 10520n {vddd} 10520.1n 0)
 Xpd_drv pd_src 0 0 vddd vddd pd sky130_fd_sc_hd__inv_2
 
-* Comparator and its DAC load
+* Comparator, its DAC and the DAC resistors into held summing nodes
 Xcmp inp inn clk pd q qb vdda_cmp 0 comparator
 Xdac q qb pd d1p d1n d2p d2n vdda_dac 0 dac
 Xr1p d1p cm 0 sky130_fd_pr__res_high_po w=1.41 l=432

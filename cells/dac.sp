@@ -34,9 +34,9 @@ Xgnn_nb gnn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * The PMOS use L = 0.18 um. At L = 0.15 um they leak about 2 uA at ff_hot,
 * which flows from vdda through the DAC resistors in power-down.
 Xd1p_p d1p gpp vdda vdda sky130_fd_pr__pfet_01v8 w=27 l=0.18 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ Ron under 200 Ohm at ss_cold
-Xd1p_n d1p gnp vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron under 200 Ohm at ss_cold
+Xd1p_n d1p gnp vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ Ron under 200 Ohm at ss_cold
 Xd1n_p d1n gpn vdda vdda sky130_fd_pr__pfet_01v8 w=27 l=0.18 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ Ron under 200 Ohm at ss_cold
-Xd1n_n d1n gnn vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron under 200 Ohm at ss_cold
+Xd1n_n d1n gnn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ Ron under 200 Ohm at ss_cold
 
 * Drive the second integrator
 Xd2p_p d2p gpp vdda vdda sky130_fd_pr__pfet_01v8 w=13.5 l=0.18 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ Ron under 416 Ohm at ss_cold
