@@ -2,10 +2,7 @@
 .subckt integrator2 inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa
 
 * bias diode, four units for 4.8 uA
-xd1 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd4 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * input resistors, three units per side for 62.5 kOhm
 xra1 inp ra1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
