@@ -5,9 +5,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl run test pytest signoff clean
+.PHONY: all setup rtl run test pytest signoff clean
 
 all: rtl
+
+# Install the Python packages that the benches and tests import
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Compile the logic for the co-simulation benches
 rtl: build/rtl/tonebit_dig_cosim.vvp
@@ -17,7 +25,7 @@ build/rtl/tonebit_dig_cosim.vvp: rtl/tonebit_dig.sv benches/tonebit_dig_cosim.sv
 	$(IVERILOG) -g2012 -Wall -s tonebit_dig_cosim -o $@ $^
 
 # Convert a -6 dBFS sine at typical and keep its spectrum
-run: rtl
+run: setup rtl
 	$(SIGNOFF) sim signoff/tonebit.toml sine --corner tt
 	mkdir -p build/run
 	cp build/signoff/tonebit.sim.sine/spec/sine/tt/spectrum.png build/run/spectrum.png
@@ -26,10 +34,10 @@ run: rtl
 # Run what CI runs
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: setup rtl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

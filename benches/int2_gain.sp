@@ -42,7 +42,7 @@ let offset_mv = 1e3*offset
 set offset_mv = $&offset_mv
 alter vdac dc = offset
 op
-let tail = min(v(xdut.xgmc1.tail), v(xdut.xgmc2.tail))
+let tail = v(xdut.xgmc1.tail)
 let cm = (v(y2p)+v(y2n))/2
 set tail = $&tail
 set cm = $&cm

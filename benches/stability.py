@@ -54,15 +54,15 @@ def probe_transconductor(gmc):
     gmc.insert_probe("cm", "pg", "pg_loop")
 
 
-def probe_integrator(integrator, ports):
+def probe_integrator(integrator, amplifier, ports):
     """Break the integrator between its OTA's outputs and the nets that carry the capacitors."""
-    amplifiers = integrator.instances_of("ota")
+    amplifiers = integrator.instances_of(amplifier)
     if len(amplifiers) != 1:
-        raise NetlistError(f"subcircuit {integrator.name} has {len(amplifiers)} ota instances, not one")
+        raise NetlistError(f"subcircuit {integrator.name} has {len(amplifiers)} {amplifier} instances, not one")
     for side in ("p", "n"):
         net = f"out{side}"
         if net not in ports:
-            raise NetlistError(f"subcircuit ota has no port {net}")
+            raise NetlistError(f"subcircuit {amplifier} has no port {net}")
         integrator.break_net([(amplifiers[0], ports.index(net) + 1)], net, f"{net}_ota")
         integrator.insert_probe(side, f"{net}_ota", net)
     transconductors = integrator.instances_of("gmc")
@@ -76,15 +76,15 @@ def probe_cells(netlist):
     netlist.definitions("bias")
 
     # Break the common-mode loops inside the cells
-    netlist.edit("ota", probe_amplifier)
     netlist.edit("gmc", probe_transconductor)
-    ota_ports = netlist.definitions("ota")[0].ports
 
     # Break each integrator, whose instances name the loops
     loops = {}
     for number in (1, 2):
-        instance = f"xint{number}"
-        amplifier, transconductors = netlist.edit(f"integrator{number}", lambda cell: probe_integrator(cell, ota_ports))
+        instance, amplifier = f"xint{number}", f"ota{number}"
+        netlist.edit(amplifier, probe_amplifier)
+        ports = netlist.definitions(amplifier)[0].ports
+        amplifier, transconductors = netlist.edit(f"integrator{number}", lambda cell: probe_integrator(cell, amplifier, ports))
         loops[f"int{number}"] = [Probe(instance, "p", 1, "outp_ota"), Probe(instance, "n", -1, "outn_ota")]
         loops[f"int{number}_cm"] = [Probe(f"{instance}.{amplifier}", "cm", 1, "cms")]
         loops[f"gmc{number}_cm"] = [Probe(f"{instance}.{name}", "cm", 1, "pg") for name in transconductors]

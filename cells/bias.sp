@@ -9,8 +9,26 @@ Xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * Set the reference current
 * Four units at 0.6 uA form the reference device and sixteen form the wide device, so K = 4.
 * The gmc pairs copy this unit at the same current, so their gm follows 1/R.
-Xdiode ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=5 nf=4 ad=2.03 as=2.03 pd=16.32 ps=16.32 $ four gmc units in parallel, gm/Id near 14 at 0.6 uA each
-Xwide pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=28 l=5 nf=16 ad=8.12 as=8.12 pd=65.28 ps=65.28 $ sixteen gmc units, weak inversion at 0.15 uA each
+Xdiode_0 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, gm/Id near 14 at 0.6 uA
+Xdiode_1 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, gm/Id near 14 at 0.6 uA
+Xdiode_2 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, gm/Id near 14 at 0.6 uA
+Xdiode_3 ngate ngate rbot vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, gm/Id near 14 at 0.6 uA
+Xwide_0 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_1 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_2 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_3 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_4 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_5 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_6 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_7 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_8 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_9 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_10 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_11 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_12 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_13 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_14 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
+Xwide_15 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ gmc unit, weak inversion at 0.15 uA
 * R is 27.68 kOhm at tt and 27 C, and moves by -9% to +10% over the corners.
 * Benches that need the absolute current divide by a replica of this resistor.
 Xresistor rtop rbot vssa sky130_fd_pr__res_high_po w=1.41 l=119 $ integrator width, length for 0.6 uA per unit at tt
@@ -18,10 +36,18 @@ Xresistor rtop rbot vssa sky130_fd_pr__res_high_po w=1.41 l=119 $ integrator wid
 Xfooter rbot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.5 mV at 4.8 uA
 
 * Mirror the reference
-Xmirror_feed ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ two units, 1.2 uA, long for low mismatch
-Xmirror_diode pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ two units, 1.2 uA, long for low mismatch
-Xoutput1 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ four units give 4.8 uA
-Xoutput2 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ four units give 4.8 uA
+Xmirror_feed0 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
+Xmirror_feed1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
+Xmirror_diode0 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
+Xmirror_diode1 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
+Xoutput1_0 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput1_1 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput1_2 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput1_3 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_0 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_1 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_2 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_3 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
 
 * Hold the reference off in power-down
 Xhold_p pgate pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only leakage to overcome

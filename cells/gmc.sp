@@ -19,8 +19,9 @@ xm5 n pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=15 ad=0.29 as=0.29 pd=2.58 
 xm6 sense p ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
 * gates only on p and n, so the sense adds no conductance there
 xm7 sense n ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xm8 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=2.2 L=5 nf=2 ad=0.64 as=0.64 pd=5.56 ps=5.56
-* as wide as both sense devices together, so the split is even when p and n sit at vcm
+xm8 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xm9 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
+* two units, as wide as both sense devices together, so the split is even when p and n sit at vcm
 xm10 ctail bn vssa vssa sky130_fd_pr__nfet_01v8 W=2.8 L=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xm11 sense sense vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm17 pg sense vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=15 ad=0.29 as=0.29 pd=2.58 ps=2.58

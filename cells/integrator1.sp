@@ -2,7 +2,10 @@
 .subckt integrator1 inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa
 
 * bias diode, four units for 4.8 uA
-xd1 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xd1 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input resistors, five 20.8 kOhm units per side for 104 kOhm
 xra1 inp ra1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
@@ -40,7 +43,7 @@ xs3 outn pd sump vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=
 xs4 outp pd sumn vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * amplifier
-xota sump sumn outp outn vcm ibias pd vdda vssa ota
+xota sump sumn outp outn vcm ibias pd vdda vssa ota1
 
 * leak compensation, three units for gc near 0.85 of 19.2 uS
 xgmc1 sump sumn vcm ibias gcen vdda vssa gmc

@@ -1,5 +1,6 @@
 * tonebit
-.include ota.sp
+.include ota1.sp
+.include ota2.sp
 .include gmc.sp
 .include integrator1.sp
 .include integrator2.sp

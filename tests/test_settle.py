@@ -154,3 +154,25 @@ def test_command_fails_on_a_start_count_that_fits_no_file(tmp_path):
     with pytest.raises(SystemExit) as exit:
         settle.main([*paths, "--start", "1e-6", "--start", "1e-6"])
     assert "start times" in str(exit.value.code)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_command_judges_two_spans_of_one_record(tmp_path, capsys, order):
+    # two wake-ups in one record, the second settling twice as slowly
+    time = np.arange(0, 10e-6, 1e-9)
+    first = np.where(time < 1e-6, 0.0, 1.0 - np.exp(-(time - 1e-6) / TAU))
+    second = np.where(time < 6e-6, 0.0, 2.0 - 2.0 * np.exp(-(time - 6e-6) / (2 * TAU)))
+    value = np.where(time < 5e-6, first, second)
+    path = str(write_table(tmp_path / "wake.txt", [time, value]))
+    spans = [("1e-6", "4.9e-6"), ("6e-6", "10e-6")][::order]
+    settle.main([path, path, "--start", spans[0][0], "--start", spans[1][0], "--stop", spans[0][1], "--stop", spans[1][1]])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["settle_us"]) == pytest.approx(2 * TAU * np.log(100) * 1e6, rel=0.005)
+
+
+def test_command_fails_on_an_empty_span(tmp_path):
+    time, first = exponential(1e-6, 0.0, 1.0, TAU, step=1e-9)
+    path = str(write_table(tmp_path / "one.txt", [time, first]))
+    with pytest.raises(SystemExit) as exit:
+        settle.main([path, "--start", "2e-6", "--stop", "1e-6"])
+    assert "empty" in str(exit.value.code)

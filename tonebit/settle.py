@@ -1,6 +1,7 @@
 """Settling time of recorded waveforms."""
 
 import argparse
+import math
 import sys
 
 import numpy as np
@@ -84,6 +85,8 @@ def main(argv=None):
     parser.add_argument("files", nargs="+", help="wrdata files")
     parser.add_argument("--start", type=float, action="append", required=True,
                         help="start time in seconds, such as the pd release; once for all files or once for each file in turn")
+    parser.add_argument("--stop", type=float, action="append",
+                        help="end of the span to judge in seconds (default: the end of the record); once for all files or once for each")
     parser.add_argument("--fraction", type=float, default=FRACTION, help=f"band around the final value (default {FRACTION})")
     parser.add_argument("--name", default="settle_us", help="name of the printed figure (default settle_us)")
     arguments = parser.parse_args(argv)
@@ -93,14 +96,21 @@ def main(argv=None):
         starts = starts * len(arguments.files)
     if len(starts) != len(arguments.files):
         sys.exit(f"error: {len(starts)} start times for {len(arguments.files)} files; give one, or one for each file")
+    stops = arguments.stop or [math.inf]
+    if len(stops) == 1:
+        stops = stops * len(arguments.files)
+    if len(stops) != len(arguments.files):
+        sys.exit(f"error: {len(stops)} stop times for {len(arguments.files)} files; give one, or one for each file")
 
     # Judge each file from its own start
     results = []
     try:
-        for path, start in zip(arguments.files, starts):
-            waveforms = read_waveforms(path)
-            for name, time, value in waveforms:
-                results.append((settle_time(time, value, start, arguments.fraction), f"{path}: {name}"))
+        for path, start, stop in zip(arguments.files, starts, stops):
+            if stop <= start:
+                raise ValueError(f"{path}: the span from {start:g} s to {stop:g} s is empty")
+            for name, time, value in read_waveforms(path):
+                kept = time <= stop
+                results.append((settle_time(time[kept], value[kept], start, arguments.fraction), f"{path} from {start:g} s: {name}"))
     except (RecordError, ValueError) as error:
         sys.exit(f"error: {error}")
 

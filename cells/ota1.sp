@@ -1,18 +1,18 @@
-* ota
-.subckt ota inp inn outp outn vcm ibias pd vdda vssa
+* ota1
+.subckt ota1 inp inn outp outn vcm ibias pd vdda vssa
 
 * input pair
-xm1 outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=1 nf=2 ad=3.48 as=6.96 pd=26.32 ps=52.64
-* gm near 0.7 mS for about 30 dB against the sense resistors, L = 1 to keep gds under 1/Rcm
-xm2 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=1 nf=2 ad=3.48 as=6.96 pd=26.32 ps=52.64
+xm1 outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt W=72 L=1 nf=6 ad=10.44 as=12.18 pd=78.96 ps=92.12
+* 150 uA per side keeps the summing node's excursion at a DAC step inside the pair's linear range
+xm2 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt W=72 L=1 nf=6 ad=10.44 as=12.18 pd=78.96 ps=92.12
 
-* tail, 83 bias units for 100 uA
-xm3 tail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=332 L=2 nf=83 ad=48.14 as=48.14 pd=431.14 ps=431.14
+* tail, 249 bias units for 300 uA
+xm3 tail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=996 L=2 nf=249 ad=144.42 as=144.42 pd=1293.42 ps=1293.42
 
 * loads, four times the common-mode diode
-xm4 outn pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=2 ad=6.96 as=13.92 pd=52.64 ps=105.28
+xm4 outn pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=144 L=2 nf=6 ad=20.88 as=24.36 pd=157.92 ps=184.24
 * lvt because the regular pfet's 1.1 V threshold at ss_cold leaves no headroom from 1.62 V
-xm5 outp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=2 ad=6.96 as=13.92 pd=52.64 ps=105.28
+xm5 outp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=144 L=2 nf=6 ad=20.88 as=24.36 pd=157.92 ps=184.24
 
 * common-mode sense, 83 kOhm per side
 xr1 outp s1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
@@ -30,12 +30,12 @@ xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc2 outn cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * common-mode amplifier
-xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=8 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
 * long channel lowers the loop's crossover below the load gate's pole, wide for ctail headroom at ss_cold
-xm7 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm8 ctail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=84 L=2 nf=21 ad=12.18 as=12.18 pd=109.18 ps=109.18
-* 21 bias units, half of it in the diode at balance
-xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm7 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=8 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xm8 ctail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=252 L=2 nf=63 ad=36.54 as=36.54 pd=327.54 ps=327.54
+* 63 bias units, half of it in the diode at balance
+xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=36 L=2 nf=3 ad=10.44 as=10.44 pd=73.74 ps=73.74
 
 * power-down
 xm10 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -50,4 +50,4 @@ cw2 outn vssa 15f
 cw3 pg vssa 10f
 * wire load estimate
 cw4 tail vssa 10f
-.ends ota
+.ends ota1

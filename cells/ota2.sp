@@ -1,0 +1,53 @@
+* ota2
+.subckt ota2 inp inn outp outn vcm ibias pd vdda vssa
+
+* input pair
+xm1 outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=1 nf=2 ad=3.48 as=6.96 pd=26.32 ps=52.64
+* gm near 0.7 mS for about 30 dB against the sense resistors, L = 1 to keep gds under 1/Rcm
+xm2 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=1 nf=2 ad=3.48 as=6.96 pd=26.32 ps=52.64
+
+* tail, 83 bias units for 100 uA
+xm3 tail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=332 L=2 nf=83 ad=48.14 as=48.14 pd=431.14 ps=431.14
+
+* loads, four times the common-mode diode
+xm4 outn pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=2 ad=6.96 as=13.92 pd=52.64 ps=105.28
+* lvt because the regular pfet's 1.1 V threshold at ss_cold leaves no headroom from 1.62 V
+xm5 outp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=2 ad=6.96 as=13.92 pd=52.64 ps=105.28
+
+* common-mode sense, 83 kOhm per side
+xr1 outp s1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+* four 20.8 kOhm units, so that the output resistance follows the integrators' resistors
+xr2 s1 s2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xr3 s2 s3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xr4 s3 cms vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xr5 outn s5 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xr6 s5 s6 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xr7 s6 s7 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xr8 s7 cms vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+
+* sense bypass, so the sense resistance adds no pole inside the common-mode loop
+xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2 outn cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* common-mode amplifier
+xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long channel lowers the loop's crossover below the load gate's pole, wide for ctail headroom at ss_cold
+xm7 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm8 ctail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=84 L=2 nf=21 ad=12.18 as=12.18 pd=109.18 ps=109.18
+* 21 bias units, half of it in the diode at balance
+xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* power-down
+xm10 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm11 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm12 pg pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimate
+cw1 outp vssa 15f
+* wire load estimate
+cw2 outn vssa 15f
+* wire load estimate
+cw3 pg vssa 10f
+* wire load estimate
+cw4 tail vssa 10f
+.ends ota2

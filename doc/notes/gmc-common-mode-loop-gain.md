@@ -1,14 +1,7 @@
-# Transconductor common-mode loop never reaches unity gain
+# Transconductor common-mode loop never reached unity gain
 
-The stability bench (schematic) breaks the transconductor's common-mode loop between the diode node pg and the load gates, in every parallel gmc instance at once. Its loop gain never reaches 1, so it has no unity-gain crossing and no phase margin, and the bench fails the gmc1_cm_pm_deg and gmc2_cm_pm_deg rows:
+The first transconductor fed its load gates from a diode (xm11) that carried the current of its vcm-side sense device. The stability bench (schematic) broke the loop at the load gates and found that its gain never reached 1. The peak was -6.0 dB for the three gmc1 units and -9.9 dB for the two gmc2 units at tt, so the loop had no phase margin to judge, and it corrected only about a third of a common-mode error at the summing nodes.
 
-| Loop | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| gmc1 (three instances), peak loop gain | -6.0 dB | -6.9 dB | -5.7 dB |
-| gmc2 (two instances), peak loop gain | -9.9 dB | -10.7 dB | -9.5 dB |
+The cause is the topology. The diode and the loads are the same device at the same current, so the mirror adds no gain, and the loop gain is about N gm6 / G. Because the pair's own gm sets gc = x G, this is near x/2 times the ratio of the sense devices' gm/Id to the pair's, whatever the currents or mirror ratios.
 
-The peak is the low-frequency gain, and the magnitude only falls from there.
-
-The low gain is built into the topology. The diode xm11 and the loads xm4 and xm5 are the same device at the same current, so the mirror adds no gain. The loop gain is then about N gm6 / G, where N is the number of instances, gm6 the transconductance of one sense device (3.4 uS at 0.2 uA at tt) and G the common-mode conductance of one summing node (19.2 uS in the first integrator). Because the pair's own gm sets gc = x G, this reduces to about x/2 times the ratio of the sense devices' gm/Id to the pair's, near 0.5 for x = 0.85. Scaling currents or mirror ratios leaves it unchanged.
-
-A loop whose gain stays below 1 at every frequency can't oscillate, and this one keeps at least 5.7 dB of gain margin at every corner. It corrects only about a third of a common-mode error at the summing nodes, however. A phase margin can't be met by sizing. Either the common-mode amplifier gets more gain than its diode load xm11 allows, or the row is restated as a gain margin for a loop that never reaches unity gain.
+The common-mode amplifier is now a five-transistor stage. The sense devices on p and n feed a PMOS diode (xm11) that mirrors into the vcm side (xm17), and the high-impedance node pg drives the loads. A 0.5 pF PMOS gate capacitor (xm18) on pg makes it the dominant pole, well below the summing nodes' common-mode pole. The stability bench then gives 65.8, 65.4 and 67.2 deg for gmc1 and 77.4, 76.0 and 77.6 deg for gmc2 at tt, ss_cold and ff_hot (schematic).
