@@ -8,60 +8,61 @@ xd3 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 xd4 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input resistors, six units per side for 125 kOhm
-xra1 inp ra1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xra2 ra1 ra2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xra3 ra2 ra3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xra4 ra3 ra4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xra5 ra4 ra5 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xra6 ra5 sump vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrb1 inn rb1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrb2 rb1 rb2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrb3 rb2 rb3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrb5 rb4 rb5 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrb6 rb5 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+* 0.35 um wide, so the substrate capacitance of 417 kOhm adds no loop delay to the second DAC path
+xra1 inp ra1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xra2 ra1 ra2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xra3 ra2 ra3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xra4 ra3 ra4 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xra5 ra4 ra5 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xra6 ra5 sump vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrb1 inn rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrb2 rb1 rb2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrb3 rb2 rb3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrb5 rb4 rb5 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrb6 rb5 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 
 * feedback resistors, twenty units for 417 kOhm, c = 0.30
-xrc1 dacp rc1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc4 rc3 rc4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc5 rc4 rc5 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc6 rc5 rc6 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc7 rc6 rc7 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc8 rc7 rc8 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc9 rc8 rc9 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc10 rc9 rc10 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc11 rc10 rc11 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc12 rc11 rc12 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc13 rc12 rc13 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc14 rc13 rc14 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc15 rc14 rc15 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc16 rc15 rc16 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc17 rc16 rc17 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc18 rc17 rc18 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc19 rc18 rc19 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc20 rc19 sump vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd1 dacn rd1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd2 rd1 rd2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd4 rd3 rd4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd5 rd4 rd5 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd6 rd5 rd6 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd7 rd6 rd7 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd8 rd7 rd8 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd9 rd8 rd9 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd10 rd9 rd10 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd11 rd10 rd11 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd12 rd11 rd12 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd13 rd12 rd13 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd14 rd13 rd14 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd15 rd14 rd15 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd16 rd15 rd16 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd17 rd16 rd17 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd18 rd17 rd18 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd19 rd18 rd19 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd20 rd19 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrc1 dacp rc1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc4 rc3 rc4 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc5 rc4 rc5 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc6 rc5 rc6 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc7 rc6 rc7 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc8 rc7 rc8 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc9 rc8 rc9 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc10 rc9 rc10 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc11 rc10 rc11 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc12 rc11 rc12 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc13 rc12 rc13 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc14 rc13 rc14 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc15 rc14 rc15 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc16 rc15 rc16 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc17 rc16 rc17 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc18 rc17 rc18 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc19 rc18 rc19 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc20 rc19 sump vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd1 dacn rd1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd2 rd1 rd2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd4 rd3 rd4 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd5 rd4 rd5 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd6 rd5 rd6 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd7 rd6 rd7 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd8 rd7 rd8 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd9 rd8 rd9 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd10 rd9 rd10 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd11 rd10 rd11 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd12 rd11 rd12 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd13 rd12 rd13 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd14 rd13 rd14 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd15 rd14 rd15 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd16 rd15 rd16 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd17 rd16 rd17 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd18 rd17 rd18 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd19 rd18 rd19 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd20 rd19 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 
 * integrating capacitors, 0.5 pF per side for T2 = 62.5 ns
 xc1 sump outn sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
