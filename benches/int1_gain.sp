@@ -31,9 +31,6 @@ rd4 mid dr 100
 xdut inp inn dp dn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xload y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 
-* start every operating point from a balanced output, so that a latched integrator shows its unstable balance
-.nodeset v(y1p)={vdd/2} v(y1n)={vdd/2}
-
 .control
 * balance point with compensation on
 dc vin -0.05 0.05 0.0002

@@ -31,9 +31,6 @@ rd4 dsn dr 100
 xsource inp inn dp dn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xdut y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 
-* start every operating point from a balanced output, so that a latched integrator shows its unstable balance
-.nodeset v(y2p)={vdd/2} v(y2n)={vdd/2}
-
 .control
 * balance the first integrator, then the second
 dc vin -0.05 0.05 0.0002

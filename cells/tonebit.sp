@@ -1,12 +1,12 @@
 * tonebit
-.include ota1.sp
-.include ota2.sp
-.include gmc.sp
-.include integrator1.sp
-.include integrator2.sp
-.include bias.sp
-.include comparator.sp
-.include dac.sp
+.include ../cells/ota1.sp
+.include ../cells/ota2.sp
+.include ../cells/gmc.sp
+.include ../cells/integrator1.sp
+.include ../cells/integrator2.sp
+.include ../cells/bias.sp
+.include ../cells/comparator.sp
+.include ../cells/dac.sp
 
 .subckt tonebit inp inn clk pd rst gcen dout vdda vssa
 
