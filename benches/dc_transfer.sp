@@ -35,4 +35,5 @@ cdout dout 0 10f
 .options xtrtol=7
 .save v(pd)
 .tran 0.5n 55.5u 0 1n
+.meas tran pd_release when v(pd)={vdd/2} fall=1
 .end

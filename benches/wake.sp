@@ -46,6 +46,7 @@ let sum1 = (v(xdut.xint1.sump)+v(xdut.xint1.sumn))/2
 let sum2 = (v(xdut.xint2.sump)+v(xdut.xint2.sumn))/2
 let out1 = (v(xdut.y1p)+v(xdut.y1n))/2
 let out2 = (v(xdut.y2p)+v(xdut.y2n))/2
-wrdata wake.txt reference sum1 sum2 out1 out2
+wrdata wake_out.txt reference out1 out2
+wrdata wake_sum.txt sum1 sum2
 .endc
 .end

@@ -19,11 +19,17 @@ xr1 outp s1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 * four 20.8 kOhm units, so that the output resistance follows the integrators' resistors
 xr2 s1 s2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xr3 s2 s3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xr4 s3 cms vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xr4 s3 cmsp vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xr5 outn s5 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xr6 s5 s6 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xr7 s6 s7 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xr8 s7 cms vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xr8 s7 cmsn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+
+* sense switches, open in power-down so that no input current flows through the sense resistors
+xm13 cmsp pdb cms vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm14 cmsp pd cms vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm15 cmsn pdb cms vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm16 cmsn pd cms vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense bypass, so the sense resistance adds no pole inside the common-mode loop
 xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11

@@ -176,3 +176,39 @@ def test_command_fails_on_an_empty_span(tmp_path):
     with pytest.raises(SystemExit) as exit:
         settle.main([path, "--start", "2e-6", "--stop", "1e-6"])
     assert "empty" in str(exit.value.code)
+
+
+def rippled(period=31.25e-9, ripple=0.05):
+    # an exponential to 1.0 with a square ripple of 5% at the clock period
+    time = np.arange(0, 5e-6, 0.5e-9)
+    value = np.where(time < 1e-6, 0.0, 1.0 - np.exp(-(time - 1e-6) / TAU))
+    value = value + ripple * np.sign(np.sin(2 * np.pi * time / period))
+    return time, value
+
+
+def test_period_average_removes_a_clock_ripple():
+    time, value = rippled()
+    centres, means = settle.period_average(time, value, 1e-6, 31.25e-9)
+    assert np.all(np.diff(centres) == pytest.approx(31.25e-9))
+    assert means[-1] == pytest.approx(1.0, abs=0.002)
+    settled = settle.settle_time(centres, means, 1e-6)
+    assert settled == pytest.approx(TAU * np.log(100), abs=40e-9)
+
+
+def test_period_average_needs_whole_periods():
+    time, value = rippled()
+    with pytest.raises(ValueError, match="fewer than 3 periods"):
+        settle.period_average(time, value, 4.95e-6, 31.25e-9)
+    with pytest.raises(ValueError, match="positive"):
+        settle.period_average(time, value, 1e-6, 0)
+
+
+def test_command_averages_over_the_period(tmp_path, capsys):
+    time, value = rippled()
+    path = str(write_table(tmp_path / "wave.txt", [time, value]))
+    with pytest.raises(SystemExit):
+        settle.main([path, "--start", "1e-6"])
+    capsys.readouterr()
+    settle.main([path, "--start", "1e-6", "--period", "31.25e-9"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["settle_us"]) == pytest.approx(TAU * np.log(100) * 1e6, abs=0.04)

@@ -66,6 +66,22 @@ def settle_time(time, value, start, fraction=FRACTION, tail=TAIL):
     return float(time[last] + share * (time[last + 1] - time[last]) - start)
 
 
+def period_average(time, value, start, period, points=64):
+    """Mean of value over each whole period after start, placed at the middle of its period."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if period <= 0:
+        raise ValueError(f"the averaging period must be positive, not {period:g} s")
+    count = int(np.floor((time[-1] - start) / period))
+    if count < 3:
+        raise ValueError(f"the record holds fewer than 3 periods of {period:g} s after the start at {start:g} s")
+
+    # Resample each period evenly, since the simulator's steps are not
+    edges = start + period * np.arange(count + 1)
+    grid = edges[0] + (period / points) * (np.arange(count * points) + 0.5)
+    means = np.interp(grid, time, value).reshape(count, points).mean(axis=1)
+    return edges[:-1] + period / 2, means
+
+
 def worst_settle_time(waveforms, start, fraction=FRACTION, tail=TAIL):
     """The longest settling time over (name, time, value) signals, and the name of that signal."""
     waveforms = list(waveforms)
@@ -87,6 +103,7 @@ def main(argv=None):
                         help="start time in seconds, such as the pd release; once for all files or once for each file in turn")
     parser.add_argument("--stop", type=float, action="append",
                         help="end of the span to judge in seconds (default: the end of the record); once for all files or once for each")
+    parser.add_argument("--period", type=float, help="average each signal over whole periods of this length first, such as the clock period")
     parser.add_argument("--fraction", type=float, default=FRACTION, help=f"band around the final value (default {FRACTION})")
     parser.add_argument("--name", default="settle_us", help="name of the printed figure (default settle_us)")
     arguments = parser.parse_args(argv)
@@ -109,6 +126,8 @@ def main(argv=None):
             if stop <= start:
                 raise ValueError(f"{path}: the span from {start:g} s to {stop:g} s is empty")
             for name, time, value in read_waveforms(path):
+                if arguments.period:
+                    time, value = period_average(time, value, start, arguments.period)
                 kept = time <= stop
                 results.append((settle_time(time[kept], value[kept], start, arguments.fraction), f"{path} from {start:g} s: {name}"))
     except (RecordError, ValueError) as error:
