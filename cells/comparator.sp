@@ -109,8 +109,9 @@ Xsl_kan2 sl_kan pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * Drive q and qb
 Xout_qn q sb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the DAC gate logic
 Xout_qp q sb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the DAC gate logic
-Xout_qbn qb sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the DAC gate logic
-Xout_qbp qb sa vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the DAC gate logic
+* Take qb from q, so that the two can never rest low together when a slow decision leaves both halves of the flip-flop set
+Xout_qbn qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the DAC gate logic
+Xout_qbp qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the DAC gate logic
 
 * Wire loads
 Cw_cks cks vssa 3f $ wire load estimate

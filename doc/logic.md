@@ -57,7 +57,9 @@ The model line in logic.inc names the compiled logic through $ROOT, which signof
 
 Note that ngspice lowers the case of sim_args, so the project's path must be in lower case (signoff links the file into the run folder for this reason). A deck that includes logic.inc therefore runs only under signoff, not by hand. A missing build shows up as "Unable to open input file" and a mismatched port count in the log, which void the run.
 
-Note also that ngspice reduces trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present, which shortens the time steps. `set xtrtol=7` in the .spiceinit (the [spice] init key of the configuration) restores the usual value.
+Note also that ngspice reduces trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present, which shortens the time steps. The whole-circuit benches restore it with `.options xtrtol=7`.
+
+Note also that Icarus runs once per ngspice process, so a deck that includes logic.inc can hold only one transient analysis.
 
 ## Records
 
@@ -76,13 +78,13 @@ The tonebit package holds the measurements that the benches' scripts call. Each 
 |---|---|
 | `python3 -m tonebit.spectrum bits.txt [--skip 256] [--points 4096] [--plot spectrum.png]` | sndr_db, signal_dbfs, tone_bin |
 | `python3 -m tonebit.words words.txt --level 0.5` or `--levels L1 L2 ...` (one for each wake-up) `[--within 256]` | valid_words, first_valid_cycle, error_pct, worst_level |
-| `python3 -m tonebit.settle wave.txt ... --start T [--fraction 0.01]` | settle_us, and each signal's time as a comment line |
+| `python3 -m tonebit.settle wave.txt ... --start T [--stop T] [--period T] [--fraction 0.01]` | settle_us, and each signal's time on its own line |
 
 The spectrum uses a periodic Hann window on a coherent tone. Signal power is taken from the tone's bin and one bin on each side, and noise and distortion from every other bin from 1 up to the band edge (bin 32 for 4096 points at 32 MHz and 250 kHz). The window-weighted mean is removed first, so that a DC offset does not leak into bin 1. A full-scale sine reads 0 dBFS.
 
 The word error is the largest distance of a valid word from its input level, in % of full scale. With --within, only the words up to that cycle are judged, and a wake-up with none fails.
 
-The settling time runs from the start time until the signal last enters a band of the given fraction of its final value. The final value is the mean over the last 10% of the record after the start. A signal that is still outside the band at the end of the record fails.
+The settling time runs from the start time until the signal last enters a band of the given fraction of its final value. The final value is the mean over the last 10% of the span after the start. A signal that is still outside the band at the end of its span fails. --start and --stop can be given once for all files or once for each file in turn, so that one record with two wake-ups is judged as two spans. With --period, each signal is first averaged over whole periods from the start, which removes ripple at the clock rate.
 
 Run the tests with `python3 -m pytest -q tests` (or `make test`). They need numpy, matplotlib and pytest (requirements.txt).
 
