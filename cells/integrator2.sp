@@ -8,7 +8,7 @@ xd3 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 xd4 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input resistors, six units per side for 125 kOhm
-* 0.35 um wide, so the substrate capacitance of 417 kOhm adds no loop delay to the second DAC path
+* 0.35 um wide, so the substrate capacitance of the feedback resistors adds no loop delay to the second DAC path
 xra1 inp ra1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xra2 ra1 ra2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xra3 ra2 ra3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
@@ -22,7 +22,7 @@ xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrb5 rb4 rb5 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrb6 rb5 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 
-* feedback resistors, twenty units for 417 kOhm, c = 0.30
+* feedback resistors, seventeen units for 354 kOhm, c = 0.35, the best of 0.27 to 0.35 in the sine bench at tt
 xrc1 dacp rc1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
@@ -39,10 +39,7 @@ xrc13 rc12 rc13 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc14 rc13 rc14 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc15 rc14 rc15 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc16 rc15 rc16 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrc17 rc16 rc17 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrc18 rc17 rc18 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrc19 rc18 rc19 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrc20 rc19 sump vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc17 rc16 sump vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd1 dacn rd1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd2 rd1 rd2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
@@ -59,10 +56,7 @@ xrd13 rd12 rd13 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd14 rd13 rd14 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd15 rd14 rd15 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd16 rd15 rd16 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrd17 rd16 rd17 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrd18 rd17 rd18 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrd19 rd18 rd19 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrd20 rd19 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd17 rd16 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 
 * integrating capacitors, 0.5 pF per side for T2 = 62.5 ns
 xc1 sump outn sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
@@ -78,7 +72,7 @@ xs4 outp pd sumn vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=
 * amplifier
 xota sump sumn outp outn vcm ibias pd vdda vssa ota2
 
-* leak compensation, one unit against G2(0) of about 9 uS, where OTA1's output resistance is in series with R2
+* leak compensation, one unit against G2(0) of about 9.5 uS, where OTA1's output resistance is in series with R2
 xgmc1 sump sumn vcm ibias gcen vdda vssa gmc
 
 * wire load estimate
