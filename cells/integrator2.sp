@@ -22,7 +22,8 @@ xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrb5 rb4 rb5 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrb6 rb5 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 
-* feedback resistors, seventeen units for 354 kOhm, c = 0.35, the best of 0.27 to 0.35 in the sine bench at tt
+* feedback resistors, seventeen units for 354 kOhm, c = 0.35
+* c of 0.27, 0.30, 0.33 and 0.35 gave 65.0, 62.8, 67.4 and 66.2 dB in the sine bench at tt, and 0.35 is kept for the longer loop delay at ss_cold
 xrc1 dacp rc1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
