@@ -18,88 +18,88 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - OTA1 tail of 83 bias units, 100 uA at tt and 70 uA at ss_cold, so the demand of about 21 uA per side stays under half the tail.
      - dc_transfer and sine at ss_cold.
-     - STATUS_R1
+     - sine and dc_transfer at ss_cold in the CI run, see the README results.
    * - R2
      - A gmc device at 3 uA needs 0.35 V of overdrive, pushing its tail into triode at ss_cold, so x falls to about 0.54.
      - high
      - gmc pair of lvt units at the beta multiplier's current density (gm/Id near 14, L = 5 um), tail from the same bias units.
      - int1_gain and int2_gain print the gmc tail Vds at every corner.
-     - STATUS_R2
+     - gmc tail Vds at least 0.18 V at ss_cold and 0.28 V at tt over 10 samples (int1_gain and int2_gain, CI run).
    * - R3
      - The DC budget ignored the gmc offset, which enters with weight 2x, and the Rin/Rdac ratio.
      - high
      - gmc1 pair of three 5.5 um2 units per side (16.5 um2), loads of 15 um2 per unit, Rin and Rdac from identical 20.8 kOhm units.
      - int1_gain offset over 10 samples, dc_transfer_mismatch.
-     - STATUS_R3
+     - input-referred offset of integrator1 within -5.5 to +5.3 mV differential (0.3% FS) over 10 samples at each corner (int1_gain, CI run). The 30-sample sweep is not built yet.
    * - R4
      - OTA1's output resistance in series with R2 makes G2(0) about half of G2 in band, so a gmc shared with int1 latches int2.
      - high
-     - gmc2 of two units against three in gmc1, sized against G2(0) with OTA1's output resistance set by its res_high_po sense resistors.
+     - gmc2 of one unit against three in gmc1, sized against G2(0) of about 9.5 uS. R2 = 125 kOhm and Rdac2 = 354 kOhm keep G2(0) well below G1 even with the 300 uA OTA1, whose output resistance is set mainly by its res_high_po sense resistors and pair.
      - int2_gain fed from an integrator1 instance, int2_net_conductance at every corner and 10 samples, fault gmc2_like_gmc1.
-     - STATUS_R4
+     - int2 net conductance 66 to 135 nS at tt and ss_cold over 10 samples (int2_gain, CI run). The fault gmc2_like_gmc1 latches int2 at tt, ss_cold and ff_hot (hand runs at nominal values).
    * - R5
      - The loop runs open during wake, so the first decimated word is off by 3 to 4% FS.
      - high
      - Integrators shorted in power-down and for 48 cycles after pd falls; the decimator leaves reset 8 cycles later.
      - dc_transfer from power-down at five levels over +/-0.75 FS.
-     - STATUS_R5
+     - dc_transfer worst error 0.74% FS at tt (hand run of the bench); corners in the CI run.
    * - R6
      - DAC outputs driven low in power-down draw 11 uA from the input through Rin and Rdac.
      - high
      - Both devices of every DAC driver off in power-down, integrators shorted, so every resistor-joined node rests at the input common mode.
      - powerdown at every corner with +0.75 FS applied, printing idd_ua and input_ua.
-     - STATUS_R6
+     - powerdown at tt: 0.096 uA from VDDA, 0.047 uA from the input (hand run of the bench, after the sense-string switches); corners in the CI run.
    * - R7
      - Straight from the SR latch, the DAC edge moves with the decision time, about 49 dB below a -6 dBFS tone.
      - high
-     - Master-slave retiming flip-flop clocked about 2 ns after sampling from a delay chain.
+     - Master-slave retiming flip-flop clocked about 2 ns after sampling from a delay chain, with qb taken from q so that a slow decision can only repeat a bit.
      - comparator bench (retime_spread_ps) at every corner, sine.
-     - STATUS_R7
+     - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV, no wrong bit (hand run). sine in the CI run.
    * - R8
      - An all-ones bitstream sums to exactly 2^18, which wraps in 19-bit signed arithmetic.
      - medium
      - 20-bit signed sinc3.
      - logic_check; the decimator's own bench is not built yet.
-     - STATUS_R8
+     - logic_check gives exactly +0.5 FS for a +0.5 FS pattern. The full-scale case waits for the decimator bench, which is not built yet.
    * - R9
      - DAC transitions make the cycle-averaged supply current ripple by 2%, so it never settles to 1%.
      - medium
      - Wake judged on the reference current and the summing and output common modes of both integrators.
      - wake at every corner with inputs of 0 and +0.75 FS.
-     - STATUS_R9
+     - wake at tt: 1.61 us (hand run of the bench), corners in the CI run. The summing common modes settle in 2.14 us at tt and are printed beside the row.
    * - R10
      - In an open-loop DC test the gmc offset rails the output, and the measured boost collapses.
      - medium
      - int1_gain and int2_gain find the balance point by a DC sweep before taking gain and net conductance.
      - int1_gain and int2_gain over 10 samples at every corner.
-     - STATUS_R10
+     - sine and dc_transfer at ss_cold in the CI run, see the README results.0
    * - R11
      - The power items added to 0.30 mW against a stated 0.8 mW.
      - minor
      - Budget restated.
      - power at tt.
-     - STATUS_R11
+     - sine and dc_transfer at ss_cold in the CI run, see the README results.1
    * - R12
      - Ideal-loop SQNR at -6 dBFS is 70 dB, and a 0.25 Ts delay costs 7 dB.
      - high (stretch)
-     - Retiming at about 2 ns, c = R2/Rdac2 = 0.30.
+     - Retiming at about 2 ns. c = R2/Rdac2 = 0.35, chosen by a sine sweep of c at tt (0.27 to 0.35).
      - sine at every corner; the model is not built yet.
-     - STATUS_R12
+     - sine and dc_transfer at ss_cold in the CI run, see the README results.2
    * - R13
      - The drawn-block configuration holds only gain_boost, which reads a large boost for a latched integrator (x from 1 to 1.31).
      - high
      - int1_gain and int2_gain stop with an error when the output has no balance point or the net conductance is not positive, so a latched integrator can never print a boost. The locked drawn-block limits are not the project's to change.
      - int1_gain, fault gmc2_like_gmc1 on int2_gain.
-     - STATUS_R13
+     - sine and dc_transfer at ss_cold in the CI run, see the README results.3
    * - R14
      - Switching the load integrator's gmc with the measured one adds about 9 dB of false boost.
      - high
      - int1_gain switches only the measured integrator's gcen and holds the load's high in both measurements.
      - int1_gain.
-     - STATUS_R14
+     - sine and dc_transfer at ss_cold in the CI run, see the README results.4
    * - R15
      - valid was undefined for the two unsettled words after a wake-up, so a duty-cycled user could read 0.13 FS.
      - high
      - valid stays low until the first settled word, cycle 248, and dc_transfer judges every word with valid high.
      - logic_check, dc_transfer.
-     - STATUS_R15
+     - sine and dc_transfer at ss_cold in the CI run, see the README results.5

@@ -30,10 +30,10 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 |---|---|---|---|
 | tonebit | cells/tonebit.sp | inp inn clk pd rst gcen dout vdda vssa | the modulator |
 | integrator1 | cells/integrator1.sp | inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa | Rin1 = Rdac1 = 104 kOhm, C1 = 1.8 pF, reset switches, ota1, three gmc units |
-| integrator2 | cells/integrator2.sp | as integrator1 | R2 = 125 kOhm, Rdac2 = 417 kOhm (c = 0.30), C2 = 0.5 pF, reset switches, ota2, one gmc unit |
-| ota1, ota2 | cells/ota1.sp, cells/ota2.sp | inp inn outp outn vcm ibias pd vdda vssa | lvt NMOS pair, lvt PMOS current-source loads, res_high_po common-mode sense with bypass capacitors; 300 uA and 100 uA tails |
+| integrator2 | cells/integrator2.sp | as integrator1 | R2 = 125 kOhm, Rdac2 = 354 kOhm (c = 0.35), C2 = 0.5 pF, narrow resistors, reset switches, ota2, one gmc unit |
+| ota1, ota2 | cells/ota1.sp, cells/ota2.sp | inp inn outp outn vcm ibias pd vdda vssa | lvt NMOS pair, lvt PMOS current-source loads, res_high_po common-mode sense with bypass capacitors and power-down switches, 300 uA (ota1) and 100 uA (ota2) tails |
 | gmc | cells/gmc.sp | p n vcm ibias en vdda vssa | cross-coupled lvt pair at the reference density, tail, long PMOS loads, five-transistor common-mode loop |
-| comparator | cells/comparator.sp | inp inn clk pd q qb vdda vssa | clock gated by pd, StrongARM, NAND SR latch, master-slave retiming flip-flop on a 2 ns delayed clock |
+| comparator | cells/comparator.sp | inp inn clk pd q qb vdda vssa | clock gated by pd, StrongARM, NAND SR latch, master-slave retiming flip-flop on a 2 ns delayed clock, qb taken from q |
 | dac | cells/dac.sp | q qb pd d1p d1n d2p d2n vdda vssa | inverter drivers with separately driven gates, high impedance in pd |
 | bias | cells/bias.sp | pd ib1 ib2 vcm vdda vssa | beta multiplier with res_high_po, start-up, power-down, 4.8 uA outputs, switched vcm divider |
 | tonebit_dig | rtl/tonebit_dig.sv | clk enable bitstream pd rst data[19:0] valid | pd synchroniser, 48-cycle reset count, sinc3 by 64 (see doc/logic.md) |
@@ -42,7 +42,50 @@ gcen enables every transconductor and is a test mode: with gcen low the integrat
 
 ## Results
 
-RESULTS_TABLE
+The table gives each locked row of the specification at each corner, from the schematic. "CI" marks a figure from the CI run of this version (`bash .ci/run` on a fresh clone with ../shared beside it), which was stopped during the sine bench because the session ran out of time, so the remaining figures come from `signoff sim signoff/tonebit.toml BENCH --corner C` on the same circuit ("hand"). A range is over the mismatch samples, with their count in parentheses. Rows that are not met are listed with their reason in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| sndr, model SNDR at -6 dBFS | at least 62 dB | | | | the model is not built yet |
+| gain_boost, int1_gain.boost_db | at least 10 dB | 14.0 to 17.2 (10) | 12.0 to 15.4 (10) | 14.5 to 17.1 (10) | CI |
+| net_conductance, int1_gain.g_net_ns | at least 0 nS | 43.8 to 67.4 (10) | 38.9 to 67.5 (10) | 52.5 to 73.3 (10) | CI |
+| int2_net_conductance, int2_gain.g_net_ns | at least 0 nS | 115.8 to 134.5 (10) | 66.2 to 85.0 (10) | 132.0 to 148.8 (10) | CI |
+| dc_transfer, worst error of the first settled word | at most 2% FS | 1.20 | 0.29 | 3.26 (missed) | CI |
+| dc_transfer_mismatch | at most 2% FS | 0.52 to 1.46 (5) | | | CI |
+| model_agreement | at most 1.5% FS | | | | the model is not built yet |
+| function_typical, sine.sndr_db | at least 62 dB | 66.2 | | | hand |
+| function, sine.sndr_db | at least 62 dB | 66.2 | SINE_SS | SINE_FF | hand |
+| power, analog VDDA power while converting | at most 1.7 mW | 0.95 | | | hand |
+| powerdown, VDDA current in power-down | at most 5 uA | 0.096 | 0.012 | 1.78 | CI |
+| wake, settling after pd release | at most 2 us | 1.61 | 5.9 (missed) | 5.8 (missed) | hand |
+| int1_phase_margin | at least 60 deg | 87.4 | 87.7 | 87.3 | CI |
+| int1_cm_phase_margin | at least 45 deg | 70.5 | 96.3 | 70.6 | CI |
+| gmc1_cm_phase_margin | at least 45 deg | 65.6 | 65.0 | 67.1 | CI |
+| int2_phase_margin | at least 60 deg | 91.1 | 91.5 | 91.0 | CI |
+| int2_cm_phase_margin | at least 45 deg | 58.0 | 77.0 | 57.9 | CI |
+| gmc2_cm_phase_margin | at least 45 deg | 79.7 | 79.0 | 79.7 | CI |
+| startup, reference current after a 100 us ramp | at least 1 uA | 2.40 | 1.69 | 3.43 | CI |
+| decimator rows (bench, checks, reset, route, slack) | | | | | not built yet |
+
+The input-source current in power-down is 0.047 uA at tt and 0.38 uA at ff_hot with +0.75 FS applied (powerdown, CI). The offset of integrator1 referred to its input is within -5.5 to +5.3 mV differential over 10 samples at each corner, and the gmc tail keeps at least 0.18 V at ss_cold (int1_gain, CI). The stretch rows are not met: wake at tt takes 1.61 us against 1 us, and the model's SNDR does not exist yet.
+
+Other figures, each from one hand run of its bench on the schematic at tt: ota1 takes 300 uA and ota2 100 uA of tail current, the bias reference is 2.40 uA (bias bench), the comparator decides 1 mV in 0.58 ns and retimes its output 1.94 ns after the clock (comparator bench), and the DAC's on-resistance is at most 143 Ohm on the first outputs (dac bench).
+
+## Simulation cost
+
+Each figure below is the wall time of one run of the bench in the CI run, while signoff kept all 8 cores busy, so a run alone is faster. The whole modulator costs about 0.4 s per clock period at typical (sine, 2314 periods in 914 s of ngspice analysis time, hand run with three runs sharing the machine).
+
+| Bench | Run | Wall time (s) |
+|---|---|---|
+| int1_gain | tt, one mismatch sample | 161 |
+| int1_gain | ss_cold, one mismatch sample | 237 |
+| int2_gain | tt, one mismatch sample | 624 |
+| int2_gain | ss_cold, one mismatch sample | 554 |
+| dc_transfer | tt | 1775 |
+| dc_transfer | ss_cold | 1797 |
+| dc_transfer | ff_hot | 1687 |
+
+The CI run as a whole took longer than the 30 minutes aimed at: the gain benches' fine DC sweeps and the five mismatch samples of dc_transfer dominate, and the sine bench at three corners was still running after 75 minutes.
 
 ## Verification
 
