@@ -16,9 +16,9 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R1
      - At +0.75 FS with the DAC opposing, a 48 uA OTA1 tail leaves the first summing node no virtual ground at ss_cold, where the constant-gm bias falls to about 0.7 of typical.
      - high
-     - OTA1 tail of 83 bias units, 100 uA at tt and 70 uA at ss_cold, so the demand of about 21 uA per side stays under half the tail.
+     - OTA1 tail of 249 bias units, 300 uA at tt and about 210 uA at ss_cold, so the demand of about 21 uA per side stays far under half the tail. The tail was first 100 uA, and was tripled for the linearity of the summing node (doc/notes).
      - dc_transfer and sine at ss_cold.
-     - sine and dc_transfer at ss_cold in the CI run, see the README results.
+     - dc_transfer at ss_cold: worst error 0.29% FS (CI run). sine at ss_cold: see the README results.
    * - R2
      - A gmc device at 3 uA needs 0.35 V of overdrive, pushing its tail into triode at ss_cold, so x falls to about 0.54.
      - high
@@ -30,76 +30,76 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - gmc1 pair of three 5.5 um2 units per side (16.5 um2), loads of 15 um2 per unit, Rin and Rdac from identical 20.8 kOhm units.
      - int1_gain offset over 10 samples, dc_transfer_mismatch.
-     - input-referred offset of integrator1 within -5.5 to +5.3 mV differential (0.3% FS) over 10 samples at each corner (int1_gain, CI run). The 30-sample sweep is not built yet.
+     - offset of integrator1 referred to its input within -5.5 to +5.3 mV differential (0.3% FS) over 10 samples at each corner (int1_gain, CI run). The 30-sample sweep is not built yet.
    * - R4
      - OTA1's output resistance in series with R2 makes G2(0) about half of G2 in band, so a gmc shared with int1 latches int2.
      - high
      - gmc2 of one unit against three in gmc1, sized against G2(0) of about 9.5 uS. R2 = 125 kOhm and Rdac2 = 354 kOhm keep G2(0) well below G1 even with the 300 uA OTA1, whose output resistance is set mainly by its res_high_po sense resistors and pair.
      - int2_gain fed from an integrator1 instance, int2_net_conductance at every corner and 10 samples, fault gmc2_like_gmc1.
-     - int2 net conductance 66 to 135 nS at tt and ss_cold over 10 samples (int2_gain, CI run). The fault gmc2_like_gmc1 latches int2 at tt, ss_cold and ff_hot (hand runs at nominal values).
+     - int2 net conductance 66 to 149 nS over 10 samples at each corner (int2_gain, CI run). The fault gmc2_like_gmc1 latches int2 at tt, ss_cold and ff_hot (hand runs at nominal values).
    * - R5
      - The loop runs open during wake, so the first decimated word is off by 3 to 4% FS.
      - high
      - Integrators shorted in power-down and for 48 cycles after pd falls; the decimator leaves reset 8 cycles later.
      - dc_transfer from power-down at five levels over +/-0.75 FS.
-     - dc_transfer worst error 0.74% FS at tt (hand run of the bench); corners in the CI run.
+     - dc_transfer worst error 1.20% FS at tt and 0.29% at ss_cold, and 0.52 to 1.46% over 5 samples at tt, but 3.26% at ff_hot for +0.75 FS, so the row is open (CI run).
    * - R6
      - DAC outputs driven low in power-down draw 11 uA from the input through Rin and Rdac.
      - high
      - Both devices of every DAC driver off in power-down, integrators shorted, so every resistor-joined node rests at the input common mode.
      - powerdown at every corner with +0.75 FS applied, printing idd_ua and input_ua.
-     - powerdown at tt: 0.096 uA from VDDA, 0.047 uA from the input (hand run of the bench, after the sense-string switches); corners in the CI run.
+     - powerdown: 0.096, 0.012 and 1.78 uA from VDDA and 0.047, 0.0003 and 0.38 uA from the input at tt, ss_cold and ff_hot (CI run), after the sense strings were given power-down switches.
    * - R7
      - Straight from the SR latch, the DAC edge moves with the decision time, about 49 dB below a -6 dBFS tone.
      - high
      - Master-slave retiming flip-flop clocked about 2 ns after sampling from a delay chain, with qb taken from q so that a slow decision can only repeat a bit.
      - comparator bench (retime_spread_ps) at every corner, sine.
-     - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV, no wrong bit (hand run). sine in the CI run.
+     - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV and no wrong bit (hand run). sine: see the README results.
    * - R8
      - An all-ones bitstream sums to exactly 2^18, which wraps in 19-bit signed arithmetic.
      - medium
      - 20-bit signed sinc3.
      - logic_check; the decimator's own bench is not built yet.
-     - logic_check gives exactly +0.5 FS for a +0.5 FS pattern. The full-scale case waits for the decimator bench, which is not built yet.
+     - logic_check gives exactly +0.5 FS for a +0.5 FS pattern (hand run). The full-scale case waits for the decimator bench, which is not built yet.
    * - R9
      - DAC transitions make the cycle-averaged supply current ripple by 2%, so it never settles to 1%.
      - medium
      - Wake judged on the reference current and the summing and output common modes of both integrators.
      - wake at every corner with inputs of 0 and +0.75 FS.
-     - wake at tt: 1.61 us (hand run of the bench), corners in the CI run. The summing common modes settle in 2.14 us at tt and are printed beside the row.
+     - wake: 1.61 us at tt, but the output common modes do not settle to 1% at ss_cold and ff_hot, so the row is open (hand runs). The summing common modes settle in 2.14 us at tt and are printed beside the row.
    * - R10
      - In an open-loop DC test the gmc offset rails the output, and the measured boost collapses.
      - medium
      - int1_gain and int2_gain find the balance point by a DC sweep before taking gain and net conductance.
      - int1_gain and int2_gain over 10 samples at every corner.
-     - sine and dc_transfer at ss_cold in the CI run, see the README results.0
+     - met: all 60 samples found their balance point (int1_gain and int2_gain, CI run).
    * - R11
      - The power items added to 0.30 mW against a stated 0.8 mW.
      - minor
      - Budget restated.
      - power at tt.
-     - sine and dc_transfer at ss_cold in the CI run, see the README results.1
+     - power at tt: 0.95 mW against the 1.7 mW limit (hand run). The 300 uA OTA1 puts it above the 0.8 mW design cap.
    * - R12
      - Ideal-loop SQNR at -6 dBFS is 70 dB, and a 0.25 Ts delay costs 7 dB.
      - high (stretch)
      - Retiming at about 2 ns. c = R2/Rdac2 = 0.35, chosen by a sine sweep of c at tt (0.27 to 0.35).
      - sine at every corner; the model is not built yet.
-     - sine and dc_transfer at ss_cold in the CI run, see the README results.2
+     - sine at tt: 66.2 dB with c = 0.35 (hand run). The model, which sets c finally, is not built yet.
    * - R13
      - The drawn-block configuration holds only gain_boost, which reads a large boost for a latched integrator (x from 1 to 1.31).
      - high
      - int1_gain and int2_gain stop with an error when the output has no balance point or the net conductance is not positive, so a latched integrator can never print a boost. The locked drawn-block limits are not the project's to change.
      - int1_gain, fault gmc2_like_gmc1 on int2_gain.
-     - sine and dc_transfer at ss_cold in the CI run, see the README results.3
+     - the gmc2 fault makes int2_gain report a latch at tt, ss_cold and ff_hot (hand runs). A row on net conductance in the drawn-block limits is for the owner of the locked limits, and the layout is not drawn yet.
    * - R14
      - Switching the load integrator's gmc with the measured one adds about 9 dB of false boost.
      - high
      - int1_gain switches only the measured integrator's gcen and holds the load's high in both measurements.
      - int1_gain.
-     - sine and dc_transfer at ss_cold in the CI run, see the README results.4
+     - met: int1_gain drives the two gcen pins from separate sources and holds the load high in both measurements.
    * - R15
      - valid was undefined for the two unsettled words after a wake-up, so a duty-cycled user could read 0.13 FS.
      - high
      - valid stays low until the first settled word, cycle 248, and dc_transfer judges every word with valid high.
      - logic_check, dc_transfer.
-     - sine and dc_transfer at ss_cold in the CI run, see the README results.5
+     - logic_check, run by hand at tt, ss_cold and ff_hot: the first valid word lands at cycle 248 in both wake-ups, and dc_transfer judges every valid word. The check in the decimator bench waits for that bench.
