@@ -2,7 +2,7 @@
 
 tonebit is a second-order, single-bit, continuous-time delta-sigma modulator for the rail and load-current telemetry of a power-management chip on SKY130. It converts a differential input in a 250 kHz band at a 32 MHz clock (oversampling ratio 64), and a sinc3 decimator by 64 turns its bitstream into 20-bit words at 500 kS/s. Full scale (FS) is the swing of the inverter DACs, which run from VDDA, so the converter is ratiometric and every input is stated as a fraction of full scale.
 
-Both RC integrators use single-stage OTAs of about 30 dB DC gain. Each carries a compensating transconductor (gmc), a cross-coupled pair on the summing nodes with its own common-mode feedback, that returns a current opposite to the summing node's conductance G and so cancels the leak that the low gain causes. The integrator's DC gain rises by G/(G - gc), and the net output conductance (G - gc)/A stays positive as long as gc < G. The ratio x = gc/G is set by construction: the gmc units run at the current density of the beta-multiplier reference, whose resistor is the same res_high_po as the integrators' resistors, so gc follows 1/R over process and temperature.
+Both RC integrators use single-stage OTAs of only 30 to 35 dB DC gain in their loaded integrators. Each carries a compensating transconductor (gmc), a cross-coupled pair on the summing nodes with its own common-mode feedback, that returns a current opposite to the summing node's conductance G and so cancels the leak that the low gain causes. The integrator's DC gain rises by G/(G - gc), and the net output conductance (G - gc)/A stays positive as long as gc < G. The ratio x = gc/G is set by construction: the gmc units run at the current density of the beta-multiplier reference, whose resistor is the same res_high_po as the integrators' resistors, so gc follows 1/R over process and temperature.
 
 ```
           Rin1          C1 (rst, pd short)   R2            C2 (rst, pd short)
