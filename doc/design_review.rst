@@ -18,7 +18,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - OTA1 tail of 249 bias units, 300 uA at tt and about 210 uA at ss_cold, so the demand of about 21 uA per side stays far under half the tail. The tail was first 100 uA, and was tripled for the linearity of the summing node (doc/notes).
      - dc_transfer and sine at ss_cold.
-     - dc_transfer at ss_cold: worst error 0.29% FS (CI run). sine at ss_cold: see the README results.
+     - dc_transfer at ss_cold: worst error 0.29% FS (CI run). sine at ss_cold: 64.3 dB (hand run).
    * - R2
      - A gmc device at 3 uA needs 0.35 V of overdrive, pushing its tail into triode at ss_cold, so x falls to about 0.54.
      - high
@@ -54,7 +54,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - Master-slave retiming flip-flop clocked about 2 ns after sampling from a delay chain, with qb taken from q so that a slow decision can only repeat a bit.
      - comparator bench (retime_spread_ps) at every corner, sine.
-     - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV and no wrong bit (hand run). sine: see the README results.
+     - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV and no wrong bit (hand run). sine: 66.2, 64.3 and 66.2 dB at tt, ss_cold and ff_hot (hand runs).
    * - R8
      - An all-ones bitstream sums to exactly 2^18, which wraps in 19-bit signed arithmetic.
      - medium

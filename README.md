@@ -54,7 +54,7 @@ The table gives each locked row of the specification at each corner, from the sc
 | dc_transfer_mismatch | at most 2% FS | 0.52 to 1.46 (5) | | | CI |
 | model_agreement | at most 1.5% FS | | | | the model is not built yet |
 | function_typical, sine.sndr_db | at least 62 dB | 66.2 | | | hand |
-| function, sine.sndr_db | at least 62 dB | 66.2 | SINE_SS | SINE_FF | hand |
+| function, sine.sndr_db | at least 62 dB | 66.2 | 64.3 | 66.2 | hand |
 | power, analog VDDA power while converting | at most 1.7 mW | 0.95 | | | hand |
 | powerdown, VDDA current in power-down | at most 5 uA | 0.096 | 0.012 | 1.78 | CI |
 | wake, settling after pd release | at most 2 us | 1.61 | 5.9 (missed) | 5.8 (missed) | hand |
