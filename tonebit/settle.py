@@ -96,6 +96,15 @@ def worst_settle_time(waveforms, start, fraction=FRACTION, tail=TAIL):
     return max(times, key=lambda pair: pair[0])
 
 
+def _per_file(values, files, what):
+    """One value for each file, from one value for all of them or one for each."""
+    if len(values) == 1:
+        return values * len(files)
+    if len(values) != len(files):
+        sys.exit(f"error: {len(values)} {what} times for {len(files)} files; give one, or one for each file")
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tonebit.settle", description="settling time of ngspice wrdata waveforms")
     parser.add_argument("files", nargs="+", help="wrdata files")
@@ -108,16 +117,8 @@ def main(argv=None):
     parser.add_argument("--name", default="settle_us", help="name of the printed figure (default settle_us)")
     arguments = parser.parse_args(argv)
 
-    starts = arguments.start
-    if len(starts) == 1:
-        starts = starts * len(arguments.files)
-    if len(starts) != len(arguments.files):
-        sys.exit(f"error: {len(starts)} start times for {len(arguments.files)} files; give one, or one for each file")
-    stops = arguments.stop or [math.inf]
-    if len(stops) == 1:
-        stops = stops * len(arguments.files)
-    if len(stops) != len(arguments.files):
-        sys.exit(f"error: {len(stops)} stop times for {len(arguments.files)} files; give one, or one for each file")
+    starts = _per_file(arguments.start, arguments.files, "start")
+    stops = _per_file(arguments.stop or [math.inf], arguments.files, "stop")
 
     # Judge each file from its own start
     results = []
@@ -126,10 +127,11 @@ def main(argv=None):
             if stop <= start:
                 raise ValueError(f"{path}: the span from {start:g} s to {stop:g} s is empty")
             for name, time, value in read_waveforms(path):
+                kept = time <= stop
+                time, value = time[kept], value[kept]
                 if arguments.period:
                     time, value = period_average(time, value, start, arguments.period)
-                kept = time <= stop
-                results.append((settle_time(time[kept], value[kept], start, arguments.fraction), f"{path} from {start:g} s: {name}"))
+                results.append((settle_time(time, value, start, arguments.fraction), f"{path} from {start:g} s: {name}"))
     except (RecordError, ValueError) as error:
         sys.exit(f"error: {error}")
 
