@@ -32,8 +32,13 @@ xdut inp inn dp dn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xload y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 
 .control
-* balance point with compensation on
-dc vin -0.05 0.05 0.0002
+* balance point with compensation on: a coarse sweep, then a fine one around its crossing. The kit runs in
+* ngspice's HSPICE mode, where every sweep point starts with gmin stepping, so each point costs about 70 ms.
+dc vin -0.05 0.05 0.005
+meas dc coarse when v(y1p)=v(y1n)
+let lo = coarse - 0.005
+let hi = coarse + 0.005
+dc vin $&lo $&hi 0.00025
 meas dc offset when v(y1p)=v(y1n)
 let offset_mv = 1e3*offset
 set offset_mv = $&offset_mv
@@ -64,7 +69,11 @@ set t4 = $&t
 
 * balance point with compensation off
 alter vgc1 dc = 0
-dc vin -0.05 0.05 0.0002
+dc vin -0.05 0.05 0.005
+meas dc coarse_off when v(y1p)=v(y1n)
+let lo = coarse_off - 0.005
+let hi = coarse_off + 0.005
+dc vin $&lo $&hi 0.00025
 meas dc offset_off when v(y1p)=v(y1n)
 alter vin dc = offset_off
 tf v(y1p,y1n) vdac

@@ -32,11 +32,21 @@ xsource inp inn dp dn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xdut y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 
 .control
-* balance the first integrator, then the second
-dc vin -0.05 0.05 0.0002
+* balance the first integrator, then the second, each with a coarse sweep and a fine one around its crossing.
+* The kit runs in ngspice's HSPICE mode, where every sweep point starts with gmin stepping, so each point costs
+* about 70 ms.
+dc vin -0.05 0.05 0.005
+meas dc coarse1 when v(y1p)=v(y1n)
+let lo = coarse1 - 0.005
+let hi = coarse1 + 0.005
+dc vin $&lo $&hi 0.00025
 meas dc offset1 when v(y1p)=v(y1n)
 alter vin dc = offset1
-dc vdac -0.2 0.2 0.0005
+dc vdac -0.2 0.2 0.02
+meas dc coarse when v(y2p)=v(y2n)
+let lo = coarse - 0.02
+let hi = coarse + 0.02
+dc vdac $&lo $&hi 0.001
 meas dc offset when v(y2p)=v(y2n)
 let offset_mv = 1e3*offset
 set offset_mv = $&offset_mv
@@ -64,7 +74,11 @@ set t3 = $&t
 
 * repeat with this integrator's compensation off
 alter vgc2 dc = 0
-dc vdac -0.2 0.2 0.0005
+dc vdac -0.2 0.2 0.02
+meas dc coarse_off when v(y2p)=v(y2n)
+let lo = coarse_off - 0.02
+let hi = coarse_off + 0.02
+dc vdac $&lo $&hi 0.001
 meas dc offset_off when v(y2p)=v(y2n)
 alter vdac dc = offset_off
 tf v(y2p,y2n) vdac
