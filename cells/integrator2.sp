@@ -59,9 +59,11 @@ xrd15 rd14 rd15 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd16 rd15 rd16 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd17 rd16 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 
-* integrating capacitors, 0.5 pF per side for T2 = 62.5 ns
-xc1 sump outn sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
-xc2 sumn outp sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
+* integrating capacitors, 1 pF per side for T2 = 125 ns. Every path into this last integrator scales with 1/C2,
+* so its size leaves the single-bit loop unchanged and sets only the output swing: 1 pF keeps y2 inside the
+* OTA's range at +-0.75 FS with the low resistors and capacitors of ff_hot
+xc1 sump outn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xc2 sumn outp sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * reset switches
 xs1 outn rst sump vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -25,11 +25,13 @@ xr6 s5 s6 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xr7 s6 s7 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xr8 s7 cmsn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 
-* sense switches, open in power-down so that no input current flows through the sense resistors
-xm13 cmsp pdb cms vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14 cmsp pd cms vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm15 cmsn pdb cms vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm16 cmsn pd cms vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sense switches, open in power-down so that no input current flows through the sense resistors. They sit at
+* mid-rail, where a transmission gate is weakest: lvt devices this wide stay below 1.4 kOhm there at ss_cold
+* (1.7% of a sense side), so the sense stays a linear average of the outputs
+xm13 cmsp pdb cms vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm14 cmsp pd cms vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm15 cmsn pdb cms vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm16 cmsn pd cms vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * sense bypass, so the sense resistance adds no pole inside the common-mode loop
 xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
