@@ -33,9 +33,11 @@ xm14 cmsp pd cms vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd
 xm15 cmsn pdb cms vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm16 cmsn pd cms vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* sense bypass, so the sense resistance adds no pole inside the common-mode loop
-xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc2 outn cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* sense bypass, so the sense resistance adds no pole inside the common-mode loop. 0.5 pF per side against
+* the gate and switch capacitance at cms keeps the sense's pole-zero pair below the loop's 8 MHz crossover:
+* 0.24 pF left 51 deg of common-mode margin at ff_hot, 0.5 pF gives 64 deg
+xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc2 outn cms sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * common-mode amplifier
 xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=8 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
