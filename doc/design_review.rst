@@ -18,43 +18,43 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - OTA1 tail of 249 bias units, 300 uA at tt and about 210 uA at ss_cold, so the demand of about 21 uA per side stays far under half the tail. The tail was first 100 uA, and was tripled for the linearity of the summing node (doc/notes).
      - dc_transfer and sine at ss_cold.
-     - dc_transfer at ss_cold: worst error 0.29% FS (CI run). sine at ss_cold: 64.3 dB (hand run).
+     - dc_transfer at ss_cold: worst error 0.30% FS. sine at ss_cold: 64.0 dB (both CI run).
    * - R2
      - A gmc device at 3 uA needs 0.35 V of overdrive, pushing its tail into triode at ss_cold, so x falls to about 0.54.
      - high
      - gmc pair of lvt units at the beta multiplier's current density (gm/Id near 14, L = 5 um), tail from the same bias units.
      - int1_gain and int2_gain print the gmc tail Vds at every corner.
-     - gmc tail Vds at least 0.18 V at ss_cold and 0.28 V at tt over 10 samples (int1_gain and int2_gain, CI run).
+     - gmc tail Vds at least 0.174 V at ss_cold and 0.277 V at tt over 10 samples (int1_gain and int2_gain, CI run).
    * - R3
      - The DC budget ignored the gmc offset, which enters with weight 2x, and the Rin/Rdac ratio.
      - high
      - gmc1 pair of three 5.5 um2 units per side (16.5 um2), loads of 15 um2 per unit, Rin and Rdac from identical 20.8 kOhm units.
      - int1_gain offset over 10 samples, dc_transfer_mismatch.
-     - offset of integrator1 referred to its input within -5.5 to +5.3 mV differential (0.3% FS) over 10 samples at each corner (int1_gain, CI run). The 30-sample sweep is not built yet.
+     - offset of integrator1 referred to its input within -3.2 to +3.9 mV differential (0.2% FS) over 10 samples at each corner (int1_gain, CI run); dc_transfer_mismatch 0.17 to 0.43% FS over 5 samples at tt (CI run). The 30-sample sweep is not built yet.
    * - R4
      - OTA1's output resistance in series with R2 makes G2(0) about half of G2 in band, so a gmc shared with int1 latches int2.
      - high
      - gmc2 of one unit against three in gmc1, sized against G2(0) of about 9.5 uS. R2 = 125 kOhm and Rdac2 = 354 kOhm keep G2(0) well below G1 even with the 300 uA OTA1, whose output resistance is set mainly by its res_high_po sense resistors and pair.
      - int2_gain fed from an integrator1 instance, int2_net_conductance at every corner and 10 samples, fault gmc2_like_gmc1.
-     - int2 net conductance 66 to 149 nS over 10 samples at each corner (int2_gain, CI run). The fault gmc2_like_gmc1 latches int2 at tt, ss_cold and ff_hot (hand runs at nominal values).
+     - int2 net conductance 108 to 148 nS over 10 samples at each corner (int2_gain, CI run). The fault gmc2_like_gmc1 is caught by its latch check at tt (faults, CI run), and latched int2 at ss_cold and ff_hot in hand runs of an earlier version.
    * - R5
      - The loop runs open during wake, so the first decimated word is off by 3 to 4% FS.
      - high
      - Integrators shorted in power-down and for 48 cycles after pd falls; the decimator leaves reset 8 cycles later.
      - dc_transfer from power-down at five levels over +/-0.75 FS.
-     - dc_transfer worst error 1.20% FS at tt and 0.29% at ss_cold, and 0.52 to 1.46% over 5 samples at tt, but 3.26% at ff_hot for +0.75 FS, so the row is open (CI run).
+     - met: dc_transfer worst error 0.24, 0.30 and 0.24% FS at tt, ss_cold and ff_hot, and 0.17 to 0.43% over 5 samples at tt (CI run). The earlier 3.26% at ff_hot was an overload of the second integrator, mended by a larger C2 (doc/notes).
    * - R6
      - DAC outputs driven low in power-down draw 11 uA from the input through Rin and Rdac.
      - high
      - Both devices of every DAC driver off in power-down, integrators shorted, so every resistor-joined node rests at the input common mode.
      - powerdown at every corner with +0.75 FS applied, printing idd_ua and input_ua.
-     - powerdown: 0.096, 0.012 and 1.78 uA from VDDA and 0.047, 0.0003 and 0.38 uA from the input at tt, ss_cold and ff_hot (CI run), after the sense strings were given power-down switches.
+     - powerdown: 0.096, 0.012 and 1.97 uA from VDDA and 0.047, 0.0003 and 0.56 uA from the input at tt, ss_cold and ff_hot (CI run), after the sense strings were given power-down switches.
    * - R7
      - Straight from the SR latch, the DAC edge moves with the decision time, about 49 dB below a -6 dBFS tone.
      - high
      - Master-slave retiming flip-flop clocked about 2 ns after sampling from a delay chain, with qb taken from q so that a slow decision can only repeat a bit.
      - comparator bench (retime_spread_ps) at every corner, sine.
-     - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV and no wrong bit (hand run). sine: 66.2, 64.3 and 66.2 dB at tt, ss_cold and ff_hot (hand runs).
+     - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV and no wrong bit (hand run). sine: 68.6, 64.0 and 63.9 dB at tt, ss_cold and ff_hot (CI run).
    * - R8
      - An all-ones bitstream sums to exactly 2^18, which wraps in 19-bit signed arithmetic.
      - medium
@@ -66,25 +66,25 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - medium
      - Wake judged on the reference current and the summing and output common modes of both integrators.
      - wake at every corner with inputs of 0 and +0.75 FS.
-     - wake: 1.61 us at tt, but the output common modes do not settle to 1% at ss_cold and ff_hot, so the row is open (hand runs). The summing common modes settle in 2.14 us at tt and are printed beside the row.
+     - met: wake 1.24, 1.68 and 1.06 us at tt, ss_cold and ff_hot (CI run), after the OTA sense gates, the vcm divider and C2 were mended (doc/notes). The summing common modes settle in 2.13 to 2.76 us and are printed beside the row.
    * - R10
      - In an open-loop DC test the gmc offset rails the output, and the measured boost collapses.
      - medium
      - int1_gain and int2_gain find the balance point by a DC sweep before taking gain and net conductance.
      - int1_gain and int2_gain over 10 samples at every corner.
-     - met: all 60 samples found their balance point (int1_gain and int2_gain, CI run).
+     - met: all 60 samples found their balance point (int1_gain and int2_gain, CI run), each with a coarse sweep and a fine one around its crossing.
    * - R11
      - The power items added to 0.30 mW against a stated 0.8 mW.
      - minor
      - Budget restated.
      - power at tt.
-     - power at tt: 0.95 mW against the 1.7 mW limit (hand run). The 300 uA OTA1 puts it above the 0.8 mW design cap.
+     - power at tt: 0.96 mW against the 1.7 mW limit (CI run). The 300 uA OTA1 puts it above the 0.8 mW design cap.
    * - R12
      - Ideal-loop SQNR at -6 dBFS is 70 dB, and a 0.25 Ts delay costs 7 dB.
      - high (stretch)
      - Retiming at about 2 ns. c = R2/Rdac2 = 0.35, chosen by a sine sweep of c at tt (0.27 to 0.35).
      - sine at every corner; the model is not built yet.
-     - sine at tt: 66.2 dB with c = 0.35 (hand run). The model, which sets c finally, is not built yet.
+     - sine at tt: 68.6 dB with c = 0.35 (CI run). The model, which sets c finally, is not built yet.
    * - R13
      - The drawn-block configuration holds only gain_boost, which reads a large boost for a latched integrator (x from 1 to 1.31).
      - high

@@ -42,50 +42,52 @@ gcen enables every transconductor and is a test mode: with gcen low the integrat
 
 ## Results
 
-The table gives each locked row of the specification at each corner, from the schematic. "CI" marks a figure from the CI run of this version (`bash .ci/run` on a fresh clone with ../shared beside it), which was stopped during the sine bench because the session ran out of time, so the remaining figures come from `signoff sim signoff/tonebit.toml BENCH --corner C` on the same circuit ("hand"). A range is over the mismatch samples, with their count in parentheses. Rows that are not met are listed with their reason in signoff/pending.
+The table gives each locked row of the specification at each corner, from the schematic, as the CI run of this version printed them: `bash .ci/run` on a fresh clone of main with ../shared beside it and an empty HOME, on this project's 8-core machine, which ended in SIGNOFF OPEN after 2908 s. A range is over the mismatch samples, with their count in parentheses. Rows that are not met are listed with their reason in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | sndr, model SNDR at -6 dBFS | at least 62 dB | | | | the model is not built yet |
-| gain_boost, int1_gain.boost_db | at least 10 dB | 14.0 to 17.2 (10) | 12.0 to 15.4 (10) | 14.5 to 17.1 (10) | CI |
-| net_conductance, int1_gain.g_net_ns | at least 0 nS | 43.8 to 67.4 (10) | 38.9 to 67.5 (10) | 52.5 to 73.3 (10) | CI |
-| int2_net_conductance, int2_gain.g_net_ns | at least 0 nS | 115.8 to 134.5 (10) | 66.2 to 85.0 (10) | 132.0 to 148.8 (10) | CI |
-| dc_transfer, worst error of the first settled word | at most 2% FS | 1.20 | 0.29 | 3.26 (missed) | CI |
-| dc_transfer_mismatch | at most 2% FS | 0.52 to 1.46 (5) | | | CI |
+| gain_boost, int1_gain.boost_db | at least 10 dB | 13.4 to 18.1 (10) | 11.4 to 16.4 (10) | 14.0 to 17.6 (10) | CI |
+| net_conductance, int1_gain.g_net_ns | at least 0 nS | 39.8 to 73.9 (10) | 44.8 to 89.4 (10) | 48.4 to 77.4 (10) | CI |
+| int2_net_conductance, int2_gain.g_net_ns | at least 0 nS | 108.5 to 139.4 (10) | 110.0 to 145.9 (10) | 122.3 to 148.1 (10) | CI |
+| dc_transfer, worst error of a valid sinc3 word | at most 2% FS | 0.24 | 0.30 | 0.24 | CI |
+| dc_transfer_mismatch | at most 2% FS | 0.17 to 0.43 (5) | | | CI |
 | model_agreement | at most 1.5% FS | | | | the model is not built yet |
-| function_typical, sine.sndr_db | at least 62 dB | 66.2 | | | hand |
-| function, sine.sndr_db | at least 62 dB | 66.2 | 64.3 | 66.2 | hand |
-| power, analog VDDA power while converting | at most 1.7 mW | 0.95 | | | hand |
-| powerdown, VDDA current in power-down | at most 5 uA | 0.096 | 0.012 | 1.78 | CI |
-| wake, settling after pd release | at most 2 us | 1.61 | 5.9 (missed) | 5.8 (missed) | hand |
-| int1_phase_margin | at least 60 deg | 87.4 | 87.7 | 87.3 | CI |
-| int1_cm_phase_margin | at least 45 deg | 70.5 | 96.3 | 70.6 | CI |
+| function_typical, sine.sndr_db | at least 62 dB | 68.6 | | | CI |
+| function, sine.sndr_db | at least 62 dB | 68.6 | 64.0 | 63.9 | CI |
+| power, analog VDDA power while converting | at most 1.7 mW | 0.96 | | | CI |
+| powerdown, VDDA current in power-down | at most 5 uA | 0.096 | 0.012 | 1.97 | CI |
+| wake, settling after pd release | at most 2 us | 1.24 | 1.68 | 1.06 | CI |
+| int1_phase_margin | at least 60 deg | 88.9 | 89.2 | 88.7 | CI |
+| int1_cm_phase_margin | at least 45 deg | 64.3 | 75.7 | 64.4 | CI |
 | gmc1_cm_phase_margin | at least 45 deg | 65.6 | 65.0 | 67.1 | CI |
-| int2_phase_margin | at least 60 deg | 91.1 | 91.5 | 91.0 | CI |
-| int2_cm_phase_margin | at least 45 deg | 58.0 | 77.0 | 57.9 | CI |
-| gmc2_cm_phase_margin | at least 45 deg | 79.7 | 79.0 | 79.7 | CI |
+| int2_phase_margin | at least 60 deg | 89.9 | 90.3 | 89.7 | CI |
+| int2_cm_phase_margin | at least 45 deg | 55.6 | 66.0 | 55.6 | CI |
+| gmc2_cm_phase_margin | at least 45 deg | 75.8 | 75.1 | 76.3 | CI |
 | startup, reference current after a 100 us ramp | at least 1 uA | 2.40 | 1.69 | 3.43 | CI |
 | decimator rows (bench, checks, reset, route, slack) | | | | | not built yet |
 
-The input-source current in power-down is 0.047 uA at tt and 0.38 uA at ff_hot with +0.75 FS applied (powerdown, CI). The offset of integrator1 referred to its input is within -5.5 to +5.3 mV differential over 10 samples at each corner, and the gmc tail keeps at least 0.18 V at ss_cold (int1_gain, CI). The stretch rows are not met: wake at tt takes 1.61 us against 1 us, and the model's SNDR does not exist yet.
+The input-source current in power-down is 0.047 uA at tt, 0.0003 uA at ss_cold and 0.56 uA at ff_hot with +0.75 FS applied (powerdown, CI). The offset of integrator1 referred to its input is within -3.2 to +3.9 mV differential over 10 samples at each corner, and the gmc tail keeps at least 0.179 V in integrator1 and 0.174 V in integrator2 at ss_cold (int1_gain and int2_gain, CI). The summing common modes settle to 1% in 2.13 us at tt, 2.76 us at ss_cold and 2.20 us at ff_hot, printed beside the wake row (wake, CI). Both planted faults were caught (faults, CI). The stretch rows are not met: wake takes up to 1.68 us against 1 us, and the model's SNDR does not exist yet.
 
-Other figures, each from one hand run of its bench on the schematic at tt: ota1 takes 300 uA and ota2 100 uA of tail current, the bias reference is 2.40 uA (bias bench), the comparator decides 1 mV in 0.58 ns and retimes its output 1.94 ns after the clock (comparator bench), and the DAC's on-resistance is at most 143 Ohm on the first outputs (dac bench).
+Other figures, each from one hand run of its bench on the schematic at tt on an earlier version whose comparator and DAC are the same as now: the comparator decides 1 mV in 0.58 ns and retimes its output 1.94 ns after the clock (comparator bench), and the DAC's on-resistance is at most 143 Ohm on the first outputs (dac bench). The bias bench of this version gives a 2.40 uA reference and vcm within 0.04% of vdda/2 at every corner (hand runs, `signoff sim signoff/tonebit.toml bias`).
 
 ## Simulation cost
 
-Each figure below is the wall time of one run of the bench in the CI run, while signoff kept all 8 cores busy, so a run alone is faster. The whole modulator costs about 0.4 s per clock period at typical (sine, 2314 periods in 914 s of ngspice analysis time, hand run with three runs sharing the machine).
+Each figure below comes from the CI run above, in which signoff ran the benches' corners and samples side by side on 8 cores. For decks with a .tran line it is ngspice's own "Total analysis time"; for decks that run from a .control block, and for the stability command, it is the time from the start of the run to its last output. The whole modulator costs 0.64 to 0.67 s of analysis time per clock period at typical with the DAC-edge timestep breakpoints (sine: 2314 periods in 1555 s; dc_transfer: 1776 periods in 1132 s).
 
-| Bench | Run | Wall time (s) |
+| Bench | Run at tt | Time (s) |
 |---|---|---|
-| int1_gain | tt, one mismatch sample | 161 |
-| int1_gain | ss_cold, one mismatch sample | 237 |
-| int2_gain | tt, one mismatch sample | 624 |
-| int2_gain | ss_cold, one mismatch sample | 554 |
-| dc_transfer | tt | 1775 |
-| dc_transfer | ss_cold | 1797 |
-| dc_transfer | ff_hot | 1687 |
+| sine | one run | 1555 |
+| dc_transfer | one run, or one mismatch sample | 1091 to 1147 |
+| wake | one run | 141 |
+| power | one run | 88 |
+| stability | one run | 78 |
+| powerdown | one run | 16 |
+| int2_gain | one mismatch sample | 14 |
+| int1_gain | one mismatch sample | 10 |
+| startup | one run | 1 |
 
-The CI run as a whole took longer than the 30 minutes aimed at: the gain benches' fine DC sweeps and the five mismatch samples of dc_transfer dominate, and the sine bench at three corners was still running after 75 minutes.
+The whole CI run took 2908 s (48 minutes): pytest, the spec rows with all corners and samples (2858 s), and the two planted faults (46 s). The rows run side by side, so the sine and dc_transfer runs at about 25 minutes each set its length. The aim was 30 minutes.
 
 ## Verification
 
@@ -97,14 +99,16 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | dc_transfer | whole modulator from power-down at +0.75, -0.75, +0.375, -0.375 and 0 FS, the error of every valid sinc3 word within 256 cycles of pd release |
 | power, powerdown | VDDA power while converting, and VDDA and input-source current in power-down with the clock running |
 | wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS |
-| int1_gain, int2_gain | balance point by a DC sweep, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
+| int1_gain, int2_gain | balance point by a coarse DC sweep and a fine one around its crossing, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
 | stability | Tian-probe loop gain of each integrator's differential loop and of each OTA's and transconductor's common-mode loop, on a probed copy of the netlist |
 | startup | bias alone after a 100 us supply ramp |
 | comparator, dac, bias, logic_check | block benches that no locked row judges |
 
 A bench prints its figures as `name = value`, and the measurement code in tonebit/ (spectrum, word error, settling time, loop gain) turns records into figures. That code has pytest tests in tests/. The planted faults in tests/faults/ are patches that signoff applies to a copy: the bias start-up device removed (startup fails at ss_cold), and the second transconductor sized like the first (int2_gain finds a latched integrator).
 
-The sine bench sets timestep breakpoints every 50 ps in the window where the DAC switches. Without them the DAC edges land up to 0.1 ns off at random and the simulated SNDR falls by more than 20 dB, which is an artefact of the simulator, not of the circuit.
+The sine and dc_transfer benches set timestep breakpoints every 50 ps in the window where the DAC switches. Without them the DAC edges land up to 0.1 ns off at random, the simulated SNDR falls by more than 20 dB and single sinc3 words scatter by 1 to 2% FS, which is an artefact of the simulator, not of the circuit.
+
+Every deck runs in the kit's HSPICE compatibility mode (ngbehavior=hsa): signoff sets it for its runs, the stability command writes it for its own deck, and benches/.spiceinit sets it for decks run by hand in benches/.
 
 Note that ngspice's devices are silent in transient, so no transistor figure here contains thermal noise. The noise estimate from .noise comes with the model, which is not built yet.
 
