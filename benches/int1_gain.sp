@@ -33,7 +33,7 @@ xload y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 
 .control
 * balance point with compensation on: a coarse sweep, then a fine one around its crossing. The kit runs in
-* ngspice's HSPICE mode, where every sweep point starts with gmin stepping, so each point costs about 70 ms.
+* ngspice's HSPICE mode, where almost every sweep point starts with gmin stepping, so each point costs about 70 ms.
 dc vin -0.05 0.05 0.005
 meas dc coarse when v(y1p)=v(y1n)
 let lo = coarse - 0.005

@@ -33,7 +33,7 @@ xdut y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 
 .control
 * balance the first integrator, then the second, each with a coarse sweep and a fine one around its crossing.
-* The kit runs in ngspice's HSPICE mode, where every sweep point starts with gmin stepping, so each point costs
+* The kit runs in ngspice's HSPICE mode, where almost every sweep point starts with gmin stepping, so each point costs
 * about 70 ms.
 dc vin -0.05 0.05 0.005
 meas dc coarse1 when v(y1p)=v(y1n)

@@ -15,9 +15,8 @@ from tonebit.netlist import Netlist, NetlistError  # noqa: E402
 from tonebit.records import RecordError  # noqa: E402
 
 SWEEP = "dec 100 10 10g"
-# The kit's own ngspice settings (its spinit), as in every sign-off run: HSPICE compatibility mode, which the
-# kit's models are written for, and one thread per run.
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# The kit's own ngspice settings, kept for every deck run outside signoff in benches/.spiceinit
+SPICEINIT = Path(__file__).resolve().parent / ".spiceinit"
 GATE = 2
 
 
@@ -161,7 +160,7 @@ def run(folder, loops):
     for name in loops:
         for kind, _, _ in RUNS:
             (folder / f"{name}_{kind}.txt").unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text())
     log = folder / "stability.log"
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)

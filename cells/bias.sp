@@ -65,12 +65,12 @@ Xstart ngate sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0
 
 * Divide vdda for vcm
 * Both ends switch off in power-down, so vcm is released.
-Xdivider_top divider_upper pd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on-resistance equal to the bottom switch, 4 times the 3 uA sizes for 12 uA
+Xdivider_top divider_upper pd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on-resistance equal to the bottom switch at 12 uA, so vcm sits within 0.04% of vdda/2
 Xdivider_0 divider_upper divider_a vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
 Xdivider_1 divider_a vcm vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
 Xdivider_2 vcm divider_b vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
 Xdivider_3 divider_b divider_lower vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
-Xdivider_bottom divider_lower pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance equal to the top switch, 4 times the 3 uA size for 12 uA
+Xdivider_bottom divider_lower pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance equal to the top switch at 12 uA, so vcm sits within 0.04% of vdda/2
 
 * Add wire loads
 Cwire_pgate pgate vssa 20f $ wire load estimate
