@@ -11,9 +11,10 @@ dc_transfer: settled sinc3 words from power-down at five DC inputs
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* clock, and enable for 10.2 us out of every 11.25 us
+* clock, and enable for 8.1 us out of every 9.15 us, which ends each wake-up seven cycles after the
+* first settled word
 vclock clock 0 pulse(0 {vddd} 0 50p 50p 15.575n 31.25n)
-venable enable_source 0 pulse(0 {vddd} 100n 100p 100p 10.2u 11.25u)
+venable enable_source 0 pulse(0 {vddd} 100n 100p 100p 8.1u 9.15u)
 renable enable_source enable 100
 
 * logic and pin drivers
@@ -21,10 +22,10 @@ xlogic clock enable dout pd rst clk valid vddd 0 tonebit_logic
 xgcen 0 0 0 vddd vddd gcen sky130_fd_sc_hd__inv_2
 
 * input changed in power-down, 100 Ohm per side
-vinp sp 0 pwl(0 {vdd*(1+u1)/2} 10.85u {vdd*(1+u1)/2} 10.86u {vdd*(1+u2)/2} 22.1u {vdd*(1+u2)/2} 22.11u {vdd*(1+u3)/2}
-+ 33.35u {vdd*(1+u3)/2} 33.36u {vdd*(1+u4)/2} 44.6u {vdd*(1+u4)/2} 44.61u {vdd*(1+u5)/2})
-vinn sn 0 pwl(0 {vdd*(1-u1)/2} 10.85u {vdd*(1-u1)/2} 10.86u {vdd*(1-u2)/2} 22.1u {vdd*(1-u2)/2} 22.11u {vdd*(1-u3)/2}
-+ 33.35u {vdd*(1-u3)/2} 33.36u {vdd*(1-u4)/2} 44.6u {vdd*(1-u4)/2} 44.61u {vdd*(1-u5)/2})
+vinp sp 0 pwl(0 {vdd*(1+u1)/2} 8.75u {vdd*(1+u1)/2} 8.76u {vdd*(1+u2)/2} 17.9u {vdd*(1+u2)/2} 17.91u {vdd*(1+u3)/2}
++ 27.05u {vdd*(1+u3)/2} 27.06u {vdd*(1+u4)/2} 36.2u {vdd*(1+u4)/2} 36.21u {vdd*(1+u5)/2})
+vinn sn 0 pwl(0 {vdd*(1-u1)/2} 8.75u {vdd*(1-u1)/2} 8.76u {vdd*(1-u2)/2} 17.9u {vdd*(1-u2)/2} 17.91u {vdd*(1-u3)/2}
++ 27.05u {vdd*(1-u3)/2} 27.06u {vdd*(1-u4)/2} 36.2u {vdd*(1-u4)/2} 36.21u {vdd*(1-u5)/2})
 rs1 sp inp 100
 rs2 sn inn 100
 
@@ -32,11 +33,10 @@ rs2 sn inn 100
 xdut inp inn clk pd rst gcen dout vdda 0 tonebit
 cdout dout 0 10f
 
-* DAC-edge timestep breakpoints
-.include dac_edge_steps.inc
-
-.options xtrtol=7
+* Keep ngspice's tight truncation-error control of XSPICE decks, so that every DAC edge is resolved
+* (doc/notes/dac-edge-truncation-error.md)
+.options xtrtol=1 klu
 .save v(pd)
-.tran 0.5n 55.5u 0 1n
+.tran 0.5n 44.8u 0 4n
 .meas tran pd_release when v(pd)={vdd/2} fall=1
 .end

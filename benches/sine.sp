@@ -4,8 +4,8 @@ sine: whole modulator converting a -6 dBFS sine
 .include logic.inc
 .param vdd=1.8 vddd=1.8
 
-* 3 cycles in 2048 clock periods, coherent in the analysed window
-.param fin={3*32e6/2048}
+* 5 cycles in 4096 clock periods, coherent in the analysed window
+.param fin={5*32e6/4096}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -30,11 +30,10 @@ rs2 sn inn 100
 xdut inp inn clk pd rst gcen dout vdda 0 tonebit
 cdout dout 0 10f
 
-* DAC-edge timestep breakpoints
-.include dac_edge_steps.inc
-
-.options xtrtol=7
+* Keep ngspice's tight truncation-error control of XSPICE decks, so that every DAC edge is resolved
+* (doc/notes/dac-edge-truncation-error.md)
+.options xtrtol=1 klu
 .save v(dout) v(pd)
-.tran 0.5n 72.3u 0 1n
+.tran 0.5n 136.5u 0 4n
 .meas tran pd_release when v(pd)={vdd/2} fall=1
 .end
