@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl run test pytest signoff clean
+.PHONY: all setup rtl layout run test pytest signoff clean
 
 all: rtl
 
@@ -24,6 +24,14 @@ build/rtl/tonebit_dig_cosim.vvp: rtl/tonebit_dig.sv benches/tonebit_dig_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tonebit_dig_cosim -o $@ $^
 
+# Draw the first integrator with Magic's device generators
+layout: build/layout/integrator1.gds
+
+build/layout/integrator1.gds: layout/integrator1.tcl layout/lib.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl </dev/null >build/layout/magic.log 2>&1
+	test -f $@
+
 # Convert a -6 dBFS sine at typical and keep its spectrum
 run: setup rtl
 	$(SIGNOFF) sim signoff/tonebit.toml sine --corner tt
@@ -37,7 +45,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

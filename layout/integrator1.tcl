@@ -1,0 +1,132 @@
+# integrator1 layout: kit generator cells placed in one row at explicit coordinates, every terminal taken
+# by a straight metal2 line to its net's metal3 track in the channel above (gates, upper resistor ends,
+# capacitors) or below (drains, sources, guard rings, lower resistor ends) the row.
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl
+set here [file dirname [file normalize [info script]]]
+set out [file normalize $here/../build/layout]
+file mkdir $out
+cd $out
+source $here/lib.tcl
+
+snap internal
+drc off
+load integrator1 -force
+
+
+set NL sky130_fd_pr__nfet_01v8_lvt
+set N  sky130_fd_pr__nfet_01v8
+set PL sky130_fd_pr__pfet_01v8_lvt
+set P  sky130_fd_pr__pfet_01v8
+set G [um 2.0]         ;# gap between generated cells
+set RL 89.25           ;# resistor unit length
+set ::rowtop [um 99]   ;# top of the device row
+set x 0
+
+# MOS helper: advance x
+proc M {gen inst nets args} {
+    global x G
+    set x [expr {[mos $gen $inst $x 0 $nets {*}$args topc 1 botc 0] + $G}]
+}
+proc R {inst ntop nbot} {
+    global x G RL
+    set x [expr {[res $inst $x 0 $ntop $nbot $RL] + $G}]
+}
+
+# ---- integrator: bias diodes and reset switches
+foreach i {1 2 3 4} { M $N xd$i {ibias ibias vssa vssa} w 4 l 2 nf 1 }
+M $NL xs1 {outn rst sump vssa} w 0.42 l 1 nf 1
+M $NL xs3 {outn pd sump vssa} w 0.42 l 1 nf 1
+M $NL xs4 {outp pd sumn vssa} w 0.42 l 1 nf 1
+M $NL xs2 {outp rst sumn vssa} w 0.42 l 1 nf 1
+
+# ---- ota1
+M $N  ota_m10 {o_pdb pd vssa vssa} w 0.42 l 0.15 nf 1
+M $P  ota_m11 {o_pdb pd vdda vdda} w 0.84 l 0.15 nf 1
+M $P  ota_m12 {o_pg o_pdb vdda vdda} w 1 l 0.15 nf 1
+M $N  ota_m3  {o_tail ibias vssa vssa} w 4 l 2 nf 83 m 3
+# input pair, common centroid A B B A between dummies
+M $NL ota_dm1 {vssa vssa vssa vssa} w 12 l 1 nf 1
+M $NL ota_m1a {outn sump o_tail vssa} w 12 l 1 nf 3
+M $NL ota_m2a {outp sumn o_tail vssa} w 12 l 1 nf 3
+M $NL ota_m2b {outp sumn o_tail vssa} w 12 l 1 nf 3
+M $NL ota_m1b {outn sump o_tail vssa} w 12 l 1 nf 3
+M $NL ota_dm2 {vssa vssa vssa vssa} w 12 l 1 nf 1
+# loads, common centroid A B B A between dummies
+M $PL ota_dm3 {vdda vdda vdda vdda} w 24 l 2 nf 1
+M $PL ota_m4a {outn o_pg vdda vdda} w 24 l 2 nf 3
+M $PL ota_m5a {outp o_pg vdda vdda} w 24 l 2 nf 3
+M $PL ota_m5b {outp o_pg vdda vdda} w 24 l 2 nf 3
+M $PL ota_m4b {outn o_pg vdda vdda} w 24 l 2 nf 3
+M $PL ota_dm4 {vdda vdda vdda vdda} w 24 l 2 nf 1
+M $PL ota_m9  {o_pg o_pg vdda vdda} w 12 l 2 nf 3
+M $NL ota_m6  {vdda o_cms o_ctail vssa} w 8 l 8 nf 3
+M $NL ota_m7  {o_pg vcm o_ctail vssa} w 8 l 8 nf 3
+M $N  ota_m8  {o_ctail ibias vssa vssa} w 4 l 2 nf 21 m 3
+M $NL ota_m13 {o_cmsp o_pdb o_cms vssa} w 8 l 0.15 nf 1
+M $NL ota_m15 {o_cmsn o_pdb o_cms vssa} w 8 l 0.15 nf 1
+M $PL ota_m14 {o_cmsp pd o_cms vdda} w 16 l 0.35 nf 1
+M $PL ota_m16 {o_cmsn pd o_cms vdda} w 16 l 0.35 nf 1
+
+# ---- three gmc units
+foreach k {1 2 3} {
+    set p g${k}_
+    M $NL ${p}m1  [list sumn sump ${p}tail vssa] w 1.1 l 5 nf 1
+    M $NL ${p}m2  [list sump sumn ${p}tail vssa] w 1.1 l 5 nf 1
+    M $N  ${p}m3  [list ${p}tail ${p}bn vssa vssa] w 2.8 l 2 nf 1
+    M $PL ${p}m4  [list sump ${p}pg vdda vdda] w 1 l 15 nf 1
+    M $PL ${p}m5  [list sumn ${p}pg vdda vdda] w 1 l 15 nf 1
+    M $NL ${p}m6  [list ${p}sense sump ${p}ctail vssa] w 1.1 l 5 nf 1
+    M $NL ${p}m7  [list ${p}sense sumn ${p}ctail vssa] w 1.1 l 5 nf 1
+    M $NL ${p}m8  [list ${p}pg vcm ${p}ctail vssa] w 1.1 l 5 nf 1
+    M $NL ${p}m9  [list ${p}pg vcm ${p}ctail vssa] w 1.1 l 5 nf 1
+    M $N  ${p}m10 [list ${p}ctail ${p}bn vssa vssa] w 2.8 l 2 nf 1
+    M $PL ${p}m11 [list ${p}sense ${p}sense vdda vdda] w 1 l 15 nf 1
+    M $PL ${p}m17 [list ${p}pg ${p}sense vdda vdda] w 1 l 15 nf 1
+    M $PL ${p}m18 [list vdda ${p}pg vdda vdda] w 8 l 8 nf 1
+    M $N  ${p}m12 [list ${p}enb gcen vssa vssa] w 0.42 l 0.15 nf 1
+    M $P  ${p}m13 [list ${p}enb gcen vdda vdda] w 0.84 l 0.15 nf 1
+    M $N  ${p}m14 [list ${p}bn gcen ibias vssa] w 0.42 l 0.5 nf 1
+    M $N  ${p}m15 [list ${p}bn ${p}enb vssa vssa] w 0.42 l 0.15 nf 1
+    M $P  ${p}m16 [list ${p}pg gcen vdda vdda] w 0.42 l 0.15 nf 1
+}
+
+# ---- Rin and Rdac: one interdigitated array, dummies at both ends. Chains alternate their ends, so each
+# inner node sits in one channel.
+R rdum1 vssa vssa
+foreach i {1 2 3 4 5} {
+    foreach {c a b} {ra inp sump rc dacp sump rb inn sumn rd dacn sumn} {
+        set n1 [expr {$i == 1 ? $a : "${c}[expr {$i-1}]"}]
+        set n2 [expr {$i == 5 ? $b : "${c}$i"}]
+        if {$i % 2} { R x$c$i $n1 $n2 } else { R x$c$i $n2 $n1 }
+    }
+}
+R rdum2 vssa vssa
+# ---- ota1 sense resistors, interleaved between dummies
+R rdum3 vssa vssa
+foreach i {1 2 3 4} {
+    foreach {c a b} {ota_rp outp o_cmsp ota_rn outn o_cmsn} {
+        set n1 [expr {$i == 1 ? $a : "${c}[expr {$i-1}]"}]
+        set n2 [expr {$i == 4 ? $b : "${c}$i"}]
+        if {$i % 2} { R $c$i $n1 $n2 } else { R $c$i $n2 $n1 }
+    }
+}
+R rdum4 vssa vssa
+
+# ---- capacitors: the halves of C1 side by side, then ota1's sense bypass pair
+set x [expr {$x + [um 4]}]
+foreach {inst nt nb side} {c1a sump outn 29.85 c1b sumn outp 29.85 ota_c1 outp o_cms 16 ota_c2 outn o_cms 16} {
+    set x [expr {[mim $inst $x [um 20] $nt $nb $side] + [um 6]}]
+}
+
+channels [expr {$x + [um 2]}]
+
+set i 1
+foreach p {inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa} {
+    portlabel $p $i
+    incr i
+}
+select top cell
+writeall force integrator1
+gds write integrator1.gds
+puts "wrote $out/integrator1.gds"
+quit -noprompt
