@@ -49,9 +49,4 @@ xota sump sumn outp outn vcm ibias pd vdda vssa ota1
 xgmc1 sump sumn vcm ibias gcen vdda vssa gmc
 xgmc2 sump sumn vcm ibias gcen vdda vssa gmc
 xgmc3 sump sumn vcm ibias gcen vdda vssa gmc
-
-* wire load estimate
-cw1 sump vssa 10f
-* wire load estimate
-cw2 sumn vssa 10f
 .ends integrator1

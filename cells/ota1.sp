@@ -51,13 +51,4 @@ xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=36 L=2 nf=3 ad=10.44 as=10.44 
 xm10 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm11 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm12 pg pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire load estimate
-cw1 outp vssa 15f
-* wire load estimate
-cw2 outn vssa 15f
-* wire load estimate
-cw3 pg vssa 10f
-* wire load estimate
-cw4 tail vssa 10f
 .ends ota1

@@ -229,7 +229,9 @@ proc channels {linkx} {
     foreach chan {top bot} {
         foreach net $tracks($chan) {
             set t $ty($chan,$net)
-            rect metal3 [expr {$xmin($chan,$net) - 40}] [expr {$t-40}] [expr {$xmax($chan,$net) + 40}] [expr {$t+40}]
+            # at least 1 um long, for metal3's minimum area
+            set x2 [expr {max($xmax($chan,$net) + 40, $xmin($chan,$net) + 200)}]
+            rect metal3 [expr {$xmin($chan,$net) - 40}] [expr {$t-40}] $x2 [expr {$t+40}]
             set ::trackpos($net) [list $xmin($chan,$net) $t]
         }
     }
