@@ -83,4 +83,7 @@ else
   echo "vcm still moves by $&vcm_drift of its final value after 20 us, no vcm_settle_us"
 end
 .endc
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

@@ -263,4 +263,7 @@ echo "pd_quiet = $&quiet"
 echo "check_failures = $&fails"
 .endc
 
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

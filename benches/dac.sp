@@ -160,4 +160,7 @@ echo "pd_load_na = $&value"
 echo "check_failures = $&fails"
 .endc
 
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

@@ -110,4 +110,7 @@ else
   echo "note: the net output conductance is not positive, so the integrator latches and has no boost"
 end
 .endc
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

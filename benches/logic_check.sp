@@ -39,4 +39,7 @@ cclk clk 0 20f
 .meas tran rst_cycles2 param='(rst_fall2 - pd_fall2)/31.25n'
 .meas tran first_valid_cycles2 param='(valid_rise2 - pd_fall2)/31.25n'
 
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

@@ -34,4 +34,7 @@ cdout dout 0 10f
 * 128 clock periods after reset has ended
 .meas tran idd avg i(vdda) from=4u to=8u
 .meas tran analog_mw param='-idd*vdd*1e3'
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

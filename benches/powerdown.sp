@@ -36,4 +36,7 @@ cdout dout 0 10f
 .meas tran iinn avg i(vinn) from=1u to=3u
 .meas tran idd_ua param='-idd*1e6'
 .meas tran input_ua param='max(abs(iinp), abs(iinn))*1e6'
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

@@ -36,4 +36,7 @@ cdout dout 0 10f
 .save v(dout) v(pd)
 .tran 0.5n 136.5u 0 4n
 .meas tran pd_release when v(pd)={vdd/2} fall=1
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

@@ -47,4 +47,7 @@ echo "iref_ua = $&iref"
 echo "r_kohm = $&r_kohm"
 echo "vdd_v = $&vdd_end"
 .endc
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

@@ -49,4 +49,7 @@ let out2 = (v(xdut.y2p)+v(xdut.y2n))/2
 wrdata wake_out.txt reference out1 out2
 wrdata wake_sum.txt sum1 sum2
 .endc
+
+* Report ngspice's analysis time for the CI summary
+.options acct
 .end

@@ -1,0 +1,54 @@
+"""Tests of the simulation time report."""
+
+import pytest
+
+from tonebit import cputime
+from tonebit.records import RecordError
+
+
+def write_log(folder, name, text):
+    path = folder / name / "run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return path
+
+
+def test_one_analysis(tmp_path):
+    path = write_log(tmp_path, "a", "No. of Data Rows : 10\nTotal analysis time (seconds) = 12.5\nMatrix load time = 9\n")
+    assert cputime.analysis_seconds(path) == pytest.approx(12.5)
+
+
+def test_analyses_add_up(tmp_path):
+    text = "Total analysis time (seconds) = 1.25\nother\nTotal analysis time (seconds) = 2.5\n"
+    assert cputime.analysis_seconds(write_log(tmp_path, "a", text)) == pytest.approx(3.75)
+
+
+def test_no_time_is_reported_as_none(tmp_path):
+    assert cputime.analysis_seconds(write_log(tmp_path, "a", "Note: no accounting\n")) is None
+
+
+def test_garbled_time_fails(tmp_path):
+    with pytest.raises(RecordError):
+        cputime.analysis_seconds(write_log(tmp_path, "a", "Total analysis time (seconds) = 1.2.3\n"))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(RecordError):
+        cputime.analysis_seconds(tmp_path / "none" / "run.log")
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(RecordError):
+        cputime.run_logs(tmp_path)
+
+
+def test_report_sums_and_counts(tmp_path, capsys):
+    write_log(tmp_path, "b", "Total analysis time (seconds) = 30\n")
+    write_log(tmp_path, "a", "Total analysis time (seconds) = 10\n")
+    write_log(tmp_path, "c", "crashed\n")
+    cputime.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "analysis_time_s = 40.0" in out
+    assert "runs = 3" in out
+    assert "runs_without_time = 1" in out
+    assert out.index("a:") < out.index("b:")
