@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tonebit.loopgain import LoopError, phase_margin, read_probe, return_ratio  # noqa: E402
-from tonebit.netlist import Netlist, NetlistError  # noqa: E402
+from tonebit.netlist import Netlist, NetlistError, _is_parameter, _words  # noqa: E402
 from tonebit.records import RecordError  # noqa: E402
 
 SWEEP = "dec 100 10 10g"
@@ -73,6 +73,67 @@ def probe_integrator(integrator, amplifier, ports):
     return amplifiers[0], transconductors
 
 
+def device_terminals(cell):
+    """Name, nodes and model of every X device line of a flat cell."""
+    devices = []
+    for line in cell.body:
+        words = [word for word in _words(line) if not _is_parameter(word)]
+        if words and words[0].lower().startswith("x"):
+            devices.append((words[0], [word.lower() for word in words[1:-1]], words[-1].lower()))
+    return devices
+
+
+def probe_drawn_integrator(cell):
+    """Probe the extracted first integrator, a flat cell, at the same places as the schematic's subcircuits.
+
+    Magic names the devices by number and may swap drain and source, so each pin is found by its model and
+    its nets: the OTA's devices on its outputs, the common-mode pair's gates and each gmc unit's load gates.
+    """
+    devices = device_terminals(cell)
+
+    # Break the OTA's outputs from the capacitors and the reset switches
+    for side in ("p", "n"):
+        net = f"out{side}"
+        pins = []
+        for name, nodes, model in devices:
+            ends = {1: nodes[0], 3: nodes[2]} if len(nodes) == 4 else {1: nodes[0], 2: nodes[1]}
+            other = set(ends.values()) - {net}
+            for position, end in ends.items():
+                if end != net:
+                    continue
+                if model.startswith("sky130_fd_pr__nfet_01v8_lvt") and other == {"xota_tail"}:
+                    pins.append((name, position))
+                elif model.startswith("sky130_fd_pr__pfet_01v8_lvt") and nodes[1] == "xota_pg":
+                    pins.append((name, position))
+                elif model.startswith("sky130_fd_pr__res_high_po") or (model.startswith("sky130_fd_pr__cap_mim") and other == {"xota_cms"}):
+                    pins.append((name, position))
+        if len(pins) < 4:
+            raise NetlistError(f"subcircuit {cell.name} has only {len(pins)} OTA pins on {net}")
+        cell.break_net(pins, net, f"{net}_ota")
+        cell.insert_probe(side, f"{net}_ota", net)
+
+    # Break the OTA's common-mode loop at its sense pair's gate
+    pins = [(name, GATE) for name, nodes, model in devices if len(nodes) == 4 and nodes[1] == "xota_cms"]
+    if not pins:
+        raise NetlistError(f"subcircuit {cell.name} has no device gated by xota_cms")
+    cell.break_net(pins, "xota_cms", "xota_cms_loop")
+    cell.insert_probe("cm", "xota_cms", "xota_cms_loop")
+
+    # Break each gmc unit's common-mode loop at its load gates
+    units = {}
+    for name, nodes, model in devices:
+        if model.startswith("sky130_fd_pr__pfet_01v8_lvt") and len(nodes) == 4 and {nodes[0], nodes[2]} in ({"sump", "vdda"}, {"sumn", "vdda"}):
+            units.setdefault(nodes[1], []).append((name, GATE))
+    if len(units) != 3:
+        raise NetlistError(f"subcircuit {cell.name} has {len(units)} gmc load pairs, not 3")
+    transconductors = []
+    for number, (gate, pins) in enumerate(sorted(units.items()), 1):
+        cell.break_net(pins, gate, f"{gate}_loop")
+        cell.insert_probe(f"gmc{number}", gate, f"{gate}_loop")
+        transconductors.append((f"gmc{number}", gate))
+    return transconductors
+
+
 def probe_cells(netlist):
     """Insert every probe into the netlist and return the probes of each loop by figure prefix."""
     netlist.definitions("bias")
@@ -84,6 +145,16 @@ def probe_cells(netlist):
     loops = {}
     for number in (1, 2):
         instance, amplifier = f"xint{number}", f"ota{number}"
+
+        # Probe a drawn integrator, which arrives flat, where its subcircuits were
+        integrator = netlist.definitions(f"integrator{number}")[0]
+        if not integrator.instances_of(amplifier):
+            transconductors = netlist.edit(f"integrator{number}", probe_drawn_integrator)
+            loops[f"int{number}"] = [Probe(instance, "p", 1, "outp_ota"), Probe(instance, "n", -1, "outn_ota")]
+            loops[f"int{number}_cm"] = [Probe(instance, "cm", 1, "xota_cms")]
+            loops[f"gmc{number}_cm"] = [Probe(instance, tag, 1, gate) for tag, gate in transconductors]
+            continue
+
         netlist.edit(amplifier, probe_amplifier)
         ports = netlist.definitions(amplifier)[0].ports
         amplifier, transconductors = netlist.edit(f"integrator{number}", lambda cell: probe_integrator(cell, amplifier, ports))
