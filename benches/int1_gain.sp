@@ -48,9 +48,18 @@ let tail = min(min(v(xdut.xgmc1.tail), v(xdut.xgmc2.tail)), v(xdut.xgmc3.tail))
 let cm = (v(y1p)+v(y1n))/2
 set tail = $&tail
 set cm = $&cm
+let cm_error = abs(cm - v(vcm))
+let ctail = v(xdut.xota.ctail)
+set ctail = $&ctail
+let working = 1
 let residue = abs(v(y1p)-v(y1n))
 if residue > 0.05
   echo "ERROR: no balance point, the output rests $&residue V from balance, so the integrator latches"
+  let working = 0
+end
+if cm_error > 0.1
+  echo "ERROR: the output common mode rests $&cm_error V from vcm, so the OTA's common-mode loop has lost control"
+  let working = 0
 end
 
 * small-signal gains from the feedback sources
@@ -98,16 +107,29 @@ let gain_on = db(abs($t4))
 let gain_off = db(abs($t8))
 echo "gain_on_db = $&gain_on"
 echo "gain_off_db = $&gain_off"
-echo "g_net_ns = $&g_net"
 echo "g_net_off_ns = $&g_net_off"
 echo "offset_mv = $offset_mv"
 echo "tail_vds_v = $tail"
 echo "output_cm_v = $cm"
-if g_net > 0
-  let boost = gain_on - gain_off
-  echo "boost_db = $&boost"
+echo "ota_ctail_v = $ctail"
+
+* Judge only a working integrator. The OTA's loaded gain is at least 30 dB, and the input split costs 6 dB, so an
+* uncompensated gain below 18 dB means that the OTA has lost more than half its gain and the boost is a ratio of
+* two broken gains.
+if gain_off < 18
+  echo "ERROR: the uncompensated gain is $&gain_off dB, below the 18 dB floor of a working integrator"
+  let working = 0
+end
+if working = 0
+  echo "note: the integrator is not working, so it gets no g_net_ns and no boost_db"
 else
-  echo "note: the net output conductance is not positive, so the integrator latches and has no boost"
+  echo "g_net_ns = $&g_net"
+  if g_net > 0
+    let boost = gain_on - gain_off
+    echo "boost_db = $&boost"
+  else
+    echo "note: the net output conductance is not positive, so the integrator latches and has no boost"
+  end
 end
 .endc
 .end
