@@ -33,16 +33,18 @@ xm14 cmsp pd cms vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd
 xm15 cmsn pdb cms vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm16 cmsn pd cms vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* sense bypass, so the sense resistance adds no pole inside the common-mode loop. 0.5 pF per side against
-* the gate and switch capacitance at cms keeps the sense's pole-zero pair below the loop's 8 MHz crossover:
-* 0.24 pF left 51 deg of common-mode margin at ff_hot, 0.5 pF gives 64 deg
-xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xc2 outn cms sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* sense bypass, so the sense resistance adds no pole inside the common-mode loop. 1 pF per side keeps the
+* sense's pole-zero pair below the loop's 15 MHz crossover: 0.5 pF gave 46 deg of common-mode margin at ff_hot
+* with the wider amplifier pair below, 1 pF gives 55 deg, and 1.5 pF raises the crossover and gives 53 deg
+xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xc2 outn cms sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * common-mode amplifier
-xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=8 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
-* long channel lowers the loop's crossover below the load gate's pole, wide for ctail headroom at ss_cold
-xm7 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=8 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=48 L=6 nf=6 ad=6.96 as=8.12 pd=54.96 ps=64.12
+* W/L = 8 for ctail headroom with the gates at vcm = 0.81 V when fast and hot: W/L = 3 needed 0.78 V of Vgs for
+* the 50 uA that the tail's high current asks, and starved its own tail. L = 6, not 4, keeps the crossover below
+* the load gate's pole
+xm7 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=48 L=6 nf=6 ad=6.96 as=8.12 pd=54.96 ps=64.12
 xm8 ctail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=252 L=2 nf=63 ad=36.54 as=36.54 pd=327.54 ps=327.54
 * 63 bias units, half of it in the diode at balance
 xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=36 L=2 nf=3 ad=10.44 as=10.44 pd=73.74 ps=73.74

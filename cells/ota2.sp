@@ -33,14 +33,16 @@ xm14 cmsp pd cms vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd
 xm15 cmsn pdb cms vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm16 cmsn pd cms vdda sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* sense bypass, so the sense resistance adds no pole inside the common-mode loop
-xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc2 outn cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* sense bypass, so the sense resistance adds no pole inside the common-mode loop. 0.48 pF per side, twice the
+* earlier area, gives back the margin that the wider amplifier pair below costs
+xc1 outp cms sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xc2 outn cms sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * common-mode amplifier
-xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* long channel lowers the loop's crossover below the load gate's pole, wide for ctail headroom at ss_cold
-xm7 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm6 vdda cms ctail vssa sky130_fd_pr__nfet_01v8_lvt W=16 L=7 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+* W/L = 2.3 for ctail headroom with the gates at vcm = 0.81 V when fast and hot, where W/L = 1 starved its own
+* tail. L = 7 keeps the crossover below the load gate's pole, for 45 deg of common-mode margin at ff_hot
+xm7 pg vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt W=16 L=7 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
 xm8 ctail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=84 L=2 nf=21 ad=12.18 as=12.18 pd=109.18 ps=109.18
 * 21 bias units, half of it in the diode at balance
 xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
