@@ -51,15 +51,15 @@ set cm = $&cm
 let cm_error = abs(cm - v(vcm))
 let ctail = v(xdut.xota.ctail)
 set ctail = $&ctail
-let working = 1
+set working = 1
 let residue = abs(v(y1p)-v(y1n))
 if residue > 0.05
   echo "ERROR: no balance point, the output rests $&residue V from balance, so the integrator latches"
-  let working = 0
+  set working = 0
 end
 if cm_error > 0.1
   echo "ERROR: the output common mode rests $&cm_error V from vcm, so the OTA's common-mode loop has lost control"
-  let working = 0
+  set working = 0
 end
 
 * small-signal gains from the feedback sources
@@ -118,9 +118,9 @@ echo "ota_ctail_v = $ctail"
 * two broken gains.
 if gain_off < 18
   echo "ERROR: the uncompensated gain is $&gain_off dB, below the 18 dB floor of a working integrator"
-  let working = 0
+  set working = 0
 end
-if working = 0
+if $working = 0
   echo "note: the integrator is not working, so it gets no g_net_ns and no boost_db"
 else
   echo "g_net_ns = $&g_net"
