@@ -118,4 +118,4 @@ signoff/pending lists every row, block and fault of the specification that is no
 
 ## Design notes
 
-doc/design_review.rst keeps the cases found by reviewing the plan, with their fixes and the runs that cover them. doc/notes/ keeps a short note on each design failure met, with its cause and fix. doc/logic.md describes the logic, its co-simulation and the measurement commands.
+doc/design_review.rst keeps the cases found by reviewing the plan, with their fixes and the runs that cover them. doc/notes/ keeps a short note on each design failure met, with its cause and fix. doc/logic.md describes the logic, its co-simulation and the measurement commands. doc/crossings.md gives each block's shortest bench at the crossings of process, supply, temperature and passives outside the three corners.
