@@ -27,7 +27,9 @@ build/rtl/tonebit_dig_cosim.vvp: rtl/tonebit_dig.sv benches/tonebit_dig_cosim.sv
 # Draw the first integrator with Magic's device generators
 layout: build/layout/integrator1.gds
 
+# Start from an empty folder, because Magic would read the cells of an earlier run and keep them
 build/layout/integrator1.gds: layout/integrator1.tcl layout/lib.tcl
+	rm -rf $(@D)
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl </dev/null >build/layout/magic.log 2>&1
 	test -f $@

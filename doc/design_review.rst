@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and every figure here comes from the schematic.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and every figure here comes from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R9
      - DAC transitions make the cycle-averaged supply current ripple by 2%, so it never settles to 1%.
      - medium
-     - Wake judged on the reference current and the summing and output common modes of both integrators.
+     - Wake judged on the reference current and the output common modes of both integrators, each averaged over clock periods, as the specification states. The summing common modes are printed beside the row and judge nothing.
      - wake at every corner with inputs of 0 and +0.75 FS.
      - met: wake 1.24, 1.68 and 1.06 us at tt, ss_cold and ff_hot (CI run), after the OTA sense gates, the vcm divider and C2 were mended (doc/notes). The summing common modes settle in 2.13 to 2.76 us and are printed beside the row.
    * - R10
@@ -103,3 +103,39 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - valid stays low until the first settled word, cycle 248, and dc_transfer judges every word with valid high.
      - logic_check, dc_transfer.
      - logic_check, run by hand at tt, ss_cold and ff_hot: the first valid word lands at cycle 248 in both wake-ups, and dc_transfer judges every valid word. The check in the decimator bench waits for that bench.
+   * - R16
+     - The first landing's CI costs about 253 CPU-minutes, and a machine of this kind can be three times slower with only 2 cores against a 120-minute limit.
+     - high
+     - sine and dc_transfer resolve the DAC edges by ngspice's tight truncation-error control instead of 36 timestep breakpoints a period, and dc_transfer drops the cycles after the first settled word (doc/notes/dac-edge-truncation-error.md). .ci/run prints the analysis time of every run and the CPU of the whole run.
+     - .ci/run, sine and dc_transfer at every corner.
+     - open: the DAC edge spread fell from 11 ps to under 2 ps rms, but the first 5 us of the sine deck at tt cost 60% of the analysis time of the breakpoint version, not 40%, and the whole CI is not yet within 60% of the first landing's.
+   * - R17
+     - With gc above G the open-loop balance sweep follows a latched branch, so the net conductance read there is positive and a latched integrator can pass.
+     - high
+     - The gain benches are to close the integrator's DC path during the balance search and read the net conductance there, negative under the fault.
+     - fault gmc2_like_gmc1 failing spec:int2_net_conductance.
+     - open: the balance search is still open-loop, and the gmc2 fault is still caught by tests/faults/latch_check.sh.
+   * - R18
+     - The plan's model fault (gmc2 sized like gmc1) cannot move the model's SNDR by more than a fraction of a dB.
+     - high
+     - The model fault is the second DAC resistor ten times too long, which the model measures through its own block runs.
+     - fault failing spec:sndr.
+     - open: the model is not built yet.
+   * - R19
+     - A layout fault patched into a copy is not caught when the layout was built before signoff and is not rebuilt in the copy.
+     - high
+     - The fault entry carries build = "make layout" and the layout key names the file that this build writes. The layout target empties its folder first, because Magic otherwise reads the cells of an earlier run.
+     - fault gmc_uncrossed in signoff/integrator1.toml.
+     - met: signoff run signoff/integrator1.toml caught the fault by lvs (hand run on the drawn integrator before the OTA common-mode pair was widened).
+   * - R20
+     - A 2048-point sine record leaves 13 noise bins in band, so the SNDR scatters by about 2 dB rms with the input phase and a met row can fail on the draw alone.
+     - high
+     - The sine record is 4096 points after 256 settling cycles, with 5 input cycles, and the DAC edge spread may not grow beyond 11 ps rms.
+     - sine at every corner.
+     - open until the CI run with the 4096-point record.
+   * - R21
+     - At ff, 125 C and 1.62 V with res and cap low, ota1's common-mode pair left its tail at 35 mV and the output common mode at 0.28 V, while the gain rows still read as met.
+     - high
+     - The common-mode pairs of ota1 and ota2 were widened and shortened for tail headroom, their sense bypass capacitors doubled for margin (doc/notes/ota-common-mode-tail-headroom.md), and the gain benches print no figure for an integrator whose output common mode is more than 0.1 V from vcm or whose uncompensated gain has collapsed (doc/notes/gain-bench-dead-integrator.md).
+     - int1_gain, int2_gain and stability at every crossing, kept as rows in signoff/crossings.toml (doc/crossings.md).
+     - met for the gain benches at every crossing (schematic, nominal). The second OTA's common-mode margin is 43.1 to 44.2 deg at 1.98 V and -40 C, listed in signoff/pending.

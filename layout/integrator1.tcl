@@ -59,8 +59,8 @@ M $PL ota_m5b {outp o_pg vdda vdda} w 24 l 2 nf 3
 M $PL ota_m4b {outn o_pg vdda vdda} w 24 l 2 nf 3
 M $PL ota_dm4 {vdda vdda vdda vdda} w 24 l 2 nf 1
 M $PL ota_m9  {o_pg o_pg vdda vdda} w 12 l 2 nf 3
-M $NL ota_m6  {vdda o_cms o_ctail vssa} w 8 l 8 nf 3
-M $NL ota_m7  {o_pg vcm o_ctail vssa} w 8 l 8 nf 3
+M $NL ota_m6  {vdda o_cms o_ctail vssa} w 8 l 6 nf 6
+M $NL ota_m7  {o_pg vcm o_ctail vssa} w 8 l 6 nf 6
 M $N  ota_m8  {o_ctail ibias vssa vssa} w 4 l 2 nf 21 m 3
 M $NL ota_m13 {o_cmsp o_pdb o_cms vssa} w 8 l 0.15 nf 1
 M $NL ota_m15 {o_cmsn o_pdb o_cms vssa} w 8 l 0.15 nf 1
@@ -114,7 +114,7 @@ R rdum4 vssa vssa
 
 # ---- capacitors: the halves of C1 side by side, then ota1's sense bypass pair
 set x [expr {$x + [um 4]}]
-foreach {inst nt nb side} {c1a sump outn 29.85 c1b sumn outp 29.85 ota_c1 outp o_cms 16 ota_c2 outn o_cms 16} {
+foreach {inst nt nb side} {c1a sump outn 29.85 c1b sumn outp 29.85 ota_c1 outp o_cms 22.6 ota_c2 outn o_cms 22.6} {
     set x [expr {[mim $inst $x [um 20] $nt $nb $side] + [um 6]}]
 }
 
