@@ -125,11 +125,12 @@ foreach p {inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa} {
     portlabel $p $i
     incr i
 }
-# the gain bench probes each transconductor's tail by its schematic name
-foreach k {1 2 3} {
-    lassign $::trackpos(g${k}_tail) tx ty
-    box values $tx [expr {$ty-40}] [expr {$tx+80}] [expr {$ty+40}]
-    label xgmc${k}_tail FreeSans 0.5 0 0 0 c metal3
+# Label every inner net with its flat schematic name (xota_tail, xgmc1_tail, sump), so that the extracted
+# netlist keeps the names that the benches probe
+set ports {inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa}
+foreach net [lsort [array names ::trackpos]] {
+    if {[lsearch -exact $ports $net] >= 0} { continue }
+    netlabel $net [schematic_name $net]
 }
 select top cell
 writeall force integrator1

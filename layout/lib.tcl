@@ -243,3 +243,20 @@ proc portlabel {net idx} {
     label $net FreeSans 0.5 0 0 0 c metal3
     port make $idx
 }
+
+# The flat schematic name of a layout net: ota1's nets are xota_*, its sense resistor chains' inner nodes
+# s1 to s3 and s5 to s7, and each gmc unit's nets xgmcK_*
+proc schematic_name {net} {
+    if {[regexp {^o_(.+)$} $net -> rest]} { return xota_$rest }
+    if {[regexp {^ota_rp([1-3])$} $net -> i]} { return xota_s$i }
+    if {[regexp {^ota_rn([1-3])$} $net -> i]} { return xota_s[expr {$i + 4}] }
+    if {[regexp {^g([1-3])_(.+)$} $net -> k rest]} { return xgmc${k}_$rest }
+    return $net
+}
+
+# A label on a net's metal3 track, which is no port
+proc netlabel {net name} {
+    lassign $::trackpos($net) x t
+    box values $x [expr {$t-40}] [expr {$x+80}] [expr {$t+40}]
+    label $name FreeSans 0.5 0 0 0 c metal3
+}
