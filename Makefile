@@ -2,10 +2,11 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout run test pytest signoff clean
+.PHONY: all setup rtl layout picture run mismatch test pytest signoff clean
 
 all: rtl
 
@@ -39,12 +40,28 @@ build/layout/integrator1.spice: build/layout/integrator1.gds layout/extract.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
 	test -f $@
 
+# Render the integrator1 layout to the picture kept in doc/
+picture: build/layout/integrator1.gds
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/integrator1.gds doc/integrator1_layout.png
+
 # Convert a -6 dBFS sine at typical and keep its spectrum
 run: setup rtl
 	$(SIGNOFF) sim signoff/tonebit.toml sine --corner tt
 	mkdir -p build/run
 	cp build/signoff/tonebit.sim.sine/spec/sine/tt/spectrum.png build/run/spectrum.png
 	@echo "spectrum written to build/run/spectrum.png"
+
+# Run the integrators' gain benches over many mismatch samples, outside CI, and print every miss and the tails
+MISMATCH_RUN := build/signoff/tonebit.sim.int1_gain+int2_gain
+mismatch: setup rtl layout
+	mkdir -p build/mismatch
+	@for case in "ss_cold 100" "tt 30" "ff_hot 30"; do \
+		set -- $$case; \
+		echo "int1_gain and int2_gain at $$1, $$2 samples"; \
+		$(SIGNOFF) sim signoff/tonebit.toml int1_gain int2_gain --corner $$1 --samples $$2 | tee build/mismatch/$$1.log; \
+		cp $(MISMATCH_RUN)/spec/values.csv build/mismatch/$$1.csv || exit 1; \
+		$(PYTHON) -m tonebit.tails build/mismatch/$$1.csv || exit 1; \
+	done
 
 # Run what CI runs
 test: pytest signoff

@@ -82,8 +82,9 @@ if vcm_drift < 0.001
 else
   echo "vcm still moves by $&vcm_drift of its final value after 20 us, no vcm_settle_us"
 end
+
+* print the analysis time for the CI summary
+rusage all
 .endc
 
-* Report ngspice's analysis time for the CI summary
-.options acct
 .end

@@ -261,9 +261,10 @@ let value = -dac_pd*1e9
 echo "pd_dac_idd_na = $&value"
 echo "pd_quiet = $&quiet"
 echo "check_failures = $&fails"
+
+* print the analysis time for the CI summary
+rusage all
 .endc
 
 
-* Report ngspice's analysis time for the CI summary
-.options acct
 .end

@@ -158,9 +158,10 @@ echo "pd_idd_na = $&value"
 let value = load_pd*1e9
 echo "pd_load_na = $&value"
 echo "check_failures = $&fails"
+
+* print the analysis time for the CI summary
+rusage all
 .endc
 
 
-* Report ngspice's analysis time for the CI summary
-.options acct
 .end

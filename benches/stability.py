@@ -222,7 +222,7 @@ def deck(header, cells, loops):
             lines += [f"alter {source(probe)} = {probe.weight}" for probe in probes]
             lines += [f"ac {SWEEP}", f"wrdata {name}_{kind}.txt " + " ".join(record(probe) for probe in probes)]
             lines += [f"alter {source(probe)} = 0" for probe in probes]
-    lines += ["", 'echo "finished"', ".endc", "", "* Report ngspice's analysis time for the CI summary", ".options acct", ".end"]
+    lines += ["", 'echo "finished"', "", "* print the analysis time for the CI summary", "rusage all", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 

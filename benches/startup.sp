@@ -46,8 +46,9 @@ let r_kohm = r_ohm / 1000
 echo "iref_ua = $&iref"
 echo "r_kohm = $&r_kohm"
 echo "vdd_v = $&vdd_end"
+
+* print the analysis time for the CI summary
+rusage all
 .endc
 
-* Report ngspice's analysis time for the CI summary
-.options acct
 .end

@@ -18,9 +18,9 @@ def test_one_analysis(tmp_path):
     assert cputime.analysis_seconds(path) == pytest.approx(12.5)
 
 
-def test_analyses_add_up(tmp_path):
+def test_last_total_counts(tmp_path):
     text = "Total analysis time (seconds) = 1.25\nother\nTotal analysis time (seconds) = 2.5\n"
-    assert cputime.analysis_seconds(write_log(tmp_path, "a", text)) == pytest.approx(3.75)
+    assert cputime.analysis_seconds(write_log(tmp_path, "a", text)) == pytest.approx(2.5)
 
 
 def test_no_time_is_reported_as_none(tmp_path):

@@ -12,7 +12,11 @@ PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re
 
 
 def analysis_seconds(path):
-    """ngspice's total analysis time of one run log, summed over every analysis in it."""
+    """ngspice's total analysis time of one run log, the last total it printed.
+
+    ngspice adds every analysis of a run to its total, and prints it with `.options acct` at the end of a
+    batch run or with `rusage all` from a .control block.
+    """
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such file")
@@ -25,7 +29,7 @@ def analysis_seconds(path):
         raise RecordError(f"{path}: garbled analysis time") from None
     if any(value < 0 for value in values):
         raise RecordError(f"{path}: negative analysis time")
-    return sum(values)
+    return values[-1]
 
 
 def run_logs(root):
