@@ -131,6 +131,9 @@ else
     echo "note: the net output conductance is not positive, so the integrator latches and has no boost"
   end
 end
+
+* resource use, with the total analysis time
+rusage all
 .endc
 
 * Report ngspice's analysis time for the CI summary
