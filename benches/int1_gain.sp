@@ -17,8 +17,8 @@ vdac vdac 0 0
 vmid mid 0 {vdd/2}
 ein1 sp mid vin 0 0.5
 ein2 sn mid vin 0 -0.5
-edac1 dsp mid vdac 0 0.5
-edac2 dsn mid vdac 0 -0.5
+edac1 dsp mid fb 0 0.5
+edac2 dsn mid fb 0 -0.5
 rs1 sp inp 100
 rs2 sn inn 100
 rd1 dsp dm 100
@@ -27,23 +27,21 @@ rd2 dsn dn 100
 rd3 mid dq 100
 rd4 mid dr 100
 
+* balance servo
+* The servo closes the integrator's DC path through its feedback source, so the balance point is unique with gmc
+* balanced even when gc exceeds G. Every gain is taken inside this loop and divided by v(fb)/vdac, which gives the
+* open-loop gain at the same operating point.
+eservo fb vdac y1n y1p 1e4
+
 * first integrator, loaded by the second with its compensation held on
 xdut inp inn dp dn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xload y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 
 .control
-* balance point with compensation on: a coarse sweep, then a fine one around its crossing. The kit runs in
-* ngspice's HSPICE mode, where almost every sweep point starts with gmin stepping, so each point costs about 70 ms.
-dc vin -0.05 0.05 0.005
-meas dc coarse when v(y1p)=v(y1n)
-let lo = coarse - 0.005
-let hi = coarse + 0.005
-dc vin $&lo $&hi 0.00025
-meas dc offset when v(y1p)=v(y1n)
-let offset_mv = 1e3*offset
-set offset_mv = $&offset_mv
-alter vin dc = offset
+* balance point with compensation on
 op
+let balance = v(fb)
+set balance = $&balance
 let tail = min(min(v(xdut.xgmc1.tail), v(xdut.xgmc2.tail)), v(xdut.xgmc3.tail))
 let cm = (v(y1p)+v(y1n))/2
 set tail = $&tail
@@ -54,7 +52,7 @@ set ctail = $&ctail
 set working = 1
 let residue = abs(v(y1p)-v(y1n))
 if residue > 0.05
-  echo "ERROR: no balance point, the output rests $&residue V from balance, so the integrator latches"
+  echo "ERROR: no balance point, the output rests $&residue V from balance with its DC path closed"
   set working = 0
 end
 if cm_error > 0.1
@@ -62,53 +60,58 @@ if cm_error > 0.1
   set working = 0
 end
 
-* small-signal gains from the feedback sources
-tf v(y1p,y1n) vdac
+* loop sensitivity
+tf v(fb) vdac
 let t = transfer_function
+set loop = $&t
+
+* open-loop gains from the feedback and input sources
+tf v(y1p,y1n) vdac
+let t = transfer_function/($loop)
 set t1 = $&t
 tf v(xdut.sump,xdut.sumn) vdac
-let t = transfer_function
+let t = transfer_function/($loop)
 set t2 = $&t
 tf i(vmeas) vdac
-let t = transfer_function
+let t = transfer_function/($loop)
 set t3 = $&t
 tf v(y1p,y1n) vin
-let t = transfer_function
+let t = transfer_function/($loop)
 set t4 = $&t
 
-* balance point with compensation off
+* repeat with compensation off
 alter vgc1 dc = 0
-dc vin -0.05 0.05 0.005
-meas dc coarse_off when v(y1p)=v(y1n)
-let lo = coarse_off - 0.005
-let hi = coarse_off + 0.005
-dc vin $&lo $&hi 0.00025
-meas dc offset_off when v(y1p)=v(y1n)
-alter vin dc = offset_off
-tf v(y1p,y1n) vdac
+tf v(fb) vdac
 let t = transfer_function
+set loop = $&t
+tf v(y1p,y1n) vdac
+let t = transfer_function/($loop)
 set t5 = $&t
 tf v(xdut.sump,xdut.sumn) vdac
-let t = transfer_function
+let t = transfer_function/($loop)
 set t6 = $&t
 tf i(vmeas) vdac
-let t = transfer_function
+let t = transfer_function/($loop)
 set t7 = $&t
 tf v(y1p,y1n) vin
-let t = transfer_function
+let t = transfer_function/($loop)
 set t8 = $&t
 
 * net conductance from the Norton current of the feedback path
-let rdac = (0.5-$t2/2)/$t3
-let g_net = 1e9/(rdac*$t1)
-let rdac_off = (0.5-$t6/2)/$t7
-let g_net_off = 1e9/(rdac_off*$t5)
+let rdac = (0.5-($t2)/2)/($t3)
+let g_net = 1e9/(rdac*($t1))
+let rdac_off = (0.5-($t6)/2)/($t7)
+let g_net_off = 1e9/(rdac_off*($t5))
 let gain_on = db(abs($t4))
 let gain_off = db(abs($t8))
+
+* offset referred to the input by the ratio of the feedback and input gains
+let offset_mv = 1e3*($balance)*($t1)/($t4)
+
 echo "gain_on_db = $&gain_on"
 echo "gain_off_db = $&gain_off"
 echo "g_net_off_ns = $&g_net_off"
-echo "offset_mv = $offset_mv"
+echo "offset_mv = $&offset_mv"
 echo "tail_vds_v = $tail"
 echo "output_cm_v = $cm"
 echo "ota_ctail_v = $ctail"

@@ -15,10 +15,10 @@ xbias pd ib1 ib2 vcm vdda 0 bias
 vin vin 0 0
 vdac vdac 0 0
 vmid mid 0 {vdd/2}
-ein1 sp mid vin 0 0.5
-ein2 sn mid vin 0 -0.5
-edac1 dsp mid vdac 0 0.5
-edac2 dsn mid vdac 0 -0.5
+ein1 sp mid infb 0 0.5
+ein2 sn mid infb 0 -0.5
+edac1 dsp mid fb 0 0.5
+edac2 dsn mid fb 0 -0.5
 rs1 sp inp 100
 rs2 sn inn 100
 rd1 mid dp 100
@@ -27,31 +27,25 @@ rd3 dsp dm 100
 vmeas dm dq 0
 rd4 dsn dr 100
 
+* balance servos
+* The servos close both integrators' DC paths through their sources, so the balance point is unique with gmc
+* balanced even when gc exceeds G. Every gain is taken inside the second loop and divided by v(fb)/vdac, which gives
+* the open-loop gain at the same operating point.
+eservo1 infb vin y1n y1p 1e4
+eservo2 fb vdac y2n y2p 1e4
+
 * second integrator, fed from the first
 xsource inp inn dp dn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xdut y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 
 .control
-* balance the first integrator, then the second, each with a coarse sweep and a fine one around its crossing.
-* The kit runs in ngspice's HSPICE mode, where almost every sweep point starts with gmin stepping, so each point costs
-* about 70 ms.
-dc vin -0.05 0.05 0.005
-meas dc coarse1 when v(y1p)=v(y1n)
-let lo = coarse1 - 0.005
-let hi = coarse1 + 0.005
-dc vin $&lo $&hi 0.00025
-meas dc offset1 when v(y1p)=v(y1n)
-alter vin dc = offset1
-dc vdac -0.2 0.2 0.02
-meas dc coarse when v(y2p)=v(y2n)
-let lo = coarse - 0.02
-let hi = coarse + 0.02
-dc vdac $&lo $&hi 0.001
-meas dc offset when v(y2p)=v(y2n)
-let offset_mv = 1e3*offset
-set offset_mv = $&offset_mv
-alter vdac dc = offset
+* balance point of both integrators
 op
+let input = v(infb)
+set input = $&input
+let balance = v(fb)
+let offset_mv = 1e3*balance
+set offset_mv = $&offset_mv
 let tail = v(xdut.xgmc1.tail)
 let cm = (v(y2p)+v(y2n))/2
 set tail = $&tail
@@ -62,7 +56,7 @@ set ctail = $&ctail
 set working = 1
 let residue = abs(v(y2p)-v(y2n))
 if residue > 0.05
-  echo "ERROR: no balance point, the output rests $&residue V from balance, so the integrator latches"
+  echo "ERROR: no balance point, the output rests $&residue V from balance with its DC path closed"
   set working = 0
 end
 if cm_error > 0.1
@@ -70,41 +64,47 @@ if cm_error > 0.1
   set working = 0
 end
 
-* small-signal gains from the feedback sources
-tf v(y2p,y2n) vdac
+* Hold the first integrator's input at its balance and open its servo, because a closed first loop would pin y1
+* and hide OTA1's output resistance, which is in series with R2 at the second summing node.
+alter vin dc = $input
+alter eservo1 gain = 0
+
+* loop sensitivity
+tf v(fb) vdac
 let t = transfer_function
+set loop = $&t
+
+* open-loop gains from the feedback source
+tf v(y2p,y2n) vdac
+let t = transfer_function/($loop)
 set t1 = $&t
 tf v(xdut.sump,xdut.sumn) vdac
-let t = transfer_function
+let t = transfer_function/($loop)
 set t2 = $&t
 tf i(vmeas) vdac
-let t = transfer_function
+let t = transfer_function/($loop)
 set t3 = $&t
 
 * repeat with this integrator's compensation off
 alter vgc2 dc = 0
-dc vdac -0.2 0.2 0.02
-meas dc coarse_off when v(y2p)=v(y2n)
-let lo = coarse_off - 0.02
-let hi = coarse_off + 0.02
-dc vdac $&lo $&hi 0.001
-meas dc offset_off when v(y2p)=v(y2n)
-alter vdac dc = offset_off
-tf v(y2p,y2n) vdac
+tf v(fb) vdac
 let t = transfer_function
+set loop = $&t
+tf v(y2p,y2n) vdac
+let t = transfer_function/($loop)
 set t4 = $&t
 tf v(xdut.sump,xdut.sumn) vdac
-let t = transfer_function
+let t = transfer_function/($loop)
 set t5 = $&t
 tf i(vmeas) vdac
-let t = transfer_function
+let t = transfer_function/($loop)
 set t6 = $&t
 
 * net conductance from the Norton current of the feedback path
-let rdac = (0.5-$t2/2)/$t3
-let g_net = 1e9/(rdac*$t1)
-let rdac_off = (0.5-$t5/2)/$t6
-let g_net_off = 1e9/(rdac_off*$t4)
+let rdac = (0.5-($t2)/2)/($t3)
+let g_net = 1e9/(rdac*($t1))
+let rdac_off = (0.5-($t5)/2)/($t6)
+let g_net_off = 1e9/(rdac_off*($t4))
 let gain_on = db(abs($t1))
 let gain_off = db(abs($t4))
 echo "gain_on_db = $&gain_on"
