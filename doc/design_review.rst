@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - gmc2 of one unit against three in gmc1, sized against G2(0) of about 9.5 uS. R2 = 125 kOhm and Rdac2 = 354 kOhm keep G2(0) well below G1 even with the 300 uA OTA1, whose output resistance is set mainly by its res_high_po sense resistors and pair.
      - int2_gain fed from an integrator1 instance, int2_net_conductance at every corner and 10 samples, fault gmc2_like_gmc1.
-     - int2 net conductance 108 to 148 nS over 10 samples at each corner (int2_gain, CI run). The fault gmc2_like_gmc1 is caught by its latch check at tt (faults, CI run), and latched int2 at ss_cold and ff_hot in hand runs of an earlier version.
+     - int2 net conductance 108 to 148 nS over 10 samples at each corner (int2_gain, CI run). The fault gmc2_like_gmc1 gives int2 a net conductance of -160 to -242 nS at tt, ss_cold and ff_hot, and fails int2_net_conductance (int2_gain with the extracted integrator1 as its source, hand runs, 2 samples).
    * - R5
      - The loop runs open during wake, so the first decimated word is off by 3 to 4% FS.
      - high
@@ -70,9 +70,9 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R10
      - In an open-loop DC test the gmc offset rails the output, and the measured boost collapses.
      - medium
-     - int1_gain and int2_gain find the balance point by a DC sweep before taking gain and net conductance.
+     - int1_gain and int2_gain find the balance point with the integrator's DC path closed before taking gain and net conductance.
      - int1_gain and int2_gain over 10 samples at every corner.
-     - met: all 60 samples found their balance point (int1_gain and int2_gain, CI run), each with a coarse sweep and a fine one around its crossing.
+     - met: all 60 samples found their balance point with the sweeps of the earlier benches (int1_gain and int2_gain, CI run), and every sample at tt, ss_cold and ff_hot finds it with the DC path closed (3 samples, hand runs).
    * - R11
      - The power items added to 0.30 mW against a stated 0.8 mW.
      - minor
@@ -88,9 +88,9 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R13
      - The drawn-block configuration holds only gain_boost, which reads a large boost for a latched integrator (x from 1 to 1.31).
      - high
-     - int1_gain and int2_gain stop with an error when the output has no balance point or the net conductance is not positive, so a latched integrator can never print a boost. The locked drawn-block limits are not the project's to change.
+     - int1_gain and int2_gain print a latched integrator's net conductance as the negative figure it is and print no boost for it, so a latched integrator can never pass. The locked drawn-block limits are not the project's to change.
      - int1_gain, fault gmc2_like_gmc1 on int2_gain.
-     - the gmc2 fault makes int2_gain report a latch at tt, ss_cold and ff_hot (hand runs). A row on net conductance in the drawn-block limits is for the owner of the locked limits, and the layout is not drawn yet.
+     - the gmc2 fault gives int2_gain a negative net conductance and no boost at tt, ss_cold and ff_hot (hand runs). A row on net conductance in the drawn-block limits is for the owner of the locked limits, and the layout is not drawn yet.
    * - R14
      - Switching the load integrator's gmc with the measured one adds about 9 dB of false boost.
      - high
@@ -112,9 +112,9 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R17
      - With gc above G the open-loop balance sweep follows a latched branch, so the net conductance read there is positive and a latched integrator can pass.
      - high
-     - The gain benches are to close the integrator's DC path during the balance search and read the net conductance there, negative under the fault.
+     - The gain benches close the integrator's DC path during the balance search by a servo on its feedback source and read the net conductance there, negative under the fault (doc/notes/gain-bench-closed-loop.md).
      - fault gmc2_like_gmc1 failing spec:int2_net_conductance.
-     - open: the balance search is still open-loop, and the gmc2 fault is still caught by tests/faults/latch_check.sh.
+     - met: under the fault gmc2_like_gmc1, int2_gain prints g_net_ns of -205.4 and -202.6 nS at tt, and int2_net_conductance fails (int2_gain with the extracted integrator1 as its source, hand run, 2 samples).
    * - R18
      - The plan's model fault (gmc2 sized like gmc1) cannot move the model's SNDR by more than a fraction of a dB.
      - high

@@ -87,6 +87,8 @@ Each figure below comes from the CI run above, in which signoff ran the benches'
 | int1_gain | one mismatch sample | 10 |
 | startup | one run | 1 |
 
+The gain benches have since dropped their DC sweeps, and a sample of int1_gain or int2_gain now takes 0.6 to 2.5 s of analysis time at any of the three corners (hand runs with 3 samples, against 9 to 26 s with the sweeps).
+
 The whole CI run took 2908 s (48 minutes): pytest, the spec rows with all corners and samples (2858 s), and the two planted faults (46 s). The rows run side by side, so the sine and dc_transfer runs at about 25 minutes each set its length. The aim was 30 minutes.
 
 ## Verification
@@ -99,12 +101,12 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | dc_transfer | whole modulator from power-down at +0.75, -0.75, +0.375, -0.375 and 0 FS, the error of every valid sinc3 word within 256 cycles of pd release |
 | power, powerdown | VDDA power while converting, and VDDA and input-source current in power-down with the clock running |
 | wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS |
-| int1_gain, int2_gain | balance point by a coarse DC sweep and a fine one around its crossing, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
+| int1_gain, int2_gain | balance point with the integrator's DC path closed by a servo on its feedback source, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
 | stability | Tian-probe loop gain of each integrator's differential loop and of each OTA's and transconductor's common-mode loop, on a probed copy of the netlist |
 | startup | bias alone after a 100 us supply ramp |
 | comparator, dac, bias, logic_check | block benches that no locked row judges |
 
-A bench prints its figures as `name = value`, and the measurement code in tonebit/ (spectrum, word error, settling time, loop gain) turns records into figures. That code has pytest tests in tests/. The planted faults in tests/faults/ are patches that signoff applies to a copy: the bias start-up device removed (startup fails at ss_cold), and the second transconductor sized like the first (int2_gain finds a latched integrator).
+A bench prints its figures as `name = value`, and the measurement code in tonebit/ (spectrum, word error, settling time, loop gain) turns records into figures. That code has pytest tests in tests/. The planted faults in tests/faults/ are patches that signoff applies to a copy: the bias start-up device removed (startup fails at ss_cold), and the second transconductor sized like the first (int2_gain reads a negative net output conductance, so int2_net_conductance fails).
 
 The sine and dc_transfer benches set timestep breakpoints every 50 ps in the window where the DAC switches. Without them the DAC edges land up to 0.1 ns off at random, the simulated SNDR falls by more than 20 dB and single sinc3 words scatter by 1 to 2% FS, which is an artefact of the simulator, not of the circuit.
 
