@@ -33,21 +33,31 @@ Xwide_15 pgate ngate rtop vssa sky130_fd_pr__nfet_01v8_lvt w=1.75 l=5 ad=0.5075 
 * Benches that need the absolute current divide by a replica of this resistor.
 Xresistor rtop rbot vssa sky130_fd_pr__res_high_po w=1.41 l=119 $ integrator width, length for 0.6 uA per unit at tt
 * The footer carries both branches, so its drop stays out of the voltage across R.
-Xfooter rbot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.5 mV at 4.8 uA
+Xfooter rbot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.5 mV at 4.8 uA in the reference
 
 * Mirror the reference
+* Each output feeds 9.6 uA, so that the large mirrors in the integrators charge their gates quickly on a
+* wake-up (doc/notes/wake-bias-mirror-charging.md)
 Xmirror_feed0 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
 Xmirror_feed1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
 Xmirror_diode0 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
 Xmirror_diode1 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
-Xoutput1_0 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
-Xoutput1_1 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
-Xoutput1_2 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
-Xoutput1_3 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
-Xoutput2_0 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
-Xoutput2_1 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
-Xoutput2_2 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
-Xoutput2_3 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput1_0 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput1_1 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput1_2 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput1_3 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput1_4 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput1_5 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput1_6 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput1_7 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput2_0 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput2_1 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput2_2 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput2_3 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput2_4 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput2_5 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput2_6 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput2_7 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
 
 * Hold the reference off in power-down
 Xhold_p pgate pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only leakage to overcome

@@ -1,11 +1,8 @@
 * integrator1
 .subckt integrator1 inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa
 
-* bias diode, four units for 4.8 uA
-xd1 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd4 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias diode, eight units for 9.6 uA
+xd ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 
 * input resistors, five 20.8 kOhm units per side for 104 kOhm
 xra1 inp ra1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25

@@ -33,7 +33,7 @@ proc R {inst ntop nbot} {
 }
 
 # ---- integrator: bias diodes and reset switches
-foreach i {1 2 3 4} { M $N xd$i {ibias ibias vssa vssa} w 4 l 2 nf 1 }
+for {set i 1} {$i <= 8} {incr i} { M $N xd$i {ibias ibias vssa vssa} w 4 l 2 nf 1 }
 M $NL xs1 {outn rst sump vssa} w 0.42 l 1 nf 1
 M $NL xs3 {outn pd sump vssa} w 0.42 l 1 nf 1
 M $NL xs4 {outp pd sumn vssa} w 0.42 l 1 nf 1

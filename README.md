@@ -35,7 +35,7 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | gmc | cells/gmc.sp | p n vcm ibias en vdda vssa | cross-coupled lvt pair at the reference density, tail, long PMOS loads, five-transistor common-mode loop |
 | comparator | cells/comparator.sp | inp inn clk pd q qb vdda vssa | clock gated by pd, StrongARM, NAND SR latch, master-slave retiming flip-flop on a 2 ns delayed clock, qb taken from q |
 | dac | cells/dac.sp | q qb pd d1p d1n d2p d2n vdda vssa | inverter drivers with separately driven gates, high impedance in pd |
-| bias | cells/bias.sp | pd ib1 ib2 vcm vdda vssa | beta multiplier with res_high_po, start-up, power-down, 4.8 uA outputs, switched vcm divider |
+| bias | cells/bias.sp | pd ib1 ib2 vcm vdda vssa | beta multiplier with res_high_po, start-up, power-down, 9.6 uA outputs, switched vcm divider |
 | tonebit_dig | rtl/tonebit_dig.sv | clk enable bitstream pd rst data[19:0] valid | pd synchroniser, 48-cycle reset count, sinc3 by 64 (see doc/logic.md) |
 
 gcen enables every transconductor and is a test mode: with gcen low the integrators run uncompensated. In power-down the bias, OTAs and transconductors carry no current, the comparator's clock is gated at its first gate, both devices of every DAC driver are off, and the integrating capacitors are shorted, so every node joined by resistors rests at the input common mode.
