@@ -27,7 +27,7 @@ rs2 sn inn 100
 xdut inp inn clk pd rst gcen dout vdda 0 tonebit
 cdout dout 0 10f
 
-.options xtrtol=7 klu bypass=1
+.options xtrtol=7 klu
 .save v(pd) i(vdda)
 .tran 0.5n 8u 0 1n
 

@@ -30,9 +30,8 @@ rs2 sn inn 100
 xdut inp inn clk pd rst gcen dout vdda 0 tonebit
 cdout dout 0 10f
 
-* Resolve every DAC edge by truncation-error control, and skip the devices whose voltages have not moved
-* (doc/notes/dac-edge-truncation-error.md)
-.options xtrtol=1 klu bypass=1
+* Resolve every DAC edge by truncation-error control (doc/notes/dac-edge-truncation-error.md)
+.options xtrtol=1 klu
 .save v(dout) v(pd)
 .tran 0.5n 136.5u 0 4n
 .meas tran pd_release when v(pd)={vdd/2} fall=1

@@ -28,7 +28,7 @@ rs2 sn inn 100
 xdut inp inn clk pd rst gcen dout vdda 0 tonebit
 cdout dout 0 10f
 
-.options xtrtol=7 klu bypass=1
+.options xtrtol=7 klu
 .save v(pd) v(half) v(xdut.xbias.rtop) v(xdut.xbias.rbot) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
 .control

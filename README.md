@@ -133,7 +133,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 
 A bench prints its figures as `name = value`, and the measurement code in tonebit/ (spectrum, word error, settling time, loop gain) turns records into figures. That code has pytest tests in tests/. The planted faults in tests/faults/ are patches that signoff applies to a copy: the bias start-up device removed (startup fails at ss_cold), and the second transconductor sized like the first (int2_gain reads a negative net output conductance, so int2_net_conductance fails).
 
-The sine and dc_transfer benches resolve the DAC edges by ngspice's tight truncation-error control (trtol 1, which ngspice chooses itself for decks with XSPICE devices), with KLU and device bypass (`.options xtrtol=1 klu bypass=1`). In the first 5 us of the sine deck the DAC edge then moves by 1.0 to 1.4 ps rms from cycle to cycle against the clock at tt and by 1.8 and 4.3 ps rms at ff_hot and ss_cold (hand runs, schematic, and at tt also extracted). With looser control the edges land up to 0.1 ns off at random, the simulated SNDR falls by more than 20 dB and single sinc3 words scatter by 1 to 2% FS, which is an artefact of the simulator, not of the circuit (doc/notes/dac-edge-truncation-error.md).
+The sine and dc_transfer benches resolve the DAC edges by ngspice's tight truncation-error control (trtol 1, which ngspice chooses itself for decks with XSPICE devices), with KLU (`.options xtrtol=1 klu`). In the first 5 us of the sine deck the DAC edge then moves by 0.8 to 1.2 ps rms from cycle to cycle against the clock at tt, 1.5 to 1.7 ps at ff_hot and 4.0 to 4.9 ps at ss_cold, for rising and falling edges (hand runs, schematic, and at tt also extracted). With looser control the edges land up to 0.1 ns off at random, the simulated SNDR falls by more than 20 dB and single sinc3 words scatter by 1 to 2% FS, which is an artefact of the simulator, not of the circuit (doc/notes/dac-edge-truncation-error.md).
 
 Every deck runs in the kit's HSPICE compatibility mode (ngbehavior=hsa): signoff sets it for its runs, the stability command writes it for its own deck, and benches/.spiceinit sets it for decks run by hand in benches/.
 

@@ -40,5 +40,4 @@ The rows ran in three batches on one 8-core machine, and times of different batc
 
 `.options bypass=1` lets ngspice skip the evaluation of a device whose terminal voltages have not moved since the last iteration, which cut the load time by a third with no change in the edge spread. vntol of 1e-5, abstol of 1e-11, itl4 of 20, a 100 ps clock edge, a clock without breakpoints (a smooth tanh of a sine, which the timestep then skipped over, so the clock edges moved by up to 0.4 ns) and a smooth timestep guide across the DAC window (a capacitor driven by a narrow periodic bump, which added timepoints and did not lower the spread at trtol 2) gave nothing useful.
 
-trtol 2 would bring the cost to 44% of the breakpoint version, but it lets the edge spread at ss_cold grow to 11 to 17 ps rms, beyond the 11 ps that the breakpoint version gave at tt. sine and dc_transfer therefore keep trtol 1 and add bypass, at about 60% of the breakpoint version's time on the schematic. The remaining timepoints sit at the clock edges, where the StrongARM, its reset, the SR latch, the delay chain and the retiming flip-flop switch in turn, so the 40% aimed at is not reached. wake, power and powerdown, which judge no DAC edge, keep trtol 7 and add KLU and bypass.
-
+trtol 2 would bring the cost to 44% of the breakpoint version, but it lets the edge spread at ss_cold grow to 11 to 17 ps rms, beyond the 11 ps that the breakpoint version gave at tt. Bypass was then dropped too, because together with KLU it once held a false operating point through a whole power-down run (doc/notes/klu-bypass-powerdown.md). sine and dc_transfer therefore keep trtol 1 with KLU, at about 77% of the breakpoint version's analysis time on the schematic, and the merged extraction keeps the drawn integrator close to that. The remaining timepoints sit at the clock edges, where the StrongARM, its reset, the SR latch, the delay chain and the retiming flip-flop switch in turn, so the 40% aimed at is not reached. wake, power and powerdown, which judge no DAC edge, keep trtol 7 and add KLU.
