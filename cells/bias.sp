@@ -36,8 +36,9 @@ Xresistor rtop rbot vssa sky130_fd_pr__res_high_po w=1.41 l=119 $ integrator wid
 Xfooter rbot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.5 mV at 4.8 uA in the reference
 
 * Mirror the reference
-* Each output feeds 9.6 uA, so that the large mirrors in the integrators charge their gates quickly on a
-* wake-up (doc/notes/wake-bias-mirror-charging.md)
+* ib1 feeds 9.6 uA, so that the large mirrors in integrator1 charge their gates quickly on a wake-up
+* (doc/notes/wake-bias-mirror-charging.md). ib2 stays at 4.8 uA, because eight diode units in integrator2
+* cost its OTA's common-mode loop 3.6 deg of margin at ff_hot.
 Xmirror_feed0 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
 Xmirror_feed1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
 Xmirror_diode0 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.2 uA, long for low mismatch
@@ -50,14 +51,10 @@ Xoutput1_4 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 Xoutput1_5 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
 Xoutput1_6 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
 Xoutput1_7 ib1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
-Xoutput2_0 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
-Xoutput2_1 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
-Xoutput2_2 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
-Xoutput2_3 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
-Xoutput2_4 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
-Xoutput2_5 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
-Xoutput2_6 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
-Xoutput2_7 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight give 9.6 uA
+Xoutput2_0 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_1 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_2 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
+Xoutput2_3 ib2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, four give 4.8 uA
 
 * Hold the reference off in power-down
 Xhold_p pgate pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only leakage to overcome

@@ -1,8 +1,8 @@
 * integrator2
 .subckt integrator2 inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa
 
-* bias diode, eight units for 9.6 uA
-xd ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+* bias diode, four units for 4.8 uA
+xd ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 
 * input resistors, six units per side for 125 kOhm
 * 0.35 um wide, so the substrate capacitance of the feedback resistors adds no loop delay to the second DAC path

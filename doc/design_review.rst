@@ -64,7 +64,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R9
      - DAC transitions make the cycle-averaged supply current ripple by 2%, so it never settles to 1%.
      - medium
-     - Wake judged on the reference current and the output common modes of both integrators, each averaged over clock periods, as the specification states. The summing common modes are printed beside the row and judge nothing.
+     - Wake judged on the reference current and the output common modes of both integrators, each averaged over clock periods, as the specification states. The summing common modes are printed beside the row and judge nothing. integrator1 takes 9.6 uA from the bias, so that its large mirrors charge their gates quickly on a wake-up (doc/notes/wake-bias-mirror-charging.md).
      - wake at every corner with inputs of 0 and +0.75 FS.
      - met: wake 1.24, 1.68 and 1.06 us at tt, ss_cold and ff_hot (CI run), after the OTA sense gates, the vcm divider and C2 were mended (doc/notes). The summing common modes settle in 2.13 to 2.76 us and are printed beside the row.
    * - R10
@@ -90,7 +90,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - int1_gain and int2_gain print a latched integrator's net conductance as the negative figure it is and print no boost for it, so a latched integrator can never pass. The locked drawn-block limits are not the project's to change.
      - int1_gain, fault gmc2_like_gmc1 on int2_gain.
-     - the gmc2 fault gives int2_gain a negative net conductance and no boost at tt, ss_cold and ff_hot (hand runs). A row on net conductance in the drawn-block limits is for the owner of the locked limits, and the layout is not drawn yet.
+     - the gmc2 fault gives int2_gain a negative net conductance and no boost at tt, ss_cold and ff_hot (hand runs of the closed-loop bench). The drawn integrator1's configuration holds the locked gain_boost row only, and signoff/tonebit.toml judges net_conductance on the same extracted netlist.
    * - R14
      - Switching the load integrator's gmc with the measured one adds about 9 dB of false boost.
      - high
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R16
      - The first landing's CI costs about 253 CPU-minutes, and a machine of this kind can be three times slower with only 2 cores against a 120-minute limit.
      - high
-     - sine and dc_transfer resolve the DAC edges by ngspice's tight truncation-error control instead of 36 timestep breakpoints a period, and dc_transfer drops the cycles after the first settled word (doc/notes/dac-edge-truncation-error.md). .ci/run prints the analysis time of every run and the CPU of the whole run.
+     - sine and dc_transfer resolve the DAC edges by ngspice's tight truncation-error control with KLU instead of 36 timestep breakpoints a period, and dc_transfer drops the cycles after the first settled word (doc/notes/dac-edge-truncation-error.md). The drawn integrator1 is simulated from the project's own extraction with parallel fingers merged, 110 devices instead of 460. .ci/run prints the analysis time of every run and the CPU of the whole run.
      - .ci/run, sine and dc_transfer at every corner.
      - open: the DAC edge spread fell from 11 ps to under 2 ps rms, but the first 5 us of the sine deck at tt cost 60% of the analysis time of the breakpoint version, not 40%, and the whole CI is not yet within 60% of the first landing's.
    * - R17
@@ -137,5 +137,5 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - At ff, 125 C and 1.62 V with res and cap low, ota1's common-mode pair left its tail at 35 mV and the output common mode at 0.28 V, while the gain rows still read as met.
      - high
      - The common-mode pairs of ota1 and ota2 were widened and shortened for tail headroom, their sense bypass capacitors doubled for margin (doc/notes/ota-common-mode-tail-headroom.md), and the gain benches print no figure for an integrator whose output common mode is more than 0.1 V from vcm or whose uncompensated gain has collapsed (doc/notes/gain-bench-dead-integrator.md).
-     - int1_gain, int2_gain and stability at every crossing, kept as rows in signoff/crossings.toml (doc/crossings.md).
+     - int1_gain, int2_gain and stability at every crossing, kept as rows in signoff/crossings.toml (crossings section of the README).
      - met for the gain benches at every crossing (schematic, nominal). The second OTA's common-mode margin is 43.1 to 44.2 deg at 1.98 V and -40 C, listed in signoff/pending.

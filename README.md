@@ -38,7 +38,7 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | gmc | cells/gmc.sp | p n vcm ibias en vdda vssa | cross-coupled lvt pair at the reference density, tail, long PMOS loads, five-transistor common-mode loop |
 | comparator | cells/comparator.sp | inp inn clk pd q qb vdda vssa | clock gated by pd, StrongARM, NAND SR latch, master-slave retiming flip-flop on a 2 ns delayed clock, qb taken from q |
 | dac | cells/dac.sp | q qb pd d1p d1n d2p d2n vdda vssa | inverter drivers with separately driven gates, high impedance in pd |
-| bias | cells/bias.sp | pd ib1 ib2 vcm vdda vssa | beta multiplier with res_high_po, start-up, power-down, 9.6 uA outputs, switched vcm divider |
+| bias | cells/bias.sp | pd ib1 ib2 vcm vdda vssa | beta multiplier with res_high_po, start-up, power-down, 9.6 uA (ib1) and 4.8 uA (ib2) outputs, switched vcm divider |
 | tonebit_dig | rtl/tonebit_dig.sv | clk enable bitstream pd rst data[19:0] valid | pd synchroniser, 48-cycle reset count, sinc3 by 64 (see doc/logic.md) |
 
 gcen enables every transconductor and is a test mode: with gcen low the integrators run uncompensated. In power-down the bias, OTAs and transconductors carry no current, the comparator's clock is gated at its first gate, both devices of every DAC driver are off, and the integrating capacitors are shorted, so every node joined by resistors rests at the input common mode.
@@ -104,6 +104,62 @@ The gain benches have since dropped their DC sweeps, and a sample of int1_gain o
 
 The whole CI run took 2908 s (48 minutes): pytest, the spec rows with all corners and samples (2858 s), and the two planted faults (46 s). The rows run side by side, so the sine and dc_transfer runs at about 25 minutes each set its length. The aim was 30 minutes.
 
+## Crossings
+
+The three locked corners pair slow process with cold and low supply, and fast process with hot and high supply. The tables below give each block's shortest bench at the other crossings that the specification's ranges allow: ss and ff at 1.62 V and 1.98 V and at -40 C and 125 C with their own passives, and with the passives against the transistors (ss with res and cap low, ff with res and cap high). Every figure comes from one hand run of this version at nominal values (no mismatch), with integrator1 extracted and the other blocks from their schematics. The corners are in signoff/crossings.toml, whose own rows hold the crossings where the integrators once stopped working, and the supply is set on the command line:
+
+```
+signoff sim signoff/crossings.toml int1_gain int2_gain stability startup powerdown bias --corner ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh --at vdd=1.62
+signoff sim signoff/crossings.toml int1_gain int2_gain stability --corner ... --at vdd=1.98
+signoff sim signoff/crossings.toml startup powerdown bias --corner ... --at vdd=1.98 --at vddd=1.98
+```
+
+Give vddd with vdd for the decks that drive pd through kit inverters, because they take the logic supply from vddd, whose corner value is 1.62 V. With vddd at 1.62 V and vdda at 1.98 V the power-down switches are only partly off, and powerdown reads 35 uA at ff, 125 C.
+
+Output CM is the first integrator's output common mode at balance, against vcm = vdd/2. ctail is the Vds of ota1's common-mode amplifier tail. The limits are the specification's: boost at least 10 dB, g_net above 0, integrator phase margin at least 60 deg and common-mode margins at least 45 deg.
+
+| Crossing | Supply (V) | int1 boost (dB) | int1 g_net (nS) | int1 output CM (V) | ota1 ctail (V) | int2 g_net (nS) | int2 output CM (V) | PM int1, int2 (deg) | int1_cm, gmc1_cm PM (deg) | int2_cm, gmc2_cm PM (deg) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, rc high | 1.62 | 13.2 | 70 | 0.808 | 0.159 | 134 | 0.808 | 92.3, 91.3 | 58.6, 67.6 | 53.9, 77.6 | pass |
+| ss, -40 C, rc high | 1.98 | 15.9 | 49 | 0.990 | 0.308 | 118 | 0.990 | 92.2, 91.0 | 48.9, 65.4 | 39.0, 76.3 | fail, int2_cm 39.0 |
+| ss, 125 C, rc high | 1.62 | 14.5 | 56 | 0.811 | 0.176 | 120 | 0.809 | 92.4, 91.4 | 62.5, 66.4 | 59.4, 77.2 | pass |
+| ss, 125 C, rc high | 1.98 | 16.2 | 43 | 0.994 | 0.323 | 109 | 0.994 | 92.3, 91.2 | 50.0, 65.1 | 43.7, 76.7 | fail, int2_cm 43.7 |
+| ff, -40 C, rc low | 1.62 | 14.1 | 81 | 0.808 | 0.170 | 157 | 0.808 | 92.3, 90.8 | 54.6, 69.6 | 48.6, 78.6 | pass |
+| ff, -40 C, rc low | 1.98 | 16.9 | 55 | 0.990 | 0.318 | 138 | 0.990 | 92.2, 90.6 | 47.6, 67.7 | 39.3, 77.4 | fail, int2_cm 39.3 |
+| ff, 125 C, rc low | 1.62 | 14.0 | 81 | 0.810 | 0.174 | 154 | 0.807 | 92.6, 91.1 | 59.8, 69.2 | 55.4, 78.9 | pass |
+| ff, 125 C, rc low | 1.98 | 15.5 | 64 | 0.994 | 0.320 | 139 | 0.994 | 92.4, 90.9 | 49.5, 68.0 | 43.8, 78.6 | fail, int2_cm 43.8 |
+| ss, -40 C, rc low | 1.62 | 12.2 | 105 | 0.807 | 0.135 | 185 | 0.806 | 92.4, 90.9 | 59.5, 70.6 | 54.8, 80.2 | pass |
+| ss, -40 C, rc low | 1.98 | 14.3 | 79 | 0.989 | 0.283 | 166 | 0.989 | 92.2, 90.7 | 47.5, 68.7 | 40.7, 79.3 | fail, int2_cm 40.7 |
+| ss, 125 C, rc low | 1.62 | 12.8 | 96 | 0.802 | 0.133 | 178 | 0.789 | 92.6, 91.1 | 67.3, 69.0 | 71.1, 79.0 | pass |
+| ss, 125 C, rc low | 1.98 | 14.0 | 78 | 0.993 | 0.276 | 162 | 0.992 | 92.4, 90.9 | 50.1, 68.1 | 47.1, 79.2 | pass |
+| ff, -40 C, rc high | 1.62 | 15.5 | 51 | 0.809 | 0.193 | 113 | 0.809 | 92.2, 91.2 | 54.5, 66.9 | 47.0, 75.9 | pass |
+| ff, -40 C, rc high | 1.98 | 19.4 | 31 | 0.990 | 0.343 | 97 | 0.990 | 92.1, 91.0 | 49.0, 64.6 | 38.1, 74.5 | fail, int2_cm 38.1 |
+| ff, 125 C, rc high | 1.62 | 15.7 | 47 | 0.813 | 0.217 | 104 | 0.812 | 92.4, 91.3 | 57.0, 67.0 | 51.6, 77.3 | pass |
+| ff, 125 C, rc high | 1.98 | 17.8 | 35 | 0.995 | 0.364 | 94 | 0.995 | 92.2, 91.2 | 49.9, 65.5 | 41.6, 76.5 | fail, int2_cm 41.6 |
+
+At 1.98 V the second OTA's common-mode loop misses its 45 deg at seven of the eight crossings, by up to 6.9 deg, and signoff/pending lists it. On the schematic the version before the bias change gave 42.9 deg at ff, -40 C with res and cap high, the present schematic 41.1 deg and the extracted first integrator 38.1 deg (stability, hand runs), so the doubled bias diode and the drawn first integrator each take part of the margin that the wider common-mode pair had already reduced.
+
+| Crossing | Supply (V) | startup iref (uA) | bias iref (uA) | bias vcm (V) | bias settle (us) | powerdown idd (uA) | powerdown input (uA) | Result |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, rc high | 1.62 | 1.69 | 1.69 | 0.8097 | 0.79 | 0.0116 | 0.00066 | pass |
+| ss, -40 C, rc high | 1.98 | 1.79 | 1.79 | 0.9898 | 0.53 | 0.00371 | 0.001 | pass |
+| ss, 125 C, rc high | 1.62 | 2.36 | 2.36 | 0.8102 | 0.72 | 0.103 | 0.068 | pass |
+| ss, 125 C, rc high | 1.98 | 2.45 | 2.45 | 0.9902 | 0.48 | 0.113 | 0.069 | pass |
+| ff, -40 C, rc low | 1.62 | 2.38 | 2.38 | 0.8096 | 0.51 | 0.0081 | 0.00071 | pass |
+| ff, -40 C, rc low | 1.98 | 2.52 | 2.52 | 0.9897 | 0.38 | 0.000459 | 0.0011 | pass |
+| ff, 125 C, rc low | 1.62 | 3.31 | 3.31 | 0.8102 | 0.67 | 1.36 | 0.49 | pass |
+| ff, 125 C, rc low | 1.98 | 3.43 | 3.43 | 0.9902 | 0.49 | 1.99 | 0.51 | pass |
+| ss, -40 C, rc low | 1.62 | 2.45 | 2.45 | 0.8096 | 0.84 | 0.0116 | 0.00066 | pass |
+| ss, -40 C, rc low | 1.98 | 2.60 | 2.60 | 0.9897 | 0.33 | 0.00371 | 0.001 | pass |
+| ss, 125 C, rc low | 1.62 | 3.51 | 3.51 | 0.8102 | 0.71 | 0.103 | 0.068 | pass |
+| ss, 125 C, rc low | 1.98 | 3.64 | 3.64 | 0.9903 | 0.54 | 0.113 | 0.069 | pass |
+| ff, -40 C, rc high | 1.62 | 1.65 | 1.65 | 0.8097 | 0.50 | 0.0081 | 0.00071 | pass |
+| ff, -40 C, rc high | 1.98 | 1.75 | 1.75 | 0.9898 | 0.53 | 0.000459 | 0.0011 | pass |
+| ff, 125 C, rc high | 1.62 | 2.24 | 2.24 | 0.8101 | 0.69 | 1.36 | 0.48 | pass |
+| ff, 125 C, rc high | 1.98 | 2.33 | 2.33 | 0.9902 | 0.41 | 2 | 0.51 | pass |
+
+The limits are the specification's: startup at least 1 uA and powerdown at most 5 uA. The bias bench has no row, and its settle column is the reference current's settling after pd release.
+
 ## Mismatch
 
 `make mismatch` ran int1_gain and int2_gain on the extracted integrator1 over 100 fixed-seed mismatch samples at ss_cold and 30 at tt and ff_hot, in this version. Every sample met every row, and no sample was a dead integrator.
@@ -145,4 +201,4 @@ signoff/pending lists every row, block and fault of the specification that is no
 
 ## Design notes
 
-doc/design_review.rst keeps the cases found by reviewing the plan, with their fixes and the runs that cover them. doc/notes/ keeps a short note on each design failure met, with its cause and fix. doc/logic.md describes the logic, its co-simulation and the measurement commands. doc/crossings.md gives each block's shortest bench at the crossings of process, supply, temperature and passives outside the three corners.
+doc/design_review.rst keeps the cases found by reviewing the plan, with their fixes and the runs that cover them. doc/notes/ keeps a short note on each design failure met, with its cause and fix. doc/logic.md describes the logic, its co-simulation and the measurement commands.

@@ -21,6 +21,6 @@ A reset that shorts the outputs together and the summing nodes together, instead
 | 4.8 uA, four output units (before) | W = 2 um, L = 4 um | 1.80 schematic, 2.13 extracted | 10.12 |
 | 19.2 uA, sixteen output units | W = 2 um, L = 4 um | 2.30 schematic | |
 | 19.2 uA, sixteen output units | W = 1 um, L = 2 um | 1.37 schematic | 8.87, three samples under 10 dB |
-| 9.6 uA, eight output units (taken) | W = 2 um, L = 4 um | 1.59 schematic, 1.78 extracted | 10.83 |
+| 9.6 uA, eight output units | W = 2 um, L = 4 um | 1.59 schematic, 1.78 extracted | 10.83 |
 
-Sixteen long units loaded pgate so much that the reference itself took 2.2 us to settle. Short units kept pgate light, but their larger mismatch moved the transconductors' bias and with it x, so the gain boost fell under its limit in three of 100 samples. The fix taken feeds each integrator 9.6 uA from eight long output units into eight diode units, so every mirrored current is unchanged. It costs 9.6 uA more supply current. The gain figures come from `signoff sim signoff/tonebit.toml int1_gain int2_gain --corner ss_cold --samples 100` on the extracted integrator1, and the extracted wake figures from the wake bench on the same netlist.
+Sixteen long units loaded pgate so much that the reference itself took 2.2 us to settle. Short units kept pgate light, but their larger mismatch moved the transconductors' bias and with it x, so the gain boost fell under its limit in three of 100 samples. The fix taken feeds integrator1 9.6 uA from eight long output units into eight diode units, so every mirrored current is unchanged. Eight units in integrator2 too cost its OTA's common-mode loop 3.6 deg of margin at ff_hot (43.8 deg on the extracted netlist against 47.4 deg with four units, stability at ff_hot), below the 45 deg limit, so integrator2 keeps 4.8 uA from four units. The fix costs 4.8 uA more supply current. The gain figures come from `signoff sim signoff/tonebit.toml int1_gain int2_gain --corner ss_cold --samples 100` on the extracted integrator1 with both integrators at 9.6 uA, and the extracted wake figures from the wake bench on the same netlist.
