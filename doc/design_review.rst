@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and every figure here comes from the schematic.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - medium
      - Wake judged on the reference current and the output common modes of both integrators, each averaged over clock periods, as the specification states. The summing common modes are printed beside the row and judge nothing. integrator1 takes 9.6 uA from the bias, so that its large mirrors charge their gates quickly on a wake-up (doc/notes/wake-bias-mirror-charging.md).
      - wake at every corner with inputs of 0 and +0.75 FS.
-     - met: wake 1.24, 1.68 and 1.06 us at tt, ss_cold and ff_hot (CI run), after the OTA sense gates, the vcm divider and C2 were mended (doc/notes). The summing common modes settle in 2.13 to 2.76 us and are printed beside the row.
+     - met: wake 1.13, 1.61 and 0.87 us at tt, ss_cold and ff_hot with the extracted integrator1 (CI run of this version). Before integrator1 took 9.6 uA it took 2.13 us at ss_cold.
    * - R10
      - In an open-loop DC test the gmc offset rails the output, and the measured boost collapses.
      - medium
@@ -108,7 +108,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - sine and dc_transfer resolve the DAC edges by ngspice's tight truncation-error control with KLU instead of 36 timestep breakpoints a period, and dc_transfer drops the cycles after the first settled word (doc/notes/dac-edge-truncation-error.md). The drawn integrator1 is simulated from the project's own extraction with parallel fingers merged, 110 devices instead of 460. .ci/run prints the analysis time of every run and the CPU of the whole run.
      - .ci/run, sine and dc_transfer at every corner.
-     - open: the DAC edge spread fell from 11 ps to under 2 ps rms, but the first 5 us of the sine deck at tt cost 60% of the analysis time of the breakpoint version, not 40%, and the whole CI is not yet within 60% of the first landing's.
+     - open: in the CI run of this version the sine costs 2329 to 2456 s of analysis time per corner and the whole CI 239 CPU-minutes and 57 minutes, against 265 CPU-minutes and 59 minutes for the main before this work on the same machine. Per clock period the modulator costs about 77% of the breakpoint version, not 40%, and the DAC edge spread is 0.8 to 4.9 ps rms at the three corners (hand runs).
    * - R17
      - With gc above G the open-loop balance sweep follows a latched branch, so the net conductance read there is positive and a latched integrator can pass.
      - high
@@ -126,16 +126,16 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - The fault entry carries build = "make layout" and the layout key names the file that this build writes. The layout target empties its folder first, because Magic otherwise reads the cells of an earlier run.
      - fault gmc_uncrossed in signoff/integrator1.toml.
-     - met: signoff run signoff/integrator1.toml caught the fault by lvs (hand run on the drawn integrator before the OTA common-mode pair was widened).
+     - met: signoff run signoff/integrator1.toml caught the fault by lvs, and DRC, LVS and the extracted gain bench passed (SIGNOFF PASS in the CI run of this version).
    * - R20
      - A 2048-point sine record leaves 13 noise bins in band, so the SNDR scatters by about 2 dB rms with the input phase and a met row can fail on the draw alone.
      - high
      - The sine record is 4096 points after 256 settling cycles, with 5 input cycles, and the DAC edge spread may not grow beyond 11 ps rms.
      - sine at every corner.
-     - open until the CI run with the 4096-point record.
+     - met: sine 65.9, 63.3 and 65.2 dB at tt, ss_cold and ff_hot with the 4096-point record (CI run of this version).
    * - R21
      - At ff, 125 C and 1.62 V with res and cap low, ota1's common-mode pair left its tail at 35 mV and the output common mode at 0.28 V, while the gain rows still read as met.
      - high
      - The common-mode pairs of ota1 and ota2 were widened and shortened for tail headroom, their sense bypass capacitors doubled for margin (doc/notes/ota-common-mode-tail-headroom.md), and the gain benches print no figure for an integrator whose output common mode is more than 0.1 V from vcm or whose uncompensated gain has collapsed (doc/notes/gain-bench-dead-integrator.md).
      - int1_gain, int2_gain and stability at every crossing, kept as rows in signoff/crossings.toml (crossings section of the README).
-     - met for the gain benches at every crossing (schematic, nominal). The second OTA's common-mode margin is 43.1 to 44.2 deg at 1.98 V and -40 C, listed in signoff/pending.
+     - met for the gain benches at every crossing (extracted integrator1, nominal, hand runs), and the seven crossing rows passed (SIGNOFF PASS for signoff/crossings.toml in the CI run of this version). The second OTA's common-mode margin is under 45 deg at 1.98 V at several crossings, listed in signoff/pending with its figures.
