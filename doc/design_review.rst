@@ -18,7 +18,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - OTA1 tail of 249 bias units, 300 uA at tt and about 210 uA at ss_cold, so the demand of about 21 uA per side stays far under half the tail. The tail was first 100 uA, and was tripled for the linearity of the summing node (doc/notes).
      - dc_transfer and sine at ss_cold.
-     - dc_transfer at ss_cold: worst error 0.30% FS. sine at ss_cold: 64.0 dB (both CI run).
+     - dc_transfer at ss_cold: worst error 0.30% FS. sine at ss_cold: 63.3 dB (both CI run of this version; dc_transfer at ss_cold 0.29% FS).
    * - R2
      - A gmc device at 3 uA needs 0.35 V of overdrive, pushing its tail into triode at ss_cold, so x falls to about 0.54.
      - high
@@ -54,7 +54,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - Master-slave retiming flip-flop clocked about 2 ns after sampling from a delay chain, with qb taken from q so that a slow decision can only repeat a bit.
      - comparator bench (retime_spread_ps) at every corner, sine.
-     - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV and no wrong bit (hand run). sine: 68.6, 64.0 and 63.9 dB at tt, ss_cold and ff_hot (CI run).
+     - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV and no wrong bit (hand run). sine: 65.9, 63.3 and 65.2 dB at tt, ss_cold and ff_hot with the 4096-point record (CI run of this version).
    * - R8
      - An all-ones bitstream sums to exactly 2^18, which wraps in 19-bit signed arithmetic.
      - medium
@@ -78,13 +78,13 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - minor
      - Budget restated.
      - power at tt.
-     - power at tt: 0.96 mW against the 1.7 mW limit (CI run). The 300 uA OTA1 puts it above the 0.8 mW design cap.
+     - power at tt: 0.98 mW against the 1.7 mW limit (CI run of this version). The 300 uA OTA1 puts it above the 0.8 mW design cap.
    * - R12
      - Ideal-loop SQNR at -6 dBFS is 70 dB, and a 0.25 Ts delay costs 7 dB.
      - high (stretch)
      - Retiming at about 2 ns. c = R2/Rdac2 = 0.35, chosen by a sine sweep of c at tt (0.27 to 0.35).
      - sine at every corner; the model is not built yet.
-     - sine at tt: 68.6 dB with c = 0.35 (CI run). The model, which sets c finally, is not built yet.
+     - sine at tt: 65.9 dB with c = 0.35 and the 4096-point record (CI run of this version). The model, which sets c finally, is not built yet.
    * - R13
      - The drawn-block configuration holds only gain_boost, which reads a large boost for a latched integrator (x from 1 to 1.31).
      - high
