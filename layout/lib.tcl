@@ -238,9 +238,7 @@ proc channels {linkx} {
 }
 
 proc portlabel {net idx} {
-    lassign $::trackpos($net) x t
-    box values $x [expr {$t-40}] [expr {$x+80}] [expr {$t+40}]
-    label $net FreeSans 0.5 0 0 0 c metal3
+    netlabel $net $net
     port make $idx
 }
 
