@@ -52,3 +52,16 @@ def test_report_sums_and_counts(tmp_path, capsys):
     assert "runs = 3" in out
     assert "runs_without_time = 1" in out
     assert out.index("a:") < out.index("b:")
+
+
+def test_block_runs_count(tmp_path, capsys):
+    write_log(tmp_path, "a", "Total analysis time (seconds) = 10\n")
+    blocks = tmp_path / "model" / "blocks"
+    blocks.mkdir(parents=True)
+    (blocks / "block_filter.log").write_text("Total analysis time (seconds) = 1.5\n")
+    (blocks / "block_edges.log").write_text("Total analysis time (seconds) = 20\n")
+    cputime.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "analysis_time_s = 31.5" in out
+    assert "runs = 3" in out
+    assert "model/blocks/block_edges: 20.0 s" in out

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from tonebit.records import RecordError
 
-LOG_NAMES = ("run.log", "stability.log")
+LOG_NAMES = ("run.log", "stability.log", "block_*.log")
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
 
@@ -33,7 +33,7 @@ def analysis_seconds(path):
 
 
 def run_logs(root):
-    """Every run log under a sign-off build folder, in a stable order."""
+    """Every run log under a sign-off build folder, in a stable order, the model's block runs included."""
     root = Path(root)
     if not root.is_dir():
         raise RecordError(f"{root}: no such folder")
@@ -53,7 +53,7 @@ def main(argv=None):
         total, missing = 0.0, 0
         for log in logs:
             seconds = analysis_seconds(log)
-            name = log.parent.relative_to(arguments.root)
+            name = log.parent.relative_to(arguments.root) if log.name in LOG_NAMES else log.relative_to(arguments.root).with_suffix("")
             if seconds is None:
                 missing += 1
                 print(f"{name}: no analysis time in its log")

@@ -1,0 +1,152 @@
+"""Tests of the block-run measurements behind the loop model."""
+
+import math
+
+import numpy as np
+import pytest
+
+from tonebit import blocks
+from tonebit.blocks import BlockError
+
+CLOCK = blocks.CLOCK_S
+
+
+def integrator(frequency, gain, leak, pole_hz):
+    s = 2j * np.pi * frequency
+    omega = 2 * np.pi * pole_hz
+    return gain / (s + leak) * omega / (s + omega)
+
+
+def test_integrator_fit_recovers_a_known_integrator():
+    frequency = np.logspace(0, 9, 181)
+    gain, leak, pole = 8.5e6, 3.8e4, 30e6
+    fitted = blocks.integrator_fit(frequency, integrator(frequency, gain, leak, pole), gain / leak)
+    assert fitted[0] == pytest.approx(gain, rel=1e-3)
+    assert fitted[1] == pytest.approx(leak, rel=1e-3)
+    assert fitted[2] == pytest.approx(pole, rel=1e-2)
+
+
+def test_integrator_fit_keeps_the_sign_of_a_latched_integrator():
+    frequency = np.logspace(0, 9, 181)
+    gain, leak, pole = -4.7e6, -2.0e4, 45e6
+    fitted = blocks.integrator_fit(frequency, integrator(frequency, gain, leak, pole), gain / leak)
+    assert fitted[0] == pytest.approx(gain, rel=1e-3)
+    assert fitted[1] == pytest.approx(leak, rel=1e-3)
+
+
+def test_integrator_fit_needs_a_pole():
+    frequency = np.logspace(0, 9, 181)
+    response = 8.5e6 / (2j * np.pi * frequency + 3.8e4)
+    with pytest.raises(BlockError):
+        blocks.integrator_fit(frequency, response, 8.5e6 / 3.8e4)
+
+
+def test_integrator_fit_needs_the_fit_frequencies():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(BlockError):
+        blocks.integrator_fit(frequency, integrator(frequency, 1e6, 1e4, 30e6), 100)
+
+
+def test_band_density_of_a_flat_and_a_stepped_spectrum():
+    frequency = np.linspace(500, 250e3, 500)
+    assert blocks.band_density(frequency, np.full(500, 2e-8)) == pytest.approx(2e-8)
+    stepped = np.where(frequency < 125250, 1e-7, 0.0)
+    assert blocks.band_density(frequency, stepped) == pytest.approx(1e-7 / math.sqrt(2), rel=0.01)
+
+
+def test_band_density_rejects_bad_spectra():
+    frequency = np.linspace(500, 250e3, 500)
+    with pytest.raises(BlockError):
+        blocks.band_density(frequency, np.full(500, -1e-8))
+    with pytest.raises(BlockError):
+        blocks.band_density(np.array([1e6, 2e6]), np.array([1e-8, 1e-8]))
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 1, 100001)
+    rising, falling = blocks.crossings(time, np.sin(2 * np.pi * 2 * time + 0.1))
+    assert rising == pytest.approx([(1 - 0.1 / (2 * np.pi)) / 2, (2 - 0.1 / (2 * np.pi)) / 2], abs=1e-5)
+    assert len(falling) == 2
+
+
+def edge_waveforms(rise, fall, offset, supply=1.8, high=0.998, low=-0.997):
+    """A clock, a stimulus as the edge deck drives it, and an ideal comparator and DAC after it."""
+    periods = blocks.TOGGLES + blocks.RAMP_PERIODS + 1
+    time = np.arange(0, periods * CLOCK, 5e-12)
+    clock = np.where((time % CLOCK) < CLOCK / 2, supply, 0.0)
+    clock[time < 1e-12] = 0.0
+    pwl, _ = blocks.edge_stimulus()
+    words = pwl.split()
+    points = [(float(words[i][:-1]) * 1e-9, float(words[i + 1][:-1]) * 1e-3) for i in range(0, len(words), 2)]
+    stimulus = np.interp(time, *zip(*points))
+    dac = np.full_like(time, low * supply)
+    level = low * supply
+    for edge in range(1, periods):
+        moment = edge * CLOCK
+        decision = np.interp(moment, time, stimulus) + offset > 0
+        new = (high if decision else low) * supply
+        if new != level:
+            delay = rise if new > level else fall
+            dac[time >= moment + delay] = new
+            level = new
+    return time, clock, dac, stimulus
+
+
+@pytest.mark.parametrize("rise, fall", [(2.2e-9, 2.3e-9), (2.3e-9, 2.2e-9)])
+def test_edge_figures_time_both_edges(rise, fall):
+    time, clock, dac, stimulus = edge_waveforms(rise, fall, 0.4e-3)
+    figures = blocks.edge_figures(time, clock, dac, stimulus, 1.8)
+    assert figures["dac_rise_s"] == pytest.approx(rise, abs=20e-12)
+    assert figures["dac_fall_s"] == pytest.approx(fall, abs=20e-12)
+    assert figures["dac_high_fs"] == pytest.approx(0.998)
+    assert figures["dac_low_fs"] == pytest.approx(-0.997)
+    assert figures["comparator_offset_v"] == pytest.approx(0.4e-3, abs=0.15e-3)
+
+
+def test_edge_figures_offset_sign():
+    time, clock, dac, stimulus = edge_waveforms(2.2e-9, 2.2e-9, -1.0e-3)
+    assert blocks.edge_figures(time, clock, dac, stimulus, 1.8)["comparator_offset_v"] == pytest.approx(-1.0e-3, abs=0.15e-3)
+
+
+def test_edge_figures_reject_a_dac_that_does_not_follow():
+    time, clock, dac, stimulus = edge_waveforms(2.2e-9, 2.2e-9, 0.0)
+    with pytest.raises(BlockError):
+        blocks.edge_figures(time, clock, -dac, stimulus, 1.8)
+    with pytest.raises(BlockError):
+        blocks.edge_figures(time, clock, np.full_like(dac, 1.0), stimulus, 1.8)
+
+
+def test_parse_figures():
+    assert blocks.parse_figures("a_b = 1.5\nnoise\ndc_in1 = -2E+01\n") == {"a_b": 1.5, "dc_in1": -20.0}
+    with pytest.raises(BlockError):
+        blocks.parse_figures("dc_in1 = nan\n")
+    with pytest.raises(BlockError):
+        blocks.parse_figures("dc_in1 = 1.2.3\n")
+
+
+def test_header_of_run(tmp_path):
+    run = tmp_path / "run.sp"
+    run.write_text("* run at tt\n.lib models\n.temp 27\n.include cells.spice\nxdut a b cell\n")
+    assert blocks.header_of_run(run) == ".lib models\n.temp 27\n"
+    run.write_text("* run at tt\n.temp 27\n")
+    with pytest.raises(BlockError):
+        blocks.header_of_run(run)
+    with pytest.raises(OSError):
+        blocks.header_of_run(tmp_path / "none.sp")
+
+
+def test_pair_devices(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt other a b\nXin_p a b c d model w=9 l=9\n.ends\n"
+        ".subckt comparator inp inn clk pd q qb vdda vssa\n"
+        "Xin_p xp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=2\n+ l=0.15 $ pair\n"
+        "Xin_n xn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n"
+        "Xtail tail cks vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends comparator\n"
+    )
+    lines = blocks.pair_devices(netlist)
+    assert lines[0] == "xpair_p dp gp tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15"
+    assert lines[2] == "xtail tail vdda 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15"
+    netlist.write_text(".subckt comparator a\n.ends\n")
+    with pytest.raises(BlockError):
+        blocks.pair_devices(netlist)

@@ -1,0 +1,706 @@
+"""Block runs that give the loop model its parameters."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .records import RecordError, read_rows
+
+SPICEINIT = Path(__file__).resolve().parents[1] / "benches" / ".spiceinit"
+CLOCK_S = 31.25e-9
+BAND_HZ = 250e3
+NOISE_START_HZ = 500.0
+
+# Frequencies of the integrator fit: mid band for the integration constant, half the clock for the OTA's pole
+MID_HZ = 1e6
+POLE_HZ = 16e6
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+
+
+class BlockError(RuntimeError):
+    """A block run that failed or gave no usable figure."""
+
+
+# Decks
+
+FILTER_DECK = """model block run: both integrators, DC and AC
+.include {header}
+.include {netlist}
+
+* supplies and bias
+vdda vdda 0 {{vdd}}
+vpd pd 0 0
+vrst rst 0 0
+vgc gcen 0 {{vdd}}
+xbias pd ib1 ib2 vcm vdda 0 bias
+
+* input and DAC sources, 100 Ohm per side
+vin vin 0 0
+vdac1 vdac1 0 0
+vdac2 vdac2 0 0
+vmid mid 0 {{vdd/2}}
+ein1 sp mid infb 0 0.5
+ein2 sn mid infb 0 -0.5
+edac1 d1sp mid vdac1 0 0.5
+edac2 d1sn mid vdac1 0 -0.5
+edac3 d2sp mid fb 0 0.5
+edac4 d2sn mid fb 0 -0.5
+rs1 sp inp 100
+rs2 sn inn 100
+rd1 d1sp d1p 100
+rd2 d1sn d1n 100
+rd3 d2sp d2p 100
+rd4 d2sn d2n 100
+
+* balance servos
+* The first servo finds the input that balances integrator1 and is then opened with that input held, so that
+* OTA1's output resistance stays in series with R2 at DC. The second stays closed through the second DAC, and
+* every transfer into y2 is divided by the loop's sensitivity v(fb)/vdac2.
+eservo1 infb vin y1n y1p 1e4
+eservo2 fb vdac2 y2n y2p 1e4
+
+* both integrators with the top level's wire loads
+xint1 inp inn d1p d1n y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
+xint2 y1p y1n d2p d2n y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
+cw1 y1p 0 20f
+cw2 y1n 0 20f
+cw3 y2p 0 20f
+cw4 y2n 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* balance point
+op
+let input = v(infb)
+set input = $&input
+let balance2 = v(fb)
+set balance2 = $&balance2
+let residue1 = abs(v(y1p)-v(y1n))
+let residue2 = abs(v(y2p)-v(y2n))
+let cm1 = (v(y1p)+v(y1n))/2 - v(vcm)
+let cm2 = (v(y2p)+v(y2n))/2 - v(vcm)
+echo "input_balance_v = $input"
+echo "dac2_balance_v = $balance2"
+echo "residue1_v = $&residue1"
+echo "residue2_v = $&residue2"
+echo "cm1_shift_v = $&cm1"
+echo "cm2_shift_v = $&cm2"
+
+* open the first servo at its balance
+alter vin dc = $input
+alter eservo1 gain = 0
+
+* DC transfer of each path
+tf v(fb) vdac2
+let t = transfer_function
+set loop = $&t
+echo "dc_loop2 = $loop"
+tf v(y1p,y1n) vin
+let t = transfer_function
+echo "dc_in1 = $&t"
+tf v(y1p,y1n) vdac1
+let t = transfer_function
+echo "dc_dac1 = $&t"
+tf v(y2p,y2n) vdac2
+let t = transfer_function/($loop)
+echo "dc_dac2 = $&t"
+tf v(y2p,y2n) vin
+let t = transfer_function/($loop)
+echo "dc_in2 = $&t"
+{ac}
+echo "finished"
+rusage all
+.endc
+.end
+"""
+
+FILTER_AC_POINTS = """
+* AC from each source at the two fit frequencies
+alter vin ac = 1
+ac lin 2 {mid} {pole}
+wrdata ac_in.txt v(y1p,y1n) v(y2p,y2n) v(fb)
+alter vin ac = 0
+alter vdac1 ac = 1
+ac lin 2 {mid} {pole}
+wrdata ac_dac1.txt v(y1p,y1n) v(y2p,y2n) v(fb)
+alter vdac1 ac = 0
+alter vdac2 ac = 1
+ac lin 2 {mid} {pole}
+wrdata ac_dac2.txt v(y1p,y1n) v(y2p,y2n) v(fb)
+alter vdac2 ac = 0
+"""
+
+FILTER_AC_FULL = """
+* AC from each source
+alter vin ac = 1
+ac dec 20 1 1g
+wrdata ac_in.txt v(y1p,y1n) v(y2p,y2n) v(fb)
+alter vin ac = 0
+alter vdac1 ac = 1
+ac dec 20 1 1g
+wrdata ac_dac1.txt v(y1p,y1n) v(y2p,y2n) v(fb)
+alter vdac1 ac = 0
+alter vdac2 ac = 1
+ac dec 20 1 1g
+wrdata ac_dac2.txt v(y1p,y1n) v(y2p,y2n) v(fb)
+alter vdac2 ac = 0
+
+* noise of integrator1 referred to the input, over the band
+noise v(y1p,y1n) vin lin 500 {start} {stop}
+setplot previous
+wrdata noise1.txt inoise_spectrum
+"""
+
+INT2_NOISE_DECK = """model block run: noise of integrator2 referred to its input
+.include {header}
+.include {netlist}
+
+* supplies and bias
+vdda vdda 0 {{vdd}}
+vpd pd 0 0
+vrst rst 0 0
+vgc gcen 0 {{vdd}}
+xbias pd ib1 ib2 vcm vdda 0 bias
+
+* input and DAC sources, 100 Ohm per side
+vin vin 0 0 ac 1
+vdac vdac 0 0
+vmid mid 0 {{vdd/2}}
+ein1 sp mid vin 0 0.5
+ein2 sn mid vin 0 -0.5
+edac1 dsp mid fb 0 0.5
+edac2 dsn mid fb 0 -0.5
+rs1 sp y1p 100
+rs2 sn y1n 100
+rd1 dsp d2p 100
+rd2 dsn d2n 100
+
+* balance servo on the DAC
+eservo fb vdac y2n y2p 1e4
+
+xint2 y1p y1n d2p d2n y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
+cw1 y2p 0 20f
+cw2 y2n 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let residue = abs(v(y2p)-v(y2n))
+echo "residue2_v = $&residue"
+noise v(y2p,y2n) vin lin 500 {start} {stop}
+setplot previous
+wrdata noise2.txt inoise_spectrum
+echo "finished"
+rusage all
+.endc
+.end
+"""
+
+COMPARATOR_NOISE_DECK = """model block run: comparator input pair at its evaluation bias
+.include {header}
+
+* supplies
+vdda vdda 0 {{vdd}}
+vmid mid 0 {{vdd/2}}
+vin vin 0 0 ac 1
+
+* input pair at the start of evaluation, drains at the precharged supply and the tail on
+ep gp mid vin 0 0.5
+en gn mid vin 0 -0.5
+vsp vdda dp 0
+vsn vdda dn 0
+{pair_p}
+{pair_n}
+{tail}
+
+* drain current difference as a voltage
+hp op 0 vsp 1e4
+hn on 0 vsn 1e4
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+noise v(op,on) vin lin 100 1e6 1e9
+setplot previous
+wrdata noise3.txt inoise_spectrum
+echo "finished"
+rusage all
+.endc
+.end
+"""
+
+# The clock edge of the IP is the output of the second inverter, as in the logic's pin drivers.
+EDGE_DECK = """model block run: comparator and DAC edges, levels and offset
+.include {header}
+.include {netlist}
+.include {cells}
+
+* supplies and bias
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vpd pd 0 0
+vgc gcen 0 {{vdd}}
+vmid mid 0 {{vdd/2}}
+xbias pd ib1 ib2 vcm vdda 0 bias
+
+* Hold both integrators in reset, so that their OTAs keep the summing nodes at vcm and the DACs drive their real
+* resistors into them, as in conversion.
+vrst rst 0 {{vdd}}
+rs1 mid inp 100
+rs2 mid inn 100
+xint1 inp inn d1n d1p y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
+xint2 y1p y1n d2n d2p y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
+cw5 d1p 0 30f
+cw6 d1n 0 30f
+cw7 d2p 0 30f
+cw8 d2n 0 30f
+
+* clock through two kit inverters
+vclock clock 0 pulse(0 {{vddd}} 0 50p 50p 15.575n 31.25n)
+xclock1 clock 0 0 vddd vddd clock_b sky130_fd_sc_hd__inv_2
+xclock2 clock_b 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
+
+* comparator input: {toggles} periods of +-50 mV alternating, then a ramp of +-{ramp_mv} mV over {ramp} periods
+vdiff diff 0 pwl({pwl})
+ecp cinp_src mid diff 0 0.5
+ecn cinn_src mid diff 0 -0.5
+rcp cinp_src cinp 1k
+rcn cinn_src cinn 1k
+xcomp cinp cinn clk pd q qb vdda 0 comparator
+xdac q qb pd d1p d1n d2p d2n vdda 0 dac
+
+* Resolve the edges by truncation-error control, as the modulator benches do
+.options trtol=1 klu
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(d1p) v(d1n) v(diff)
+tran 10p {stop}n 0 0.25n
+wrdata edges.txt v(clk) v(d1p,d1n) v(diff)
+echo "finished"
+rusage all
+.endc
+.end
+"""
+
+TOGGLES = 16
+RAMP_PERIODS = 24
+RAMP_MV = 3.0
+
+
+def edge_stimulus():
+    """Comparator input: alternating +-50 mV, changed mid-period, then a slow ramp through zero."""
+    period = CLOCK_S * 1e9
+    points = [(0.0, -50.0)]
+    for index in range(TOGGLES):
+        level = 50.0 if index % 2 == 0 else -50.0
+        start = (index + 0.5) * period
+        points += [(start, points[-1][1]), (start + 0.1, level)]
+    ramp_start = (TOGGLES + 0.5) * period
+    ramp_stop = ramp_start + RAMP_PERIODS * period
+    points += [(ramp_start, points[-1][1]), (ramp_start + 0.1, -RAMP_MV), (ramp_stop, RAMP_MV)]
+    text = " ".join(f"{time:.3f}n {value:.4f}m" for time, value in points)
+    return text, ramp_start + RAMP_PERIODS * period + period
+
+
+# Running
+
+def run_deck(folder, name, text):
+    """Run one deck in its folder and return the figures that it echoed."""
+    folder = Path(folder)
+    deck = folder / f"block_{name}.sp"
+    log = folder / f"block_{name}.log"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text())
+    print(f"running block {name}", flush=True)
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    content = log.read_text(errors="replace")
+    lines = [line.strip() for line in content.splitlines() if not line.strip().lower().startswith("warning")]
+    errors = [line for line in lines if "error" in line.lower() or "failed" in line.lower()]
+    if result.returncode != 0 or errors or "finished" not in content.split():
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise BlockError(f"block {name}: ngspice failed ({detail}), see {log}")
+    return parse_figures(content, log)
+
+
+def parse_figures(text, source="log"):
+    """Every 'name = number' line of a run log."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BlockError(f"{source}: figure {name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise BlockError(f"{source}: figure {name} is not finite: {value!r}")
+        figures[name] = number
+    return figures
+
+
+def need(figures, name, source):
+    if name not in figures:
+        raise BlockError(f"{source} gave no {name}")
+    return figures[name]
+
+
+def read_complex(path, names):
+    """Frequency and complex columns of an ngspice wrdata file of AC vectors."""
+    header, rows = read_rows(path)
+    if header is None:
+        raise RecordError(f"{path}: no header of vector names")
+    data = np.array(rows)
+    columns = {}
+    for name in names:
+        places = [index for index, word in enumerate(header) if word == name]
+        if len(places) != 2:
+            raise RecordError(f"{path}: vector {name} has {len(places)} columns, not a real and an imaginary one")
+        columns[name] = data[:, places[0]] + 1j * data[:, places[1]]
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise RecordError(f"{path}: frequencies do not rise")
+    return frequency, columns
+
+
+def read_real(path, names):
+    """Scale and real columns of an ngspice wrdata file."""
+    header, rows = read_rows(path)
+    if header is None:
+        raise RecordError(f"{path}: no header of vector names")
+    data = np.array(rows)
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise RecordError(f"{path}: no column {name}")
+        columns[name] = data[:, header.index(name)]
+    return data[:, 0], columns
+
+
+# Fits
+
+def integrator_fit(frequency, response, dc_gain, mid_hz=MID_HZ, pole_hz=POLE_HZ):
+    """Integration constant K (1/s), leak pole p (1/s) and OTA pole (Hz) of H(s) = K/(s + p) * w/(s + w).
+
+    K and p carry the path's sign, so that a latched integrator shows as a negative p. The OTA pole is the single
+    pole whose phase matches the excess phase at pole_hz.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if not frequency[0] <= mid_hz < pole_hz <= frequency[-1]:
+        raise BlockError(f"the AC sweep from {frequency[0]:g} to {frequency[-1]:g} Hz misses {mid_hz:g} or {pole_hz:g} Hz")
+    if dc_gain == 0 or not math.isfinite(dc_gain):
+        raise BlockError(f"DC gain {dc_gain} cannot set a leak")
+
+    def at(hz):
+        return np.interp(hz, frequency, response.real) + 1j * np.interp(hz, frequency, response.imag)
+
+    mid, high = at(mid_hz), at(pole_hz)
+    omega_mid, omega_high = 2 * math.pi * mid_hz, 2 * math.pi * pole_hz
+    pole = math.inf
+    for _ in range(5):
+        gain = (mid * (1j * omega_mid) * (1 + 1j * omega_mid / pole)).real
+        leak = gain / dc_gain
+        lag = -np.angle(high * (1j * omega_high + leak) / gain)
+        if not 0 < lag < math.pi / 2:
+            raise BlockError(f"the excess phase at {pole_hz:g} Hz is {math.degrees(lag):.1f} deg, not that of one pole")
+        pole = omega_high / math.tan(lag)
+    gain = (mid * (1j * omega_mid) * (1 + 1j * omega_mid / pole)).real
+    return gain, gain / dc_gain, pole / (2 * math.pi)
+
+
+def band_density(frequency, spectrum, start=NOISE_START_HZ, stop=BAND_HZ):
+    """rms density over a band from an input-referred noise spectrum in units per root hertz."""
+    frequency = np.asarray(frequency, dtype=float)
+    spectrum = np.asarray(spectrum, dtype=float)
+    inside = (frequency >= start * (1 - 1e-9)) & (frequency <= stop * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2:
+        raise BlockError(f"the noise spectrum has too few points from {start:g} to {stop:g} Hz")
+    if np.any(spectrum[inside] < 0):
+        raise BlockError("the noise spectrum has a negative density")
+    squared, band = spectrum[inside] ** 2, frequency[inside]
+    power = float(np.sum((squared[1:] + squared[:-1]) / 2 * np.diff(band)))
+    return math.sqrt(power / (frequency[inside][-1] - frequency[inside][0]))
+
+
+def crossings(time, values, level=0.0):
+    """Times where values cross level, rising and falling, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    shifted = np.asarray(values, dtype=float) - level
+    rising, falling = [], []
+    for index in np.nonzero(np.sign(shifted[:-1]) != np.sign(shifted[1:]))[0]:
+        if shifted[index] == 0:
+            continue
+        fraction = shifted[index] / (shifted[index] - shifted[index + 1])
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        (rising if shifted[index + 1] > shifted[index] else falling).append(moment)
+    return np.array(rising), np.array(falling)
+
+
+def edge_figures(time, clock, dac, stimulus, supply):
+    """DAC edge delays after the sampling edge, DAC levels in FS, and the comparator's offset."""
+    half = supply / 2
+    clock_edges, _ = crossings(time, clock, half)
+    if len(clock_edges) < TOGGLES + RAMP_PERIODS:
+        raise BlockError(f"the clock has {len(clock_edges)} rising edges, not {TOGGLES + RAMP_PERIODS}")
+    rising, falling = crossings(time, dac, 0.0)
+
+    # Pair each DAC edge in the alternating part with the latest clock edge before it
+    def delays(edges):
+        found = []
+        for edge in edges:
+            before = clock_edges[clock_edges < edge]
+            if len(before) and 2 <= np.searchsorted(clock_edges, edge) <= TOGGLES:
+                found.append(edge - before[-1])
+        return np.array(found)
+
+    rise, fall = delays(rising), delays(falling)
+    if len(rise) < 3 or len(fall) < 3:
+        raise BlockError(f"the DAC toggled {len(rise)} times up and {len(fall)} down, too few to time its edges")
+    for name, values in (("rising", rise), ("falling", fall)):
+        if np.ptp(values) > 0.1 * CLOCK_S or np.max(values) >= CLOCK_S:
+            raise BlockError(f"the {name} DAC edges lie {values.min() * 1e9:.2f} to {values.max() * 1e9:.2f} ns after the clock")
+
+    # Take each level over the last fifth of the period before a sampling edge
+    highs, lows = [], []
+    for edge in clock_edges[2:TOGGLES + 1]:
+        window = (time > edge - 0.2 * CLOCK_S) & (time < edge - 0.02 * CLOCK_S)
+        level = float(np.mean(dac[window])) if np.any(window) else math.nan
+        decision = float(np.interp(edge - CLOCK_S + 1e-10, time, stimulus))
+        if not math.isfinite(level):
+            raise BlockError("no DAC samples before a clock edge")
+        if np.sign(level) != np.sign(decision):
+            raise BlockError(f"the DAC level {level:.3f} V does not follow the input {decision * 1e3:.1f} mV of the decision before")
+        (highs if level > 0 else lows).append(level)
+    if not highs or not lows:
+        raise BlockError("the DAC did not take both levels")
+
+    # The ramp's sign change in the decisions sets the offset
+    ramp_edges = clock_edges[TOGGLES + 2:TOGGLES + RAMP_PERIODS]
+    inputs = np.interp(ramp_edges, time, stimulus)
+    after = ramp_edges + 0.6 * CLOCK_S
+    decided = np.sign(np.interp(after, time, dac))
+    if decided[0] >= 0 or decided[-1] <= 0:
+        raise BlockError("the ramp did not carry the decision from low to high")
+    first_high = int(np.argmax(decided > 0))
+    if np.any(decided[first_high:] <= 0):
+        raise BlockError("the decisions along the ramp changed sign more than once")
+    threshold = (inputs[first_high - 1] + inputs[first_high]) / 2
+    return {
+        "dac_rise_s": float(np.mean(rise)),
+        "dac_fall_s": float(np.mean(fall)),
+        "dac_high_fs": float(np.mean(highs)) / supply,
+        "dac_low_fs": float(np.mean(lows)) / supply,
+        "comparator_offset_v": -float(threshold),
+    }
+
+
+# Netlist pieces
+
+def device_line(netlist, cell, device):
+    """A device line of one subcircuit of a netlist, joined over its continuation lines."""
+    text = Path(netlist).read_text(errors="replace")
+    inside = False
+    logical = []
+    for line in text.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    for line in logical:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == device:
+            return re.split(r"\s\$", line, maxsplit=1)[0]
+    raise BlockError(f"{netlist}: no device {device} in subcircuit {cell}")
+
+
+def pair_devices(netlist):
+    """The comparator's input pair and tail, renamed for a bench at the evaluation bias."""
+    replacements = (
+        ("xin_p", ["xpair_p", "dp", "gp", "tail", "0"]),
+        ("xin_n", ["xpair_n", "dn", "gn", "tail", "0"]),
+        ("xtail", ["xtail", "tail", "vdda", "0", "0"]),
+    )
+    lines = []
+    for device, words in replacements:
+        original = device_line(netlist, "comparator", device).split()
+        if len(original) < 6:
+            raise BlockError(f"comparator device {device} has too few words")
+        lines.append(" ".join(words + original[5:]))
+    return lines
+
+
+def header_of_run(run_deck):
+    """The corner, models and parameters that signoff wrote ahead of a deck's cells."""
+    lines = []
+    for line in Path(run_deck).read_text(errors="replace").splitlines():
+        if line.strip().lower() == ".include cells.spice":
+            return "\n".join(lines[1:]) + "\n"
+        lines.append(line)
+    raise BlockError(f"{run_deck}: no '.include cells.spice' line ends its header")
+
+
+# Parameters
+
+def filter_runs(folder, header, netlist, supply, full):
+    """Gains, leaks, OTA poles and offsets of both integrators, with integrator1's noise where full is set."""
+    if full:
+        ac = FILTER_AC_FULL.format(start=NOISE_START_HZ, stop=BAND_HZ)
+    else:
+        ac = FILTER_AC_POINTS.format(mid=MID_HZ, pole=POLE_HZ)
+    figures = run_deck(folder, "filter", FILTER_DECK.format(header=header, netlist=netlist, ac=ac))
+    source = "block filter"
+    for name in ("residue1_v", "residue2_v"):
+        if need(figures, name, source) > 0.05:
+            raise BlockError(f"{source}: no balance point, {name} is {figures[name]:.3g} V")
+    for name in ("cm1_shift_v", "cm2_shift_v"):
+        if abs(need(figures, name, source)) > 0.1:
+            raise BlockError(f"{source}: an output common mode is {figures[name]:.3g} V from vcm")
+    dc_in1, dc_dac1 = need(figures, "dc_in1", source), need(figures, "dc_dac1", source)
+    dc_dac2, dc_in2 = need(figures, "dc_dac2", source), need(figures, "dc_in2", source)
+
+    # Divide every transfer into y2 by the second servo's sensitivity, and the input path by y1
+    folder = Path(folder)
+    frequency, from_input = read_complex(folder / "ac_in.txt", ["v(y1p,y1n)", "v(y2p,y2n)"])
+    _, from_dac1 = read_complex(folder / "ac_dac1.txt", ["v(y1p,y1n)"])
+    _, from_dac2 = read_complex(folder / "ac_dac2.txt", ["v(y2p,y2n)", "v(fb)"])
+    loop = from_dac2["v(fb)"]
+    responses = {
+        "in1": (from_input["v(y1p,y1n)"], dc_in1),
+        "dac1": (from_dac1["v(y1p,y1n)"], dc_dac1),
+        "dac2": (from_dac2["v(y2p,y2n)"] / loop, dc_dac2),
+        "y2": (from_input["v(y2p,y2n)"] / loop / from_input["v(y1p,y1n)"], dc_in2 / dc_in1),
+    }
+    fits = {name: integrator_fit(frequency, response, dc) for name, (response, dc) in responses.items()}
+    (k_in1, p_in1, pole_in1), (k_dac1, p_dac1, _) = fits["in1"], fits["dac1"]
+    (k_dac2, p_dac2, pole_dac2), (k_y2, p_y2, _) = fits["dac2"], fits["y2"]
+
+    # The DAC paths set each leak, as the gain benches take it
+    parameters = {
+        "int1_input_per_s": abs(k_in1) * supply,
+        "int1_dac_per_s": abs(k_dac1) * supply,
+        "int1_leak_per_s": p_dac1 * np.sign(k_dac1),
+        "int1_pole_hz": pole_in1,
+        "int1_offset_fs": -need(figures, "input_balance_v", source) / supply,
+        "int2_input_per_s": abs(k_y2),
+        "int2_dac_per_s": abs(k_dac2) * supply,
+        "int2_leak_per_s": p_dac2 * np.sign(k_dac2),
+        "int2_pole_hz": pole_dac2,
+        "int2_offset_v": -need(figures, "dac2_balance_v", source) * dc_dac2 / (dc_in2 / dc_in1),
+    }
+    report = {
+        "int1_dc_gain_db": 20 * math.log10(abs(dc_in1)),
+        "int2_dc_gain_db": 20 * math.log10(abs(dc_in2 / dc_in1)),
+        "int1_leak_input_path_per_s": p_in1 * np.sign(k_in1),
+        "int2_leak_input_path_per_s": p_y2 * np.sign(k_y2),
+        "c_ratio": abs(k_dac2) / abs(k_y2),
+    }
+    if full:
+        noise_frequency, noise = read_real(folder / "noise1.txt", ["inoise_spectrum"])
+        parameters["int1_noise_fs_rthz"] = band_density(noise_frequency, noise["inoise_spectrum"]) / supply
+    return parameters, report
+
+
+def edge_runs(folder, header, netlist, cells, supply):
+    """DAC edges and levels, and the comparator's offset, from a short transient."""
+    pwl, stop = edge_stimulus()
+    text = EDGE_DECK.format(header=header, netlist=netlist, cells=cells, toggles=TOGGLES, ramp=RAMP_PERIODS,
+                            ramp_mv=RAMP_MV, pwl=pwl, stop=f"{stop:.3f}")
+    run_deck(folder, "edges", text)
+    time, columns = read_real(Path(folder) / "edges.txt", ["v(clk)", "v(d1p,d1n)", "v(diff)"])
+    return edge_figures(time, columns["v(clk)"], columns["v(d1p,d1n)"], columns["v(diff)"], supply)
+
+
+def noise_runs(folder, header, netlist, supply, dac_delay):
+    """Integrator2's input-referred density and an estimate of the comparator's rms noise per decision."""
+    run_deck(folder, "int2_noise", INT2_NOISE_DECK.format(header=header, netlist=netlist, start=NOISE_START_HZ, stop=BAND_HZ))
+    frequency, noise = read_real(Path(folder) / "noise2.txt", ["inoise_spectrum"])
+    int2 = band_density(frequency, noise["inoise_spectrum"])
+
+    # The pair's white density over a bandwidth of 1/(2 t), where t is the time from sampling to the DAC edge,
+    # by which every decision has been made
+    pair_p, pair_n, tail = pair_devices(netlist)
+    run_deck(folder, "comparator_noise", COMPARATOR_NOISE_DECK.format(header=header, pair_p=pair_p, pair_n=pair_n, tail=tail))
+    frequency, noise = read_real(Path(folder) / "noise3.txt", ["inoise_spectrum"])
+    density = float(np.median(noise["inoise_spectrum"]))
+    if not density > 0:
+        raise BlockError("the comparator's input pair gave no noise density")
+    return {"int2_noise_v_rthz": int2, "comparator_noise_v": density * math.sqrt(1 / (2 * dac_delay))}
+
+
+def measure(folder, header, netlist, cells, supply, full):
+    """The loop model's parameters at this corner: every one where full is set, else those of a DC transfer."""
+    parameters, report = filter_runs(folder, header, netlist, supply, full)
+    parameters |= {"clock_s": CLOCK_S, "supply_v": supply}
+    parameters |= edge_runs(folder, header, netlist, cells, supply)
+    if full:
+        delay = min(parameters["dac_rise_s"], parameters["dac_fall_s"])
+        parameters |= noise_runs(folder, header, netlist, supply, delay)
+    return parameters, report
+
+
+def write_parameters(path, parameters, report, full):
+    lines = ["* loop model parameters from block runs at this corner" + ("" if full else ", DC transfer runs only")]
+    lines += [f"{name} = {value:.9g}" for name, value in sorted(parameters.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tonebit.blocks", description="block runs for the loop model")
+    parser.add_argument("--out", required=True, help="parameters file to write")
+    parser.add_argument("--dc", action="store_true", help="only the runs that a DC transfer depends on")
+    parser.add_argument("--header", help="corner header, if not $SIGNOFF_HEADER")
+    parser.add_argument("--header-from-run", help="take the corner header from this signoff deck (run.sp)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder, netlist, vdd = (os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "NETLIST", "VDD"))
+        if not folder or not netlist or not vdd:
+            raise BlockError("SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_VDD must be set, as signoff sets them")
+        folder = Path(folder) / "blocks"
+        folder.mkdir(parents=True, exist_ok=True)
+        if arguments.header_from_run:
+            header = folder / "header.spice"
+            header.write_text(header_of_run(arguments.header_from_run))
+        else:
+            header = arguments.header or os.environ.get("SIGNOFF_HEADER")
+            if not header or not Path(header).is_file():
+                raise BlockError(f"no corner header: {header!r}")
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise BlockError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+        cells = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        if not cells.is_file():
+            raise BlockError(f"{cells}: no such file")
+        parameters, report = measure(folder, Path(header).resolve(), Path(netlist).resolve(), cells, float(vdd), not arguments.dc)
+        write_parameters(arguments.out, parameters, report, not arguments.dc)
+    except (BlockError, RecordError, ValueError, OSError) as error:
+        sys.exit(f"error: {error}")
+
+    for name, value in sorted(parameters.items()) + sorted(report.items()):
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
