@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout picture run mismatch test pytest signoff clean
+.PHONY: all setup rtl decimator layout picture run mismatch test pytest signoff clean
 
 all: rtl
 
@@ -24,6 +24,10 @@ rtl: build/rtl/tonebit_dig_cosim.vvp
 build/rtl/tonebit_dig_cosim.vvp: rtl/tonebit_dig.sv benches/tonebit_dig_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tonebit_dig_cosim -o $@ $^
+
+# Run the decimator's self-checking testbench and reset test in Icarus
+decimator:
+	bash tests/decimator/run.sh
 
 # Draw the first integrator with Magic's device generators, and extract it for the benches
 layout: build/layout/integrator1.gds build/layout/integrator1.spice

@@ -21,6 +21,7 @@ You need these tools on the machine: ngspice 45, Icarus Verilog, Magic, Netgen, 
 |---|---|
 | `make run` | converts a -6 dBFS sine at typical and writes its spectrum to build/run/spectrum.png |
 | `make test` | runs what CI runs: the pytest tests of the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make decimator` | runs the decimator's self-checking testbench and reset test in Icarus and prints checks, failures and reset_unknowns |
 | `make layout` | draws integrator1 with Magic (build/layout/integrator1.gds) and extracts it for the benches (build/layout/integrator1.spice) |
 | `make mismatch` | runs int1_gain and int2_gain over 100 mismatch samples at ss_cold and 30 at tt and ff_hot, outside CI, and prints every miss and the tails |
 | `make picture` | renders the integrator1 layout to doc/integrator1_layout.png |
@@ -78,9 +79,12 @@ The table gives each locked row of the specification at each corner as the CI ru
 | int2_cm_phase_margin | at least 45 deg | 48.5 | 57.7 | 47.4 | CI |
 | gmc2_cm_phase_margin | at least 45 deg | 77.3 | 77.5 | 78.6 | CI |
 | startup, reference current after a 100 us ramp | at least 1 uA | 2.40 | 1.69 | 3.43 | CI |
-| decimator rows (bench, checks, reset, route, slack) | | | | | not built yet |
+| decimator_bench, decimator.failures | at most 0 | 0 | | | signoff sim |
+| decimator_checks, decimator.checks | at least 1000 | 2009 | | | signoff sim |
+| decimator_reset, decimator.reset_unknowns | at most 0 | 0 | | | signoff sim |
+| decimator rows (route, setup slack, hold slack) | | | | | the flow is not built yet |
 
-The stretch rows are not met: wake takes up to 1.61 us against 1 us, and the model's SNDR does not exist yet. signoff/integrator1.toml (DRC, LVS, the extracted gain bench and the layout fault) and signoff/crossings.toml (the seven crossing rows) ended in SIGNOFF PASS in the same run, and all three planted faults were caught.
+The decimator rows hold at tt alone and come from `signoff sim signoff/tonebit.toml decimator --corner tt` on this version, an RTL simulation in Icarus that no CI run has included yet. The stretch rows are not met: wake takes up to 1.61 us against 1 us, and the model's SNDR does not exist yet. signoff/integrator1.toml (DRC, LVS, the extracted gain bench and the layout fault) and signoff/crossings.toml (the seven crossing rows) ended in SIGNOFF PASS in the same run, and all three planted faults were caught.
 
 Other figures, each from one hand run of its bench on the schematic at tt on an earlier version whose comparator and DAC are the same as now: the comparator decides 1 mV in 0.58 ns and retimes its output 1.94 ns after the clock (comparator bench), and the DAC's on-resistance is at most 143 Ohm on the first outputs (dac bench).
 
@@ -182,8 +186,9 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | stability | Tian-probe loop gain of each integrator's differential loop and of each OTA's and transconductor's common-mode loop, on a probed copy of the netlist |
 | startup | bias alone after a 100 us supply ramp |
 | comparator, dac, bias, logic_check | block benches that no locked row judges |
+| decimator | tonebit_dig against its reference model in Icarus, cycle by cycle, and a reset test from power-up (tests/decimator/, described in doc/logic.md) |
 
-A bench prints its figures as `name = value`, and the measurement code in tonebit/ (spectrum, word error, settling time, loop gain) turns records into figures. That code has pytest tests in tests/. The planted faults in tests/faults/ are patches that signoff applies to a copy: the bias start-up device removed (startup fails at ss_cold), and the second transconductor sized like the first (int2_gain reads a negative net output conductance, so int2_net_conductance fails).
+A bench prints its figures as `name = value`, and the measurement code in tonebit/ (spectrum, word error, settling time, loop gain) turns records into figures. That code has pytest tests in tests/. The planted faults in tests/faults/ are patches that signoff applies to a copy: the bias start-up device removed (startup fails at ss_cold), the second transconductor sized like the first (int2_gain reads a negative net output conductance, so int2_net_conductance fails), and the third sinc3 differentiator's delay register loaded on every clock edge instead of once per word (the decimator bench reads failures above 0, so decimator_bench fails).
 
 The sine and dc_transfer benches resolve the DAC edges by ngspice's tight truncation-error control (trtol 1, which ngspice chooses itself for decks with XSPICE devices), with KLU (`.options xtrtol=1 klu`). In the first 5 us of the sine deck the DAC edge then moves by 0.8 to 1.2 ps rms from cycle to cycle against the clock at tt, 1.5 to 1.7 ps at ff_hot and 4.0 to 4.9 ps at ss_cold, for rising and falling edges (hand runs, schematic, and at tt also extracted). With looser control the edges land up to 0.1 ns off at random, the simulated SNDR falls by more than 20 dB and single sinc3 words scatter by 1 to 2% FS, which is an artefact of the simulator, not of the circuit (doc/notes/dac-edge-truncation-error.md).
 
@@ -197,4 +202,4 @@ signoff/pending lists every row, block and fault of the specification that is no
 
 ## Design notes
 
-doc/design_review.rst keeps the cases found by reviewing the plan, with their fixes and the runs that cover them. doc/notes/ keeps a short note on each design failure met, with its cause and fix. doc/logic.md describes the logic, its co-simulation and the measurement commands.
+doc/design_review.rst keeps the cases found by reviewing the plan, with their fixes and the runs that cover them. doc/notes/ keeps a short note on each design failure met, with its cause and fix. doc/logic.md describes the logic, its co-simulation, the measurement commands and the decimator testbench.

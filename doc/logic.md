@@ -27,7 +27,7 @@ enable passes through two flip-flops, and pd is the inverse of the second, so pd
 | 248 | the first settled word, with valid high for one cycle |
 | 248 + 64 n | every later word |
 
-A user who takes the first word with valid high after a wake-up therefore gets a settled one. data holds its word between valid pulses. While pd is high, every register except the synchroniser is reset on each clock edge, so data reads 0 and valid stays low. Only the synchroniser starts unknown in simulation, and two clock edges with enable low define pd.
+A user who takes the first word with valid high after a wake-up therefore gets a settled one. data holds its word between valid pulses. Every register except the synchroniser is reset at each clock edge at which pd is high, so data reads 0 and valid is low from the edge after pd rises. A word that completes at the very edge at which pd rises is still presented, and valid is then high for that one cycle with pd already high. In simulation every flop starts unknown. Two clock edges with enable low define pd and rst, and the third defines data and valid.
 
 ## Co-simulation in ngspice
 
@@ -91,3 +91,45 @@ Run the tests with `python3 -m pytest -q tests` (or `make test`). They need nump
 ## Check bench
 
 benches/logic_check.sp runs the logic alone at each corner with `signoff sim signoff/tonebit.toml logic_check --corner tt`. It wakes the logic twice and feeds it the pattern 1 1 1 0, which is +0.5 FS. It prints the cycles from pd release to rst release (rst_cycles, 48) and to the first valid pulse (first_valid_cycles, 248) for both wake-ups, and its post script judges the recorded words against 0.5.
+
+## Decimator testbench
+
+The decimator testbench runs tonebit_dig in Icarus beside a reference model and compares the two cycle by cycle. A reset test then starts the logic from power-up. You run both with `make decimator`, or through signoff with the command below, which judges the figures against the specification's rows decimator_bench, decimator_checks and decimator_reset.
+
+```
+signoff sim signoff/tonebit.toml decimator --corner tt
+```
+
+tests/decimator/run.sh compiles both benches into build/decimator/ and keeps each log there. It prints one line for each stimulus group as the run goes, and both benches together take a few seconds. It needs iverilog and vvp on PATH.
+
+The reference model (tests/decimator/decimator_reference.sv) is built from the wake-up table above, not from the registers of the RTL. It synchronises enable through two stages, counts edges from the one at which pd falls, and keeps every sample since the decimator's first one as +1 or -1. Each settled word is the sum of the last 190 samples weighted by three cascaded 64-sample boxcars (a sum of exactly 2^18), taken in 32-bit integers, so a wrap in the filter's 20 bits shows up as a mismatch. A word made at edge n covers the samples of edges n - 190 to n - 1.
+
+One step after each rising edge, the testbench checks the following:
+
+- pd, rst, valid and data against the model, in every cycle
+- every word that the model marks valid, counted as one check
+- the first valid word after each wake-up, which must come exactly at edge 248 counted from the fall of the logic's own pd
+- the words of the fixed inputs, which must be exactly +2^18 (all ones), -2^18 (all zeros), +2^17 (1 1 1 0) and 0 (1 0)
+
+| Group | Bitstream | enable |
+|---|---|---|
+| random bits | unbiased, seeds 1, 7, 1234 and 20261, 250 words each | one wake-up each |
+| biased bits | densities of ones from 10 to 990 per 1000, 40 words each | one wake-up each |
+| long runs | runs of ones and zeros of 150 to 3000 bits, 200 words | one wake-up |
+| fixed inputs | all ones, all zeros, 1 1 1 0 and 1 0 | one wake-up each |
+| enable dropped mid-word | random | 40 wake-ups, each dropped for 1 to 6 cycles 1 to 62 cycles after a word |
+| pd raised around word edges | random | pd rises at edges 47, 48, 55, 56, 247, 248, 249, 311 and 312 |
+| enable toggled at random times | 650 ones per 1000 | 300 drops of 1 to 8 cycles, a quarter of them pulses of 3 to 42 ns |
+| last wake-up | 300 ones per 1000, 20 words | one wake-up |
+
+The bit and enable sequences come from $urandom with fixed seeds, and enable changes between clock edges. The reset test holds enable low for four cycles from power-up, with every flop unknown and the bitstream unknown while rst is high. It then samples pd, rst, data and valid at every falling edge through two wake-ups and 18 words, and counts each unknown or floating bit.
+
+| Figure | Meaning |
+|---|---|
+| checks | words that the model marks valid and that were compared with the logic |
+| failures | mismatched outputs, counted once for each output and cycle, and missing words of a group |
+| reset_unknowns | unknown (X) or floating (Z) output bits after the power-up hold, counted for each bit and sample |
+
+Note that a wrong word counts as many failures as the cycles for which data holds it. The script stops with an error and a non-zero exit code, which voids the run, when iverilog or vvp is missing, when a bench does not compile, when a bench stops before its $finish, or when a figure line is missing. The testbench stops itself with an error after 400000 cycles, so a run that hangs never reaches its figures.
+
+The planted fault sinc3_no_delay (tests/faults/sinc3_no_delay.patch) loads the delay register of the third differentiator on every clock edge instead of once per word. signoff applies it to a copy of the project, and the testbench must then read failures above 0.
