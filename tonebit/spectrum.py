@@ -57,8 +57,16 @@ def power_spectrum(samples, clock_hz=CLOCK_HZ):
     return Spectrum(spectrum, clock_hz / len(values))
 
 
-def sndr(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_bin=None):
-    """SNDR in dB and signal level in dBFS of a coherent tone in a sequence whose full scale is +/-1."""
+@dataclasses.dataclass(frozen=True)
+class Powers:
+    signal: float
+    noise: float
+    tone_bin: int
+    band_bins: int
+
+
+def band_powers(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_bin=None):
+    """Power of a coherent tone's lobe and of every other bin in band, with full scale +/-1."""
     spectrum = power_spectrum(samples, clock_hz)
     band_bins = int(np.floor(band_hz / spectrum.bin_hz + 1e-9))
     if band_bins < LOBE_BINS + 3 or band_bins >= len(spectrum.power):
@@ -76,11 +84,18 @@ def sndr(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_bin=None):
     in_lobe = np.abs(band - tone_bin) <= LOBE_BINS
     signal = np.sum(spectrum.power[tone_bin - LOBE_BINS:tone_bin + LOBE_BINS + 1])
     noise = np.sum(spectrum.power[band[~in_lobe]])
-    if signal <= 0:
+    return Powers(float(signal), float(noise), int(tone_bin), band_bins)
+
+
+def sndr(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_bin=None):
+    """SNDR in dB and signal level in dBFS of a coherent tone in a sequence whose full scale is +/-1."""
+    powers = band_powers(samples, clock_hz, band_hz, tone_bin)
+    if powers.signal <= 0:
         raise ValueError("the sequence has no tone")
-    if noise <= 0:
+    if powers.noise <= 0:
         raise ValueError("the band holds no noise at all, so SNDR is unbounded")
-    return Result(float(10 * np.log10(signal / noise)), float(10 * np.log10(signal / 0.5)), int(tone_bin), band_bins)
+    return Result(float(10 * np.log10(powers.signal / powers.noise)), float(10 * np.log10(powers.signal / 0.5)),
+                  powers.tone_bin, powers.band_bins)
 
 
 def write_plot(samples, path, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, title=""):
