@@ -427,7 +427,7 @@ def logic_bits(bits, first_level):
     edge the decision retimed after the edge before, so decision n arrives at edge 49 + n.
     During reset the comparator repeats the level it holds, first_level.
     """
-    held = [1 if first_level == "high" else 0] * (decimator.RESET_CYCLES + 1)
+    held = [1 if first_level == "high" else 0] * decimator.RESET_CYCLES
     return held + [1 if bit > 0 else 0 for bit in bits]
 
 
@@ -435,7 +435,7 @@ def dc_word(parameters, level, seed, noise=True):
     """The model's first settled sinc3 word after wake-up at a DC input, as a fraction of full scale."""
     if not -1 <= level <= 1:
         raise ModelError(f"DC level {level:g} FS lies outside full scale")
-    periods = decimator.FIRST_SETTLED_CYCLE - decimator.RESET_CYCLES - 1
+    periods = decimator.FIRST_SETTLED_CYCLE - decimator.RESET_CYCLES
     first_level = "high" if parameters.comparator_offset_v >= 0 else "low"
     bits = simulate(parameters, np.full(periods, float(level)), seed, noise, first_level=first_level)
     return decimator.first_settled_word(logic_bits(bits, first_level))
@@ -482,7 +482,8 @@ def main(argv=None):
                 print("model: the noise is not resolved against the quantization noise, so noise_snr_db is sqnr_db "
                       "as a lower bound", file=sys.stderr)
             figures += [
-                ("sine_amplitude_fs", f"{result.amplitude_fs:g}"),
+                ("input_amplitude_fs", f"{result.amplitude_fs:g}"),
+                ("input_dbfs", f"{20 * math.log10(result.amplitude_fs):.3f}"),
                 ("signal_dbfs", f"{result.signal_dbfs:.3f}"),
                 ("tone_bin", f"{result.tone_bin}"),
                 ("points", f"{result.points}"),
