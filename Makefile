@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout picture run mismatch test pytest signoff clean
+.PHONY: all setup rtl layout picture run mismatch sweeps test pytest signoff clean
 
 all: rtl
 
@@ -62,6 +62,22 @@ mismatch: setup rtl layout
 		cp $(MISMATCH_RUN)/spec/values.csv build/mismatch/$$1.csv || exit 1; \
 		$(PYTHON) -m tonebit.tails build/mismatch/$$1.csv || exit 1; \
 	done
+
+# Run the model's long sweeps, outside CI, on the parameter files that the model bench writes per corner.
+# Every sweep runs even when another fails, and the target fails at the end if any did.
+MODEL_RUN := build/signoff/tonebit.sim.model/spec/model
+SWEEP_CORNERS ?= tt ss_cold ff_hot
+SWEEP_PARAMETERS ?= $(foreach corner,$(SWEEP_CORNERS),$(MODEL_RUN)/$(corner)/parameters.txt)
+SWEEP_GMC_OFF ?=
+SWEEP_SAMPLES ?= $(sort $(wildcard $(MODEL_RUN)/*/sample*/parameters.txt))
+sweeps: setup
+	mkdir -p build/sweeps
+	@failed=""; \
+	$(PYTHON) -m tonebit.sweeps level $(SWEEP_PARAMETERS) || failed="$$failed level"; \
+	$(PYTHON) -m tonebit.sweeps gain $(SWEEP_PARAMETERS) $(if $(SWEEP_GMC_OFF),--gmc-off $(SWEEP_GMC_OFF)) || failed="$$failed gain"; \
+	$(PYTHON) -m tonebit.sweeps samples $(SWEEP_SAMPLES) || failed="$$failed samples"; \
+	if [ -n "$$failed" ]; then echo "sweeps failed:$$failed (see build/sweeps)"; exit 1; fi; \
+	echo "sweeps written to build/sweeps"
 
 # Run what CI runs
 test: pytest signoff
