@@ -24,6 +24,7 @@ You need these tools on the machine: ngspice 45, Icarus Verilog, Magic, Netgen, 
 | `make layout` | draws integrator1 with Magic (build/layout/integrator1.gds) and extracts it for the benches (build/layout/integrator1.spice) |
 | `make mismatch` | runs int1_gain and int2_gain over 100 mismatch samples at ss_cold and 30 at tt and ff_hot, outside CI, and prints every miss and the tails |
 | `make picture` | renders the integrator1 layout to doc/integrator1_layout.png |
+| `make sweeps` | runs the model's SNDR against input level, SNDR and DC error against the first integrator's gain, and SNDR over mismatch samples, outside CI, from the model bench's parameter files, into build/sweeps (doc/model.md) |
 
 ## Blocks
 
@@ -59,13 +60,13 @@ The table gives each locked row of the specification at each corner as the CI ru
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sndr, model SNDR at -6 dBFS | at least 62 dB | | | | the model is not built yet |
+| sndr, model SNDR at -6 dBFS | at least 62 dB | | | | the model bench that writes its block parameters is not built yet |
 | gain_boost, int1_gain.boost_db | at least 10 dB | 14.4 to 18.5 (10) | 12.4 to 16.9 (10) | 14.7 to 17.9 (10) | CI |
 | net_conductance, int1_gain.g_net_ns | at least 0 nS | 40.6 to 63.2 (10) | 47.1 to 75.1 (10) | 49.4 to 69.1 (10) | CI |
 | int2_net_conductance, int2_gain.g_net_ns | at least 0 nS | 113.3 to 137.4 (10) | 113.1 to 141.5 (10) | 127.6 to 146.6 (10) | CI |
 | dc_transfer, worst error of a valid sinc3 word | at most 2% FS | 0.24 | 0.29 | 0.23 | CI |
 | dc_transfer_mismatch | at most 2% FS | 0.25 to 0.52 (5) |  |  | CI |
-| model_agreement | at most 1.5% FS | | | | the model is not built yet |
+| model_agreement | at most 1.5% FS | | | | the model bench that writes its block parameters is not built yet |
 | function_typical, sine.sndr_db | at least 62 dB | 65.9 |  |  | CI |
 | function, sine.sndr_db | at least 62 dB | 65.9 | 63.3 | 65.2 | CI |
 | power, analog VDDA power while converting | at most 1.7 mW | 0.98 |  |  | CI |
@@ -189,7 +190,7 @@ The sine and dc_transfer benches resolve the DAC edges by ngspice's tight trunca
 
 Every deck runs in the kit's HSPICE compatibility mode (ngbehavior=hsa): signoff sets it for its runs, the stability command writes it for its own deck, and benches/.spiceinit sets it for decks run by hand in benches/.
 
-Note that ngspice's devices are silent in transient, so no transistor figure here contains thermal noise. The noise estimate from .noise comes with the model, which is not built yet.
+Note that ngspice's devices are silent in transient, so no transistor figure here contains thermal noise. The model (doc/model.md) adds noise as estimates from .noise, but the bench that gives it each corner's parameters is not built yet.
 
 ## Open items
 
@@ -197,4 +198,4 @@ signoff/pending lists every row, block and fault of the specification that is no
 
 ## Design notes
 
-doc/design_review.rst keeps the cases found by reviewing the plan, with their fixes and the runs that cover them. doc/notes/ keeps a short note on each design failure met, with its cause and fix. doc/logic.md describes the logic, its co-simulation and the measurement commands.
+doc/design_review.rst keeps the cases found by reviewing the plan, with their fixes and the runs that cover them. doc/notes/ keeps a short note on each design failure met, with its cause and fix. doc/logic.md describes the logic, its co-simulation and the measurement commands, and doc/model.md the loop model and its sweeps.

@@ -1,0 +1,118 @@
+# tonebit model
+
+The model (tonebit/model.py) runs the loop of tonebit one clock period at a time, with the errors that the block runs measure at one corner: each integrator's leak and second pole, offsets, the retimed DAC edges and levels, and noise. It runs the long spectra and sweeps that the transistor benches cannot afford, and it gives the first settled sinc3 word at a DC input for comparison with dc_transfer. It needs only numpy (matplotlib for the sweeps' plots).
+
+## Equations
+
+With input u and DAC level v in FS, and differential voltages in V, each integrator has its own node x and its OTA's output y one pole later:
+
+```
+dx1/dt = a_in (u + offset1 + n1) - a_dac v - p1 x1        dy1/dt = w1 (x1 - y1)
+dx2/dt = b_y (y1 + offset2 + n2) - b_dac v - p2 x2        dy2/dt = w2 (x2 - y2)
+```
+
+w1 and w2 are 2 pi times the poles in hertz. A negative p is a latched integrator. The comparator decides sign(y2 + comparator offset + comparator noise) at each rising clock edge n Ts. The retiming flip-flop moves v to the new level at n Ts + dac_rise_s when it rises and at n Ts + dac_fall_s when it falls, and v takes dac_high_fs or dac_low_fs. The input is held over each period.
+
+The system is linear between edges, so each period is integrated exactly with the matrix exponential of the augmented system [[A, B], [0, 0]]. The transitions for a held level, a rising edge and a falling edge are computed once per parameter set. Every state is clipped to plus or minus supply_v at the end of each period, because no OTA swings beyond its rails. An unstable loop therefore settles into a bounded limit cycle and gives a low SNDR rather than diverging.
+
+After reset the integrators start from zero, and the DAC holds the level that the comparator chooses on the reset state (the sign of its offset).
+
+## Parameters
+
+A parameter file holds one `name = value` line per parameter, in SI units. A line that starts with `*` is a comment, and `#` starts a comment anywhere. No parameter has a default. A missing, unknown or repeated name, a value that is not a finite number, a clock, supply, input gain, DAC gain or pole that is not positive, a negative noise figure, a DAC edge outside the clock period, or a high level that is not above the low one, fails with a message that names the file and line.
+
+| Name | Unit | Meaning | Block run |
+|---|---|---|---|
+| clock_s | s | clock period Ts | the corner's clock |
+| supply_v | V | VDDA, which is also the differential full scale and the clip level | the corner's supply |
+| int1_input_per_s | V/s per FS | a_in, VFS / (Rin1 C1) | int1_gain (DC) |
+| int1_dac_per_s | V/s per FS | a_dac, VFS / (Rdac1 C1) | int1_gain (DC) |
+| int1_leak_per_s | 1/s | p1, G_net1 / C1 | int1_gain (DC) |
+| int1_pole_hz | Hz | second pole of the loaded first integrator | AC of the loaded integrator1 (GBW) |
+| int1_offset_fs | FS | input-referred offset of the first integrator | int1_gain (DC) |
+| int2_input_per_s | 1/s | b_y, 1 / (R2 C2) | int2_gain (DC) |
+| int2_dac_per_s | V/s per FS | b_dac, VFS / (Rdac2 C2) | int2_gain (DC) |
+| int2_leak_per_s | 1/s | p2, G_net2 / C2 | int2_gain (DC) |
+| int2_pole_hz | Hz | second pole of the loaded second integrator | AC of the loaded integrator2 (GBW) |
+| int2_offset_v | V | offset of the second integrator, referred to y1 | int2_gain (DC) |
+| comparator_offset_v | V | comparator offset, referred to y2 | comparator and DAC transient |
+| dac_rise_s | s | delay from the clock edge to the mid-swing crossing of a rising DAC edge | comparator and DAC transient |
+| dac_fall_s | s | the same for a falling edge | comparator and DAC transient |
+| dac_high_fs | FS | DAC high level, with its pulse-area error | comparator and DAC transient |
+| dac_low_fs | FS | DAC low level, with its pulse-area error | comparator and DAC transient |
+| int1_noise_fs_rthz | FS/sqrt(Hz) | one-sided noise density of the first integrator, referred to u | .noise of integrator1 |
+| int2_noise_v_rthz | V/sqrt(Hz) | one-sided noise density of the second integrator, referred to y1 | .noise of integrator2 |
+| comparator_noise_v | V rms | noise of one decision | .noise of the comparator at its evaluation bias |
+
+The first integrator's DC gain, which the sweeps print, is (a_in + a_dac) / (supply_v p1), the summing node's G / C over p1. With the nominal values (Rin1 = Rdac1 = 104 kOhm, C1 = 1.8 pF, R2 = 125 kOhm, C2 = 1 pF, Rdac2 = 354 kOhm, 1.8 V), a_in = a_dac = 9.62e6 V/s per FS, b_y = 8e6 1/s and b_dac = 5.08e6 V/s per FS, which is c = 0.35. tests/cases/model_tt.txt holds a synthetic typical set built from these values. It is for tests and examples, not from block runs.
+
+## Noise
+
+Noise enters as three seeded sequences, one value per period. The first integrator's noise is added to u and the second's to its input y1, each held over the period with variance S / (2 Ts), so that its one-sided in-band density is the parameter's S. The comparator's noise is added to each decision. The same seed gives the same bits.
+
+Note that these figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the integrators' densities come from .noise at the corner's operating point, and the comparator's rms figure comes from .noise at its evaluation bias, which does not hold for a clocked latch. Every figure that the model prints with noise repeats this caveat.
+
+## Running it
+
+```
+python3 -m tonebit.model PARAMETERS_FILE --sine [--points 65536] [--seed 1]
+python3 -m tonebit.model PARAMETERS_FILE --levels 0.75 -0.75 0.375 -0.375 0 [--seed 1]
+```
+
+Progress goes to stderr, and figures go to stdout as `name = value` lines, with the noise caveat as a `#` line above the figures that contain noise. A missing or garbled file, an unknown option or a level beyond full scale ends the command with a message and a non-zero exit code.
+
+--sine runs a coherent sine of 0.5 FS (-6 dBFS) at the odd bin nearest 39.06 kHz (bin 81 of 65,536 points, 39.55 kHz), after 512 periods to settle, twice: with noise and without. The spectrum is that of tonebit.spectrum (Hann window, tone in its bin and one each side, band up to 250 kHz).
+
+| Figure | Meaning |
+|---|---|
+| input_amplitude_fs, input_dbfs, tone_bin, points | the sine |
+| signal_dbfs | the tone's level in the bitstream |
+| sqnr_db | SNDR of the run without noise |
+| sndr_db | SNDR of the run with noise, the figure that the specification's SNDR row judges |
+| noise_snr_db | the tone over the in-band noise power that the noise adds |
+| noise_resolved | 0 when the noise was not resolved (see below) |
+
+The noise alone is the in-band noise and distortion power with noise less that without it. The loop is chaotic, so the two runs' quantization noise differs by its own scatter, a few per cent of its power at 65,536 points. A noise more than about 10 dB below the quantization noise is therefore only roughly measured, and when the difference is not positive, noise_snr_db is reported as sqnr_db, a lower bound, with noise_resolved = 0.
+
+--levels gives the first settled sinc3 word after a wake-up at each DC level, as dc_transfer measures the transistors: the loop starts from reset at edge 48 after pd falls, tonebit_dig samples each decision at the next edge, and its sinc3 runs from edge 56, so the first settled word at edge 248 weighs the decisions of edges 57 to 246. The figures are word_i, error_i_pct and the worst error with its level (error_pct, worst_level). The Python sinc3 (tonebit/decimator.py) follows rtl/tonebit_dig.sv register by register in 20-bit arithmetic.
+
+## Sweeps
+
+`make sweeps` runs three sweeps outside CI on the parameter files that the model bench writes, one per corner (build/signoff/tonebit.sim.model/spec/model/CORNER/parameters.txt). Each writes a CSV and a PNG per corner under build/sweeps/ and prints what it runs.
+
+| Sweep | Command | Output |
+|---|---|---|
+| SNDR against input level, -80 to 0 dBFS in 5 dB steps | `python3 -m tonebit.sweeps level FILE ...` | level_CORNER.csv, .png |
+| SNDR at -6 dBFS and DC transfer error against int1's DC gain, 20 to 70 dB, with the measured gmc-on point and a gmc-off point where one is given | `python3 -m tonebit.sweeps gain FILE ... [--gmc-off FILE ...]` | gain_CORNER.csv, .png |
+| SNDR at -6 dBFS for each file, such as mismatch samples | `python3 -m tonebit.sweeps samples FILE ...` | samples.csv, .png |
+
+The corner is the name of each file's folder, and a gmc-off file is matched to its corner by its folder. Set SWEEP_CORNERS, SWEEP_PARAMETERS, SWEEP_GMC_OFF or SWEEP_SAMPLES on the make command line to choose other files. SWEEP_SAMPLES defaults to the files in sample folders under each corner, and the samples sweep fails when there are none. A file that does not read, or a point that fails, is printed, written to the CSV (or to SWEEP_unread.csv) with its message, and makes the command exit non-zero. The DC error is the worst of the five dc_transfer levels, each from one first settled word with noise.
+
+## Figures of the synthetic set
+
+The figures below come from the model with tests/cases/model_tt.txt and variants of it, seed 1, 65,536 points. They are not a corner's result, which needs the block runs' parameter files.
+
+| Case | Figure |
+|---|---|
+| ideal loop (no leak, no second pole, no offset, no noise, exact levels), c = 0.35, d = 0 | SQNR 68.9 dB |
+| the same with both DAC edges 2 ns late | SQNR 69.4 dB |
+| synthetic typical set | SNDR 67.4 dB, SQNR 67.8 dB, noise SNR 77.6 dB |
+| synthetic typical set with int2_dac_per_s ten times smaller (c = 0.035) | SNDR 27.1 dB, a bounded limit cycle |
+| synthetic typical set, worst first settled word over the five DC levels | 0.30% FS |
+| first integrator at 30 dB instead of 47 dB (gain sweep, 16,384 points) | SNDR 67.8 dB, DC error 1.7% FS |
+
+Note that rise and fall delays that differ cost SNDR through the second harmonic, because each DAC transition then adds a fixed area error and the number of transitions follows the signal. In the synthetic set, 30 ps of difference costs 1.4 dB, and 100 ps costs 6 dB.
+
+A 65,536-point sine (two runs of 66,048 periods) takes 0.74 s on this project's machine, and 70,000 periods of one run take 0.39 s.
+
+## Limits
+
+The model leaves out the following, which the transistor benches cover where the specification asks:
+
+- the OTAs' and transconductors' nonlinearity and slewing, since each integrator is linear up to its clip at the supply
+- any dependence of the leak, pole or offset on the integrator's output swing, since each is one number per corner
+- jitter of the clock and of the DAC edges, and any dependence of the DAC edge on the comparator's decision time
+- the DAC's finite on-resistance as a current error that follows the integrator's summing node
+- thermal noise that is not white in band (flicker noise), and the noise folded by the clocked comparator beyond its .noise estimate
+- the bias and common-mode loops, so wake settling and power-down are not modelled
+- the input source's 100 Ohm and the input common mode
