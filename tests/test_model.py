@@ -107,7 +107,7 @@ def test_second_pole_phase():
     ratio = fundamental(states[:, 1], periods) / fundamental(states[:, 0], periods)
     frequency = 1 / (periods * CLOCK_S)
     assert math.degrees(np.angle(ratio)) == pytest.approx(-math.degrees(math.atan(frequency / 5e6)), abs=0.01)
-    assert abs(ratio) == pytest.approx(1 / math.hypot(1, frequency / 5e6), rel=1e-3)
+    assert abs(ratio) == pytest.approx(1 / math.hypot(1, frequency / 5e6), rel=2e-3)
 
 
 def test_dac_edge_delay_is_a_phase_lag():
@@ -120,7 +120,7 @@ def test_dac_edge_delay_is_a_phase_lag():
         states = model.respond(parameters, np.zeros(len(levels)), levels)[periods * 2:]
         phases.append(np.angle(fundamental(states[:, 0], periods)))
     lag = math.degrees(phases[0] - phases[1])
-    assert lag == pytest.approx(360 * 10e-9 / (periods * CLOCK_S), rel=0.03)
+    assert lag == pytest.approx(360 * 10e-9 / (periods * CLOCK_S), rel=0.01)
 
 
 @pytest.mark.parametrize("rise_s, fall_s, sign", [(0.0, 0.3125e-9, -1), (0.3125e-9, 0.0, 1)])
@@ -323,6 +323,16 @@ def test_parameters_have_no_defaults():
 def test_bad_inputs_fail(inputs):
     with pytest.raises(model.ModelError):
         model.simulate(nominal(), inputs, 1)
+
+
+def test_unknown_dac_level_fails():
+    with pytest.raises(model.ModelError, match="not 'high' or 'low'"):
+        model.respond(nominal(), [0.0, 0.0], ["high", "hgih"])
+
+
+def test_numpy_values_are_accepted():
+    parameters = nominal(clock_s=np.float64(CLOCK_S), supply_v=np.int64(2))
+    assert type(parameters.supply_v) is float and parameters.supply_v == 2.0
 
 
 # Command

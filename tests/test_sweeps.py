@@ -75,3 +75,21 @@ def test_no_files_fail():
     with pytest.raises(SystemExit) as exit:
         sweeps.main(["samples"])
     assert "no parameter files" in str(exit.value.code)
+
+
+def test_failed_point_is_recorded(tmp_path, monkeypatch):
+    measure = model.measure_sine
+
+    def fail_at_minus_40(parameters, seed, amplitude, points):
+        if abs(amplitude - 0.01) < 1e-9:
+            raise ValueError("planted failure")
+        return measure(parameters, seed, amplitude=amplitude, points=points)
+
+    monkeypatch.setattr(model, "measure_sine", fail_at_minus_40)
+    path = place(tmp_path / "tt")
+    with pytest.raises(SystemExit) as exit:
+        sweeps.main(["level", str(path), "--out", str(tmp_path), "--points", str(POINTS)])
+    assert "1 failed points" in str(exit.value.code)
+    failed = [row for row in rows(tmp_path / "level_tt.csv") if row["status"] != "ok"]
+    assert [row["level_dbfs"] for row in failed] == ["-40"]
+    assert "planted failure" in failed[0]["status"]

@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import math
+import numbers
 import sys
 import time
 from pathlib import Path
@@ -22,6 +23,7 @@ POWER_FLOOR = 1e-30
 
 NOISE_CAVEAT = ("noise figures are estimates: the comparator's from .noise at its evaluation bias, "
                 "because ngspice has no periodic noise analysis, and the integrators' from .noise at this corner")
+NOISE_NOTE = "estimate: comparator from .noise at its evaluation bias (no periodic noise analysis), integrators from .noise"
 
 UNITS = {
     "clock_s": "s",
@@ -79,7 +81,7 @@ class Parameters:
     def __post_init__(self):
         for name in FIELDS:
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
                 raise ModelError(f"{name} is {value!r}, not a finite number")
             object.__setattr__(self, name, float(value))
 
@@ -320,6 +322,9 @@ def respond(parameters, inputs, levels, state=None, second_inputs=None):
     """
     p = parameters
     values = _inputs(inputs)
+    unknown = [level for level in levels if level not in ("high", "low", True, False)]
+    if unknown:
+        raise ModelError(f"DAC level {unknown[0]!r} is not 'high' or 'low'")
     high = np.array([level in ("high", True) for level in levels])
     if len(high) != len(values):
         raise ModelError(f"{len(values)} input values for {len(high)} DAC levels")

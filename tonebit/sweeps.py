@@ -55,6 +55,7 @@ def figure(title, xlabel, ylabel):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.grid(True, linewidth=0.3)
+    canvas.text(0.01, 0.005, f"Noise: {model.NOISE_NOTE}", fontsize=5, color="gray")
     return plt, canvas, axes
 
 
@@ -67,10 +68,11 @@ def save(plt, canvas, path):
 
 def attempt(row, action):
     """Run action, add its figures to row, and record a failure instead of raising it."""
+    # Catch every exception, so that one failed point is recorded and the sweep carries on.
     try:
         row.update(action())
         row["status"] = "ok"
-    except Exception as error:  # noqa: BLE001, a sweep records every failure and carries on
+    except Exception as error:
         row["status"] = f"failed: {type(error).__name__}: {error}"
         print(f"sweeps: FAILED {row}", file=sys.stderr)
     return row
@@ -79,7 +81,8 @@ def attempt(row, action):
 def sine_figures(parameters, seed, points, amplitude=model.SINE_AMPLITUDE):
     result = model.measure_sine(parameters, seed, amplitude=amplitude, points=points)
     return {"sndr_db": f"{result.sndr_db:.3f}", "sqnr_db": f"{result.sqnr_db:.3f}",
-            "noise_snr_db": f"{result.noise_snr_db:.3f}", "noise_resolved": int(result.noise_resolved)}
+            "noise_snr_db": f"{result.noise_snr_db:.3f}", "noise_resolved": int(result.noise_resolved),
+            "noise": model.NOISE_NOTE}
 
 
 def dc_figures(parameters, seed):
@@ -97,7 +100,8 @@ def number(row, name):
 
 def sweep_levels(loaded, out, seed, points):
     """SNDR against input level at each corner."""
-    columns = ["corner", "file", "level_dbfs", "sndr_db", "sqnr_db", "noise_snr_db", "noise_resolved", "status"]
+    table = []
+    columns = ["corner", "file", "level_dbfs", "sndr_db", "sqnr_db", "noise_snr_db", "noise_resolved", "noise", "status"]
     for path, parameters in loaded:
         name = corner(path)
         print(f"sweeps: SNDR against level at {name}, {len(LEVELS_DBFS)} levels of {points} points, from {path}")
@@ -115,13 +119,15 @@ def sweep_levels(loaded, out, seed, points):
         axes.axhline(SNDR_LIMIT_DB, color="gray", linestyle=":", linewidth=0.8)
         axes.legend(fontsize=8)
         save(plt, canvas, out / f"level_{name}.png")
-        yield rows
+        table += rows
+    return table
 
 
 def sweep_gain(loaded, switched_off, out, seed, points):
     """SNDR and DC transfer error against the first integrator's DC gain at each corner."""
     columns = ["corner", "file", "point", "int1_gain_db", "int1_leak_per_s", "sndr_db", "sqnr_db", "noise_snr_db",
-               "noise_resolved", "dc_error_pct", "worst_level", "status"]
+               "noise_resolved", "dc_error_pct", "worst_level", "noise", "status"]
+    table = []
     off_by_corner = {corner(path): (path, parameters) for path, parameters in switched_off}
     for path, parameters in loaded:
         name = corner(path)
@@ -167,12 +173,13 @@ def sweep_gain(loaded, switched_off, out, seed, points):
         error_axes.axhline(DC_LIMIT_PCT, color="C1", linestyle=":", linewidth=0.8)
         axes.legend(handles=axes.get_lines()[:1] + error_axes.get_lines()[:1], fontsize=8, loc="center right")
         save(plt, canvas, out / f"gain_{name}.png")
-        yield rows
+        table += rows
+    return table
 
 
 def sweep_samples(loaded, out, seed, points):
     """SNDR at -6 dBFS for each parameter file, as over mismatch samples."""
-    columns = ["sample", "corner", "file", "sndr_db", "sqnr_db", "noise_snr_db", "noise_resolved", "status"]
+    columns = ["sample", "corner", "file", "sndr_db", "sqnr_db", "noise_snr_db", "noise_resolved", "noise", "status"]
     corners = sorted({corner(path) for path, _ in loaded})
     print(f"sweeps: SNDR at -6 dBFS over {len(loaded)} parameter files at {', '.join(corners)}")
     rows = []
@@ -194,7 +201,7 @@ def sweep_samples(loaded, out, seed, points):
     axes.plot(range(1, len(rows) + 1), values, "o", markersize=4)
     axes.axhline(SNDR_LIMIT_DB, color="gray", linestyle=":", linewidth=0.8)
     save(plt, canvas, out / "samples.png")
-    yield rows
+    return rows
 
 
 def record_unread(out, name, failures):
@@ -235,12 +242,12 @@ def main(argv=None):
 
     # Run the sweep
     if arguments.sweep == "level":
-        results = sweep_levels(loaded, out, arguments.seed, arguments.points)
+        rows = sweep_levels(loaded, out, arguments.seed, arguments.points)
     elif arguments.sweep == "gain":
-        results = sweep_gain(loaded, switched_off, out, arguments.seed, arguments.points)
+        rows = sweep_gain(loaded, switched_off, out, arguments.seed, arguments.points)
     else:
-        results = sweep_samples(loaded, out, arguments.seed, arguments.points) if loaded else iter(())
-    failed = sum(row["status"] != "ok" for rows in results for row in rows)
+        rows = sweep_samples(loaded, out, arguments.seed, arguments.points) if loaded else []
+    failed = sum(row["status"] != "ok" for row in rows)
 
     print(f"sweeps: {arguments.sweep} took {time.perf_counter() - start:.0f} s, "
           f"{len(failures)} files unread and {failed} points failed")
