@@ -93,3 +93,17 @@ def test_failed_point_is_recorded(tmp_path, monkeypatch):
     failed = [row for row in rows(tmp_path / "level_tt.csv") if row["status"] != "ok"]
     assert [row["level_dbfs"] for row in failed] == ["-40"]
     assert "planted failure" in failed[0]["status"]
+
+
+def test_sample_folders_take_their_corner(tmp_path):
+    assert sweeps.corner(tmp_path / "ss_cold" / "sample3" / "parameters.txt") == "ss_cold"
+    assert sweeps.corner(tmp_path / "ff_hot" / "parameters.txt") == "ff_hot"
+
+
+def test_unread_record_clears_on_a_clean_run(tmp_path):
+    path = place(tmp_path / "tt")
+    with pytest.raises(SystemExit):
+        sweeps.main(["samples", str(path), str(tmp_path / "absent.txt"), "--out", str(tmp_path), "--points", str(POINTS)])
+    assert (tmp_path / "samples_unread.csv").is_file()
+    sweeps.main(["samples", str(path), "--out", str(tmp_path), "--points", str(POINTS)])
+    assert not (tmp_path / "samples_unread.csv").exists()

@@ -19,8 +19,11 @@ DC_LIMIT_PCT = 2
 
 
 def corner(path):
-    """The corner of a parameter file, taken from its folder."""
-    return Path(path).resolve().parent.name
+    """The corner of a parameter file: its folder's name, or the name above its sample folders."""
+    folder = Path(path).resolve().parent
+    while folder.name.startswith("sample") and folder.parent != folder:
+        folder = folder.parent
+    return folder.name
 
 
 def load(paths):
@@ -205,10 +208,13 @@ def sweep_samples(loaded, out, seed, points):
 
 
 def record_unread(out, name, failures):
-    """Record the files that did not read beside the sweep's own results."""
+    """Record the files that did not read beside the sweep's own results, and clear an earlier record."""
+    record = out / f"{name}_unread.csv"
     if failures:
-        write_csv(out / f"{name}_unread.csv", ["file", "status"],
+        write_csv(record, ["file", "status"],
                   [{"file": str(path), "status": f"failed: {message}"} for path, message in failures])
+    elif record.exists():
+        record.unlink()
 
 
 def main(argv=None):

@@ -86,7 +86,7 @@ The noise alone is the in-band noise and distortion power with noise less that w
 | SNDR at -6 dBFS and DC transfer error against int1's DC gain, 20 to 70 dB, with the measured gmc-on point and a gmc-off point where one is given | `python3 -m tonebit.sweeps gain FILE ... [--gmc-off FILE ...]` | gain_CORNER.csv, .png |
 | SNDR at -6 dBFS for each file, such as mismatch samples | `python3 -m tonebit.sweeps samples FILE ...` | samples.csv, .png |
 
-The corner is the name of each file's folder, and a gmc-off file is matched to its corner by its folder. Set SWEEP_CORNERS, SWEEP_PARAMETERS, SWEEP_GMC_OFF or SWEEP_SAMPLES on the make command line to choose other files. SWEEP_SAMPLES defaults to the files in sample folders under each corner, and the samples sweep fails when there are none. A file that does not read, or a point that fails, is printed, written to the CSV (or to SWEEP_unread.csv) with its message, and makes the command exit non-zero. The DC error is the worst of the five dc_transfer levels, each from one first settled word with noise.
+The corner is the name of each file's folder, or of the folder above its sample folders, and a gmc-off file is matched to its corner by its folder. Set SWEEP_CORNERS, SWEEP_PARAMETERS, SWEEP_GMC_OFF or SWEEP_SAMPLES on the make command line to choose other files. SWEEP_SAMPLES defaults to the files in sample folders under each corner, and the samples sweep fails when there are none. A file that does not read, or a point that fails, is printed, written to the CSV (or to SWEEP_unread.csv) with its message, and makes the command exit non-zero. The DC error is the worst of the five dc_transfer levels, each from one first settled word with noise.
 
 ## Figures of the synthetic set
 
