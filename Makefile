@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout picture run mismatch test pytest signoff clean
+.PHONY: all setup rtl layout picture run mismatch flow test pytest signoff clean
 
 all: rtl
 
@@ -62,6 +62,10 @@ mismatch: setup rtl layout
 		cp $(MISMATCH_RUN)/spec/values.csv build/mismatch/$$1.csv || exit 1; \
 		$(PYTHON) -m tonebit.tails build/mismatch/$$1.csv || exit 1; \
 	done
+
+# Take the logic through the stock OpenROAD flow and print its route and slack figures
+flow:
+	bash flow/run.sh
 
 # Run what CI runs
 test: pytest signoff

@@ -15,7 +15,7 @@ Both RC integrators use single-stage OTAs of only 30 to 35 dB DC gain in their l
           bias: beta multiplier, start-up, power-down, vcm divider      logic: pd sync, wake count, sinc3
 ```
 
-You need these tools on the machine: ngspice 45, Icarus Verilog, Magic, Netgen, Python 3.11 with pip, GNU make, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make picture` also needs a Python with KLayout's module, given as $PYTHON_EXE. The README's two commands install the Python packages they need. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure left is listed in signoff/pending.
+You need these tools on the machine: ngspice 45, Icarus Verilog, Magic, Netgen, Python 3.11 with pip, GNU make, the sky130A PDK under $PDK_ROOT, OpenROAD and Yosys with the OpenROAD flow scripts under $FLOW_HOME, and `signoff`, the project's sign-off command. `make picture` also needs a Python with KLayout's module, given as $PYTHON_EXE. The README's two commands install the Python packages they need. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure left is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -24,6 +24,7 @@ You need these tools on the machine: ngspice 45, Icarus Verilog, Magic, Netgen, 
 | `make layout` | draws integrator1 with Magic (build/layout/integrator1.gds) and extracts it for the benches (build/layout/integrator1.spice) |
 | `make mismatch` | runs int1_gain and int2_gain over 100 mismatch samples at ss_cold and 30 at tt and ff_hot, outside CI, and prints every miss and the tails |
 | `make picture` | renders the integrator1 layout to doc/integrator1_layout.png |
+| `make flow` | takes tonebit_dig through the stock OpenROAD flow on sky130hd and prints its route violations and its worst slack at the slow and fast corners (doc/flow.md) |
 
 ## Blocks
 
@@ -78,7 +79,8 @@ The table gives each locked row of the specification at each corner as the CI ru
 | int2_cm_phase_margin | at least 45 deg | 48.5 | 57.7 | 47.4 | CI |
 | gmc2_cm_phase_margin | at least 45 deg | 77.3 | 77.5 | 78.6 | CI |
 | startup, reference current after a 100 us ramp | at least 1 uA | 2.40 | 1.69 | 3.43 | CI |
-| decimator rows (bench, checks, reset, route, slack) | | | | | not built yet |
+| decimator rows (bench, checks, reset) | | | | | not built yet |
+| decimator_route, decimator_setup_slack, decimator_hold_slack | at most 0, at least 0 ns, at least 0 ns | 0, 5.8318, 0.1298 | | | `signoff sim` run of the flow bench, not yet in CI (doc/flow.md) |
 
 The stretch rows are not met: wake takes up to 1.61 us against 1 us, and the model's SNDR does not exist yet. signoff/integrator1.toml (DRC, LVS, the extracted gain bench and the layout fault) and signoff/crossings.toml (the seven crossing rows) ended in SIGNOFF PASS in the same run, and all three planted faults were caught.
 
