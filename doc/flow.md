@@ -63,7 +63,7 @@ The critical setup path runs at the slow corner from bitstream through the delay
 
 The routed block has 1420 cells (11258 um2, 46% of the core) in a die of 26142 um2, with 159 flip-flops, 19 clock buffers and 39 buffers from repair. The timing reports note 103 unannotated drivers: these are sum and carry outputs of adder cells that drive nothing.
 
-The whole flow took 108.6 s wall and 160.9 s CPU (user and system time of the six steps), and the whole bench 112 s wall and 166 s CPU. Detailed routing is the largest part (68 s wall).
+In that run the six steps of the flow took 134.2 s wall and 193.9 s CPU (user and system time), and the whole bench 139 s wall and 199 s CPU. Over three runs on the same machine, which other work shared, the flow took 109 to 134 s wall and 161 to 194 s CPU, and detailed routing was the largest step (68 to 83 s wall). Every run printed the same figures.
 
 ## Notes
 
