@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl decimator layout picture run mismatch sweeps test pytest signoff clean
+.PHONY: all setup rtl decimator layout picture run mismatch sweeps flow test pytest signoff clean
 
 all: rtl
 
@@ -82,6 +82,10 @@ sweeps: setup
 	$(PYTHON) -m tonebit.sweeps samples $(SWEEP_SAMPLES) || failed="$$failed samples"; \
 	if [ -n "$$failed" ]; then echo "sweeps failed:$$failed (see build/sweeps)"; exit 1; fi; \
 	echo "sweeps written to build/sweeps"
+
+# Take the logic through the stock OpenROAD flow and print its route and slack figures
+flow:
+	bash flow/run.sh
 
 # Run what CI runs
 test: pytest signoff
