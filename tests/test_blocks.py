@@ -150,3 +150,16 @@ def test_pair_devices(tmp_path):
     netlist.write_text(".subckt comparator a\n.ends\n")
     with pytest.raises(BlockError):
         blocks.pair_devices(netlist)
+
+
+def test_path_gain_with_a_known_pole_and_an_extra_delay():
+    frequency = np.logspace(0, 9, 181)
+    gain, leak, pole = 4.7e6, 1.2e5, 45e6
+    delayed = integrator(frequency, gain, leak, pole) * np.exp(-2j * np.pi * frequency * 5e-9)
+    fitted = blocks.path_gain(frequency, delayed, gain / leak, pole)
+    assert fitted[0] == pytest.approx(gain, rel=2e-3)
+    assert fitted[1] == pytest.approx(leak, rel=2e-3)
+    assert fitted[2] == pytest.approx(360 * 16e6 * 5e-9, abs=0.5)
+    assert blocks.path_gain(frequency, integrator(frequency, -gain, -leak, pole), gain / leak, pole)[1] == pytest.approx(-leak, rel=1e-3)
+    with pytest.raises(BlockError):
+        blocks.path_gain(frequency, delayed, gain / leak, 0.0)

@@ -66,9 +66,12 @@ def test_gap_of_the_model_against_itself_is_zero(tmp_path, capsys):
 def test_gap_of_a_shifted_word(tmp_path, capsys):
     parameters = gap.read_dc_parameters(dc_case(tmp_path))
     value = round(model.dc_word(parameters, 0.375, 1, noise=False) * 2 ** 18)
-    words = write_words(tmp_path, [value + 2621])
-    gap.main([str(words), str(dc_case(tmp_path)), "--levels", "0.375", "--within", "256"])
-    assert "model_gap_pct = 0.9998" in capsys.readouterr().out
+    other = round(model.dc_word(parameters, -0.75, 1, noise=False) * 2 ** 18)
+    words = write_words(tmp_path, [value + 2621, other - 100])
+    gap.main([str(words), str(dc_case(tmp_path)), "--levels", "0.375", "-0.75", "--within", "256"])
+    out = capsys.readouterr().out
+    assert "model_gap_pct = 0.9998" in out
+    assert "model_gap_level = 0.375" in out
 
 
 def test_gap_fails_on_a_missing_or_short_record(tmp_path):

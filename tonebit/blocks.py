@@ -124,17 +124,17 @@ rusage all
 """
 
 FILTER_AC_POINTS = """
-* AC from each source at the two fit frequencies
+* AC from each source from the mid-band fit frequency to the pole's, in 1 MHz steps
 alter vin ac = 1
-ac lin 2 {mid} {pole}
+ac lin 16 {mid} {pole}
 wrdata ac_in.txt v(y1p,y1n) v(y2p,y2n) v(fb)
 alter vin ac = 0
 alter vdac1 ac = 1
-ac lin 2 {mid} {pole}
+ac lin 16 {mid} {pole}
 wrdata ac_dac1.txt v(y1p,y1n) v(y2p,y2n) v(fb)
 alter vdac1 ac = 0
 alter vdac2 ac = 1
-ac lin 2 {mid} {pole}
+ac lin 16 {mid} {pole}
 wrdata ac_dac2.txt v(y1p,y1n) v(y2p,y2n) v(fb)
 alter vdac2 ac = 0
 """
@@ -423,6 +423,32 @@ def integrator_fit(frequency, response, dc_gain, mid_hz=MID_HZ, pole_hz=POLE_HZ)
     return gain, gain / dc_gain, pole / (2 * math.pi)
 
 
+def path_gain(frequency, response, dc_gain, pole_hz, mid_hz=MID_HZ, lag_hz=POLE_HZ):
+    """Integration constant K (1/s) and leak pole p (1/s) of one more path into an integrator whose OTA pole is
+    known, with the path's own lag at lag_hz beyond that of the integrator, in degrees.
+
+    A path through a long resistor adds its own distributed delay, which belongs to that path and not to the OTA,
+    so it is reported rather than fitted.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if not frequency[0] <= mid_hz < lag_hz <= frequency[-1]:
+        raise BlockError(f"the AC sweep from {frequency[0]:g} to {frequency[-1]:g} Hz misses {mid_hz:g} or {lag_hz:g} Hz")
+    if dc_gain == 0 or not math.isfinite(dc_gain):
+        raise BlockError(f"DC gain {dc_gain} cannot set a leak")
+    if not pole_hz > 0:
+        raise BlockError(f"OTA pole {pole_hz} Hz is not positive")
+
+    def at(hz):
+        return np.interp(hz, frequency, response.real) + 1j * np.interp(hz, frequency, response.imag)
+
+    omega_mid, omega_lag, omega_pole = 2 * math.pi * mid_hz, 2 * math.pi * lag_hz, 2 * math.pi * pole_hz
+    gain = (at(mid_hz) * (1j * omega_mid) * (1 + 1j * omega_mid / omega_pole)).real
+    leak = gain / dc_gain
+    fitted = gain / (1j * omega_lag + leak) / (1 + 1j * omega_lag / omega_pole)
+    return gain, leak, -math.degrees(np.angle(at(lag_hz) / fitted))
+
+
 def band_density(frequency, spectrum, start=NOISE_START_HZ, stop=BAND_HZ):
     """rms density over a band from an input-referred noise spectrum in units per root hertz."""
     frequency = np.asarray(frequency, dtype=float)
@@ -591,29 +617,34 @@ def filter_runs(folder, header, netlist, supply, full):
         "dac2": (from_dac2["v(y2p,y2n)"] / loop, dc_dac2),
         "y2": (from_input["v(y2p,y2n)"] / loop / from_input["v(y1p,y1n)"], dc_in2 / dc_in1),
     }
-    fits = {name: integrator_fit(frequency, response, dc) for name, (response, dc) in responses.items()}
-    (k_in1, p_in1, pole_in1), (k_dac1, p_dac1, _) = fits["in1"], fits["dac1"]
-    (k_dac2, p_dac2, pole_dac2), (k_y2, p_y2, _) = fits["dac2"], fits["y2"]
+
+    # Take each OTA's pole from the integrator's signal path, and fit each DAC path with that pole
+    k_in1, p_in1, pole_in1 = integrator_fit(frequency, *responses["in1"])
+    k_y2, p_y2, pole_y2 = integrator_fit(frequency, *responses["y2"])
+    k_dac1, p_dac1, lag_dac1 = path_gain(frequency, *responses["dac1"], pole_in1)
+    k_dac2, p_dac2, lag_dac2 = path_gain(frequency, *responses["dac2"], pole_y2)
 
     # The DAC paths set each leak, as the gain benches take it
     parameters = {
         "int1_input_per_s": abs(k_in1) * supply,
         "int1_dac_per_s": abs(k_dac1) * supply,
-        "int1_leak_per_s": p_dac1 * np.sign(k_dac1),
+        "int1_leak_per_s": p_dac1,
         "int1_pole_hz": pole_in1,
         "int1_offset_fs": -need(figures, "input_balance_v", source) / supply,
         "int2_input_per_s": abs(k_y2),
         "int2_dac_per_s": abs(k_dac2) * supply,
-        "int2_leak_per_s": p_dac2 * np.sign(k_dac2),
-        "int2_pole_hz": pole_dac2,
+        "int2_leak_per_s": p_dac2,
+        "int2_pole_hz": pole_y2,
         "int2_offset_v": -need(figures, "dac2_balance_v", source) * dc_dac2 / (dc_in2 / dc_in1),
     }
     report = {
         "int1_dc_gain_db": 20 * math.log10(abs(dc_in1)),
         "int2_dc_gain_db": 20 * math.log10(abs(dc_in2 / dc_in1)),
-        "int1_leak_input_path_per_s": p_in1 * np.sign(k_in1),
-        "int2_leak_input_path_per_s": p_y2 * np.sign(k_y2),
+        "int1_leak_input_path_per_s": p_in1,
+        "int2_leak_input_path_per_s": p_y2,
         "c_ratio": abs(k_dac2) / abs(k_y2),
+        "dac1_path_lag_deg": lag_dac1,
+        "dac2_path_lag_deg": lag_dac2,
     }
     if full:
         noise_frequency, noise = read_real(folder / "noise1.txt", ["inoise_spectrum"])

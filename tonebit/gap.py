@@ -57,7 +57,7 @@ def main(argv=None):
         parameters = read_dc_parameters(arguments.parameters)
         print(f"model: first settled words at {len(arguments.levels)} levels, without noise", flush=True)
         modelled = [model.dc_word(parameters, level, arguments.seed, noise=False) for level in arguments.levels]
-        gap, level = largest_gap(transistor, modelled, arguments.levels)
+        gap, worst_level = largest_gap(transistor, modelled, arguments.levels)
     except (RecordError, model.ModelError, ValueError) as error:
         sys.exit(f"error: {error}")
 
@@ -67,7 +67,7 @@ def main(argv=None):
     if not math.isfinite(gap):
         sys.exit("error: the model gap is not a finite number")
     print(f"model_gap_pct = {gap:.4f}")
-    print(f"model_gap_level = {level:g}")
+    print(f"model_gap_level = {worst_level:g}")
 
 
 if __name__ == "__main__":
