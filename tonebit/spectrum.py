@@ -154,6 +154,7 @@ def main(argv=None):
     parser.add_argument("--clock-hz", type=float, default=CLOCK_HZ)
     parser.add_argument("--band-hz", type=float, default=BAND_HZ)
     parser.add_argument("--plot", help="PNG file for the spectrum")
+    parser.add_argument("--title", default="Spectrum", help="what the plot shows, with its corner and source")
     arguments = parser.parse_args(argv)
 
     try:
@@ -161,7 +162,7 @@ def main(argv=None):
         result = sndr(samples, arguments.clock_hz, arguments.band_hz, arguments.tone_bin)
         if arguments.plot:
             write_plot(samples, arguments.plot, arguments.clock_hz, arguments.band_hz,
-                       f"{arguments.bits}: SNDR {result.sndr_db:.1f} dB, tone at bin {result.tone_bin}")
+                       f"{arguments.title}: SNDR {result.sndr_db:.1f} dB")
     except (RecordError, ValueError) as error:
         sys.exit(f"error: {error}")
 
