@@ -67,19 +67,34 @@ mismatch: setup rtl layout
 		$(PYTHON) -m tonebit.tails build/mismatch/$$1.csv || exit 1; \
 	done
 
-# Run the model's long sweeps, outside CI, on the parameter files that the model bench writes per corner.
+# Run the model's long sweeps, outside CI. The model bench first measures every corner with the transconductors
+# on and off, and ss_cold over 30 mismatch samples, and its parameter files are kept in build/sweeps/parameters.
 # Every sweep runs even when another fails, and the target fails at the end if any did.
 MODEL_RUN := build/signoff/tonebit.sim.model/spec/model
-SWEEP_CORNERS ?= tt ss_cold ff_hot
-SWEEP_PARAMETERS ?= $(foreach corner,$(SWEEP_CORNERS),$(MODEL_RUN)/$(corner)/parameters.txt)
-SWEEP_GMC_OFF ?=
-SWEEP_SAMPLES ?= $(sort $(wildcard $(MODEL_RUN)/*/sample*/parameters.txt))
-sweeps: setup
-	mkdir -p build/sweeps
+OFF_RUN := build/signoff/tonebit.sim.model_gmc_off/spec/model_gmc_off
+SWEEP_FILES := build/sweeps/parameters
+SWEEP_CORNERS := tt ss_cold ff_hot
+sweeps: setup rtl layout
+	rm -rf $(SWEEP_FILES)
+	@for corner in $(SWEEP_CORNERS); do \
+		echo "model block runs at $$corner, transconductors on and off"; \
+		mkdir -p $(SWEEP_FILES)/on/$$corner $(SWEEP_FILES)/off/$$corner; \
+		$(SIGNOFF) sim signoff/tonebit.toml model --corner $$corner >/dev/null; \
+		cp $(MODEL_RUN)/$$corner/parameters.txt $(SWEEP_FILES)/on/$$corner/ || exit 1; \
+		$(SIGNOFF) sim signoff/tonebit.toml model_gmc_off --corner $$corner >/dev/null; \
+		cp $(OFF_RUN)/$$corner/parameters.txt $(SWEEP_FILES)/off/$$corner/ || exit 1; \
+	done
+	@echo "model block runs at ss_cold, 30 mismatch samples"
+	@$(SIGNOFF) sim signoff/tonebit.toml model --corner ss_cold --samples 30 >/dev/null; \
+	for sample in $$(seq 1 30); do \
+		mkdir -p $(SWEEP_FILES)/mismatch/ss_cold/sample_$$sample; \
+		cp $(MODEL_RUN)/ss_cold_sample_$$sample/parameters.txt $(SWEEP_FILES)/mismatch/ss_cold/sample_$$sample/ || exit 1; \
+	done
 	@failed=""; \
-	$(PYTHON) -m tonebit.sweeps level $(SWEEP_PARAMETERS) || failed="$$failed level"; \
-	$(PYTHON) -m tonebit.sweeps gain $(SWEEP_PARAMETERS) $(if $(SWEEP_GMC_OFF),--gmc-off $(SWEEP_GMC_OFF)) || failed="$$failed gain"; \
-	$(PYTHON) -m tonebit.sweeps samples $(SWEEP_SAMPLES) || failed="$$failed samples"; \
+	$(PYTHON) -m tonebit.sweeps level $(foreach corner,$(SWEEP_CORNERS),$(SWEEP_FILES)/on/$(corner)/parameters.txt) || failed="$$failed level"; \
+	$(PYTHON) -m tonebit.sweeps gain $(foreach corner,$(SWEEP_CORNERS),$(SWEEP_FILES)/on/$(corner)/parameters.txt) \
+		--gmc-off $(foreach corner,$(SWEEP_CORNERS),$(SWEEP_FILES)/off/$(corner)/parameters.txt) || failed="$$failed gain"; \
+	$(PYTHON) -m tonebit.sweeps samples $(SWEEP_FILES)/mismatch/ss_cold/sample_*/parameters.txt || failed="$$failed samples"; \
 	if [ -n "$$failed" ]; then echo "sweeps failed:$$failed (see build/sweeps)"; exit 1; fi; \
 	echo "sweeps written to build/sweeps"
 

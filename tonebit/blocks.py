@@ -38,7 +38,7 @@ FILTER_DECK = """model block run: both integrators, DC and AC
 vdda vdda 0 {{vdd}}
 vpd pd 0 0
 vrst rst 0 0
-vgc gcen 0 {{vdd}}
+vgc gcen 0 {gcen}
 xbias pd ib1 ib2 vcm vdda 0 bias
 
 * input and DAC sources, 100 Ohm per side
@@ -168,7 +168,7 @@ INT2_NOISE_DECK = """model block run: noise of integrator2 referred to its input
 vdda vdda 0 {{vdd}}
 vpd pd 0 0
 vrst rst 0 0
-vgc gcen 0 {{vdd}}
+vgc gcen 0 {gcen}
 xbias pd ib1 ib2 vcm vdda 0 bias
 
 * input and DAC sources, 100 Ohm per side
@@ -588,13 +588,13 @@ def header_of_run(run_deck):
 
 # Parameters
 
-def filter_runs(folder, header, netlist, supply, full):
+def filter_runs(folder, header, netlist, supply, full, gcen):
     """Gains, leaks, OTA poles and offsets of both integrators, with integrator1's noise where full is set."""
     if full:
         ac = FILTER_AC_FULL.format(start=NOISE_START_HZ, stop=BAND_HZ)
     else:
         ac = FILTER_AC_POINTS.format(mid=MID_HZ, pole=POLE_HZ)
-    figures = run_deck(folder, "filter", FILTER_DECK.format(header=header, netlist=netlist, ac=ac))
+    figures = run_deck(folder, "filter", FILTER_DECK.format(header=header, netlist=netlist, ac=ac, gcen=gcen))
     source = "block filter"
     for name in ("residue1_v", "residue2_v"):
         if need(figures, name, source) > 0.05:
@@ -662,9 +662,9 @@ def edge_runs(folder, header, netlist, cells, supply):
     return edge_figures(time, columns["v(clk)"], columns["v(d1p,d1n)"], columns["v(diff)"], supply)
 
 
-def noise_runs(folder, header, netlist, supply, dac_delay):
+def noise_runs(folder, header, netlist, supply, dac_delay, gcen):
     """Integrator2's input-referred density and an estimate of the comparator's rms noise per decision."""
-    run_deck(folder, "int2_noise", INT2_NOISE_DECK.format(header=header, netlist=netlist, start=NOISE_START_HZ, stop=BAND_HZ))
+    run_deck(folder, "int2_noise", INT2_NOISE_DECK.format(header=header, netlist=netlist, start=NOISE_START_HZ, stop=BAND_HZ, gcen=gcen))
     frequency, noise = read_real(Path(folder) / "noise2.txt", ["inoise_spectrum"])
     int2 = band_density(frequency, noise["inoise_spectrum"])
 
@@ -679,14 +679,18 @@ def noise_runs(folder, header, netlist, supply, dac_delay):
     return {"int2_noise_v_rthz": int2, "comparator_noise_v": density * math.sqrt(1 / (2 * dac_delay))}
 
 
-def measure(folder, header, netlist, cells, supply, full):
-    """The loop model's parameters at this corner: every one where full is set, else those of a DC transfer."""
-    parameters, report = filter_runs(folder, header, netlist, supply, full)
+def measure(folder, header, netlist, cells, supply, full, compensated=True):
+    """The loop model's parameters at this corner: every one where full is set, else those of a DC transfer.
+
+    With compensated unset, both transconductors are held off (gcen low) in the integrator runs.
+    """
+    gcen = "{vdd}" if compensated else "0"
+    parameters, report = filter_runs(folder, header, netlist, supply, full, gcen)
     parameters |= {"clock_s": CLOCK_S, "supply_v": supply}
     parameters |= edge_runs(folder, header, netlist, cells, supply)
     if full:
         delay = min(parameters["dac_rise_s"], parameters["dac_fall_s"])
-        parameters |= noise_runs(folder, header, netlist, supply, delay)
+        parameters |= noise_runs(folder, header, netlist, supply, delay, gcen)
     return parameters, report
 
 
@@ -701,6 +705,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tonebit.blocks", description="block runs for the loop model")
     parser.add_argument("--out", required=True, help="parameters file to write")
     parser.add_argument("--dc", action="store_true", help="only the runs that a DC transfer depends on")
+    parser.add_argument("--gmc-off", action="store_true", help="hold both transconductors off, for the sweeps")
     parser.add_argument("--header", help="corner header, if not $SIGNOFF_HEADER")
     parser.add_argument("--header-from-run", help="take the corner header from this signoff deck (run.sp)")
     arguments = parser.parse_args(argv)
@@ -724,7 +729,8 @@ def main(argv=None):
         cells = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         if not cells.is_file():
             raise BlockError(f"{cells}: no such file")
-        parameters, report = measure(folder, Path(header).resolve(), Path(netlist).resolve(), cells, float(vdd), not arguments.dc)
+        parameters, report = measure(folder, Path(header).resolve(), Path(netlist).resolve(), cells, float(vdd), not arguments.dc,
+                                     compensated=not arguments.gmc_off)
         write_parameters(arguments.out, parameters, report, not arguments.dc)
     except (BlockError, RecordError, ValueError, OSError) as error:
         sys.exit(f"error: {error}")
