@@ -33,8 +33,9 @@ rs2 sn inn 100
 xdut inp inn clk pd rst gcen dout vdda 0 tonebit
 cdout dout 0 10f
 
-* Resolve every DAC edge by truncation-error control (doc/notes/dac-edge-truncation-error.md)
-.options xtrtol=1 klu
+* Resolve the DAC edges by truncation-error control at trtol 2, because the sinc3 word averages out the edge
+* spread that trtol 2 leaves (doc/notes/dc-transfer-trtol.md)
+.options xtrtol=2 klu
 .save v(pd)
 .tran 0.5n 44.8u 0 4n
 .meas tran pd_release when v(pd)={vdd/2} fall=1
