@@ -163,3 +163,14 @@ def test_path_gain_with_a_known_pole_and_an_extra_delay():
     assert blocks.path_gain(frequency, integrator(frequency, -gain, -leak, pole), gain / leak, pole)[1] == pytest.approx(-leak, rel=1e-3)
     with pytest.raises(BlockError):
         blocks.path_gain(frequency, delayed, gain / leak, 0.0)
+
+
+def test_netlist_source(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells\n* integrator1, extracted by the project\n.subckt integrator1 a b\n.ends\n")
+    assert "extracted" in blocks.netlist_source(netlist)
+    netlist.write_text("* integrator1\n.subckt integrator1 a b\n.ends\n")
+    assert blocks.netlist_source(netlist) == "every block from its schematic"
+    netlist.write_text(".subckt other a\n.ends\n")
+    with pytest.raises(BlockError):
+        blocks.netlist_source(netlist)

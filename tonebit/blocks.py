@@ -694,6 +694,16 @@ def measure(folder, header, netlist, cells, supply, full, compensated=True):
     return parameters, report
 
 
+def netlist_source(netlist):
+    """Whether integrator1 in a signoff netlist is its extracted layout or its schematic."""
+    text = Path(netlist).read_text(errors="replace")
+    if "* integrator1, extracted" in text:
+        return "integrator1 extracted, the other blocks from their schematics"
+    if ".subckt integrator1 " in text.lower():
+        return "every block from its schematic"
+    raise BlockError(f"{netlist}: holds no integrator1")
+
+
 def write_parameters(path, parameters, report, full):
     lines = ["* loop model parameters from block runs at this corner" + ("" if full else ", DC transfer runs only")]
     lines += [f"{name} = {value:.9g}" for name, value in sorted(parameters.items())]
@@ -729,6 +739,7 @@ def main(argv=None):
         cells = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         if not cells.is_file():
             raise BlockError(f"{cells}: no such file")
+        print(f"model parameters from block runs at this corner, {netlist_source(netlist)}", flush=True)
         parameters, report = measure(folder, Path(header).resolve(), Path(netlist).resolve(), cells, float(vdd), not arguments.dc,
                                      compensated=not arguments.gmc_off)
         write_parameters(arguments.out, parameters, report, not arguments.dc)
