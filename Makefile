@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl decimator layout picture run mismatch sweeps flow test pytest signoff clean
+.PHONY: all setup rtl decimator layout picture run mismatch sweeps plots flow test pytest signoff clean
 
 all: rtl
 
@@ -97,6 +97,19 @@ sweeps: setup rtl layout
 	$(PYTHON) -m tonebit.sweeps samples $(SWEEP_FILES)/mismatch/ss_cold/sample_*/parameters.txt || failed="$$failed samples"; \
 	if [ -n "$$failed" ]; then echo "sweeps failed:$$failed (see build/sweeps)"; exit 1; fi; \
 	echo "sweeps written to build/sweeps"
+
+# Draw the datasheet's curves into doc/ from a finished signoff run of signoff/tonebit.toml, make mismatch and
+# make sweeps. RUN names the signoff run folder, for example that of a CI clone.
+RUN ?= build/signoff/tonebit
+plots: setup
+	$(PYTHON) -m tonebit.spectrum $(RUN)/spec/sine/tt/bits.txt --points 4096 --tone-bin 5 --plot doc/datasheet_spectrum.png \
+		--title "-6 dBFS sine at tt, transistors, integrator1 extracted"
+	$(PYTHON) -m tonebit.plots wake $(RUN)/spec/wake/tt/wake_out.txt $(RUN)/spec/wake/tt/release_zero.txt --out doc/datasheet_wake.png \
+		--title "Wake-up from power-down at tt, input 0, transistors, integrator1 extracted"
+	$(PYTHON) -m tonebit.plots boost build/mismatch/ss_cold.csv build/mismatch/tt.csv build/mismatch/ff_hot.csv --out doc/datasheet_boost.png \
+		--title "Gain boost of integrator1 over mismatch samples, int1_gain, integrator1 extracted"
+	cp build/sweeps/level.png doc/datasheet_level.png
+	cp build/sweeps/gain.png doc/datasheet_gain.png
 
 # Take the logic through the stock OpenROAD flow and print its route and slack figures
 flow:

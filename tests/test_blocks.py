@@ -10,6 +10,9 @@ from tonebit.blocks import BlockError
 
 CLOCK = blocks.CLOCK_S
 
+# Half the ramp's change over one period, the resolution of the offset
+STEP = blocks.RAMP_MV * 1e-3 / blocks.RAMP_PERIODS
+
 
 def integrator(frequency, gain, leak, pole_hz):
     s = 2j * np.pi * frequency
@@ -94,18 +97,18 @@ def edge_waveforms(rise, fall, offset, supply=1.8, high=0.998, low=-0.997):
 
 @pytest.mark.parametrize("rise, fall", [(2.2e-9, 2.3e-9), (2.3e-9, 2.2e-9)])
 def test_edge_figures_time_both_edges(rise, fall):
-    time, clock, dac, stimulus = edge_waveforms(rise, fall, 0.4e-3)
+    time, clock, dac, stimulus = edge_waveforms(rise, fall, 4e-3)
     figures = blocks.edge_figures(time, clock, dac, stimulus, 1.8)
     assert figures["dac_rise_s"] == pytest.approx(rise, abs=20e-12)
     assert figures["dac_fall_s"] == pytest.approx(fall, abs=20e-12)
     assert figures["dac_high_fs"] == pytest.approx(0.998)
     assert figures["dac_low_fs"] == pytest.approx(-0.997)
-    assert figures["comparator_offset_v"] == pytest.approx(0.4e-3, abs=0.15e-3)
+    assert figures["comparator_offset_v"] == pytest.approx(4e-3, abs=STEP)
 
 
 def test_edge_figures_offset_sign():
-    time, clock, dac, stimulus = edge_waveforms(2.2e-9, 2.2e-9, -1.0e-3)
-    assert blocks.edge_figures(time, clock, dac, stimulus, 1.8)["comparator_offset_v"] == pytest.approx(-1.0e-3, abs=0.15e-3)
+    time, clock, dac, stimulus = edge_waveforms(2.2e-9, 2.2e-9, -11.0e-3)
+    assert blocks.edge_figures(time, clock, dac, stimulus, 1.8)["comparator_offset_v"] == pytest.approx(-11.0e-3, abs=STEP)
 
 
 def test_edge_figures_reject_a_dac_that_does_not_follow():

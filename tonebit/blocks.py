@@ -295,8 +295,8 @@ rusage all
 """
 
 TOGGLES = 16
-RAMP_PERIODS = 24
-RAMP_MV = 3.0
+RAMP_PERIODS = 32
+RAMP_MV = 25.0
 
 
 def edge_stimulus():
