@@ -57,7 +57,7 @@ The model line in logic.inc names the compiled logic through $ROOT, which signof
 
 Note that ngspice lowers the case of sim_args, so the project's path must be in lower case (signoff links the file into the run folder for this reason). A deck that includes logic.inc therefore runs only under signoff, not by hand. A missing build shows up as "Unable to open input file" and a mismatched port count in the log, which void the run.
 
-Note also that ngspice reduces trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present, which shortens the time steps. The power, powerdown and wake benches restore it with `.options xtrtol=7`. sine and dc_transfer keep trtol at 1, which resolves the DAC edges (doc/notes/dac-edge-truncation-error.md).
+Note also that ngspice reduces trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present, which shortens the time steps. The power, powerdown and wake benches restore it with `.options xtrtol=7`. The sine keeps trtol at 1, which resolves the DAC edges (doc/notes/dac-edge-truncation-error.md), and dc_transfer runs at trtol 2 (doc/notes/dc-transfer-trtol.md).
 
 Note also that Icarus runs once per ngspice process, so a deck that includes logic.inc can hold only one transient analysis.
 

@@ -25,26 +25,43 @@ A parameter file holds one `name = value` line per parameter, in SI units. A lin
 |---|---|---|---|
 | clock_s | s | clock period Ts | the corner's clock |
 | supply_v | V | VDDA, which is also the differential full scale and the clip level | the corner's supply |
-| int1_input_per_s | V/s per FS | a_in, VFS / (Rin1 C1) | int1_gain (DC) |
-| int1_dac_per_s | V/s per FS | a_dac, VFS / (Rdac1 C1) | int1_gain (DC) |
-| int1_leak_per_s | 1/s | p1, G_net1 / C1 | int1_gain (DC) |
-| int1_pole_hz | Hz | second pole of the loaded first integrator | AC of the loaded integrator1 (GBW) |
-| int1_offset_fs | FS | input-referred offset of the first integrator | int1_gain (DC) |
-| int2_input_per_s | 1/s | b_y, 1 / (R2 C2) | int2_gain (DC) |
-| int2_dac_per_s | V/s per FS | b_dac, VFS / (Rdac2 C2) | int2_gain (DC) |
-| int2_leak_per_s | 1/s | p2, G_net2 / C2 | int2_gain (DC) |
-| int2_pole_hz | Hz | second pole of the loaded second integrator | AC of the loaded integrator2 (GBW) |
-| int2_offset_v | V | offset of the second integrator, referred to y1 | int2_gain (DC) |
-| comparator_offset_v | V | comparator offset, referred to y2 | comparator and DAC transient |
-| dac_rise_s | s | delay from the clock edge to the mid-swing crossing of a rising DAC edge | comparator and DAC transient |
-| dac_fall_s | s | the same for a falling edge | comparator and DAC transient |
-| dac_high_fs | FS | DAC high level, with its pulse-area error | comparator and DAC transient |
-| dac_low_fs | FS | DAC low level, with its pulse-area error | comparator and DAC transient |
-| int1_noise_fs_rthz | FS/sqrt(Hz) | one-sided noise density of the first integrator, referred to u | .noise of integrator1 |
-| int2_noise_v_rthz | V/sqrt(Hz) | one-sided noise density of the second integrator, referred to y1 | .noise of integrator2 |
-| comparator_noise_v | V rms | noise of one decision | .noise of the comparator at its evaluation bias |
+| int1_input_per_s | V/s per FS | a_in, VFS / (Rin1 C1) | filter: input to y1, mid band |
+| int1_dac_per_s | V/s per FS | a_dac, VFS / (Rdac1 C1) | filter: first DAC to y1, mid band |
+| int1_leak_per_s | 1/s | p1, G_net1 / C1 | filter: first DAC to y1, mid band over DC |
+| int1_pole_hz | Hz | second pole of the loaded first integrator | filter: excess phase from input to y1 at 16 MHz |
+| int1_offset_fs | FS | input-referred offset of the first integrator | filter: the input that balances y1 |
+| int2_input_per_s | 1/s | b_y, 1 / (R2 C2) | filter: y1 to y2, mid band |
+| int2_dac_per_s | V/s per FS | b_dac, VFS / (Rdac2 C2) | filter: second DAC to y2, mid band |
+| int2_leak_per_s | 1/s | p2, G_net2 / C2 | filter: second DAC to y2, mid band over DC |
+| int2_pole_hz | Hz | second pole of the loaded second integrator | filter: excess phase from y1 to y2 at 16 MHz |
+| int2_offset_v | V | offset of the second integrator, referred to y1 | filter: the second DAC input that balances y2 |
+| comparator_offset_v | V | comparator offset, referred to y2 | edges: a ramp of +-25 mV over 32 periods |
+| dac_rise_s | s | delay from the clock edge to the mid-swing crossing of a rising DAC edge | edges: 16 alternating decisions |
+| dac_fall_s | s | the same for a falling edge | edges |
+| dac_high_fs | FS | DAC high level, with its pulse-area error | edges |
+| dac_low_fs | FS | DAC low level, with its pulse-area error | edges |
+| int1_noise_fs_rthz | FS/sqrt(Hz) | one-sided noise density of the first integrator, referred to u | filter: .noise from 500 Hz to 250 kHz |
+| int2_noise_v_rthz | V/sqrt(Hz) | one-sided noise density of the second integrator, referred to y1 | int2_noise: .noise from 500 Hz to 250 kHz |
+| comparator_noise_v | V rms | noise of one decision | comparator_noise: .noise of the input pair at its evaluation bias |
 
 The first integrator's DC gain, which the sweeps print, is (a_in + a_dac) / (supply_v p1), the summing node's G / C over p1. With the nominal values (Rin1 = Rdac1 = 104 kOhm, C1 = 1.8 pF, R2 = 125 kOhm, C2 = 1 pF, Rdac2 = 354 kOhm, 1.8 V), a_in = a_dac = 9.62e6 V/s per FS, b_y = 8e6 1/s and b_dac = 5.08e6 V/s per FS, which is c = 0.35. tests/cases/model_tt.txt holds a synthetic typical set built from these values. It is for tests and examples, not from block runs.
+
+## Block runs
+
+tonebit/blocks.py measures every parameter at one corner and sample, through the corner header and netlist that signoff supplies, so that integrator1 is its extracted layout. The model bench (`signoff sim signoff/tonebit.toml model --corner tt`) runs it and then the model's sine. Its runs are plain ngspice decks, each with its log in the run's blocks folder:
+
+| Run | Circuit | Gives |
+|---|---|---|
+| filter | both integrators, integrator1 loaded by integrator2, 100 Ohm sources on the input and both DAC inputs | DC transfer functions, AC from each source from 1 Hz to 1 GHz, .noise of integrator1 |
+| edges | comparator and DAC with the clock through two kit inverters, both integrators in reset as the DAC's load | DAC edge delays and levels, comparator offset |
+| int2_noise | integrator2 from a 100 Ohm source | .noise of integrator2 referred to its input |
+| comparator_noise | the comparator's input pair and tail, as the netlist gives them, at the start of evaluation | the pair's white input density |
+
+In the filter run a servo on the input balances integrator1 and is then opened with that input held, so that OTA1's output resistance stays in series with R2 at DC, and a servo on the second DAC input keeps integrator2 balanced. Each transfer into y2 is divided by that servo's sensitivity, as int2_gain does. Each integrator's signal path is fitted to K / (s + p) times one pole: K from 1 MHz, p from K over the DC gain, and the pole from the excess phase at 16 MHz. Each DAC path is fitted with its integrator's pole, and the lag that it adds beyond that pole at 16 MHz is printed (dac1_path_lag_deg, dac2_path_lag_deg), because a long resistor adds its own distributed delay. The comparator's rms noise is the pair's density over a bandwidth of 1 / (2 t), where t is the earlier of the two DAC edge delays, by which every decision has been made. That is an estimate.
+
+A failed run, a balance point more than 50 mV from zero, an output common mode more than 0.1 V from vcm, a DAC that does not follow the decisions or a fit that does not hold stops the bench with a message, and no parameter is ever filled in.
+
+dc_transfer takes the model's DC transfer in its post, with the same corner header and netlist as its own run, and prints model_gap_pct, the largest difference between the model's first settled word and the transistors' over its five levels. Those block runs (`--dc`) are the filter run's DC transfer functions with AC at 1 to 16 MHz in 1 MHz steps only, for the integration constants and poles, and the edges run. They run no .noise, so the model's DC words are computed without noise. The model bench with `--gmc-off` (bench model_gmc_off, which no row uses) holds both transconductors off, for the sweeps.
 
 ## Noise
 
@@ -78,15 +95,15 @@ The noise alone is the in-band noise and distortion power with noise less that w
 
 ## Sweeps
 
-`make sweeps` runs three sweeps outside CI on the parameter files that the model bench writes, one per corner (build/signoff/tonebit.sim.model/spec/model/CORNER/parameters.txt). Each writes a CSV and a PNG per corner under build/sweeps/ and prints what it runs.
+`make sweeps` runs the model bench at tt, ss_cold and ff_hot with the transconductors on and off, and at ss_cold over 30 mismatch samples, keeps the parameter files in build/sweeps/parameters, and then runs three sweeps outside CI. Each sweep writes a CSV and a PNG per corner under build/sweeps/ and prints what it runs.
 
 | Sweep | Command | Output |
 |---|---|---|
 | SNDR against input level, -80 to 0 dBFS in 5 dB steps | `python3 -m tonebit.sweeps level FILE ...` | level_CORNER.csv, .png |
-| SNDR at -6 dBFS and DC transfer error against int1's DC gain, 20 to 70 dB, with the measured gmc-on point and a gmc-off point where one is given | `python3 -m tonebit.sweeps gain FILE ... [--gmc-off FILE ...]` | gain_CORNER.csv, .png |
+| SNDR at -6 dBFS and DC transfer error against int1's DC gain, 20 to 70 dB, with the measured gmc-on and gmc-off points | `python3 -m tonebit.sweeps gain FILE ... --gmc-off FILE ...` | gain_CORNER.csv, .png |
 | SNDR at -6 dBFS for each file, such as mismatch samples | `python3 -m tonebit.sweeps samples FILE ...` | samples.csv, .png |
 
-The corner is the name of each file's folder, or of the folder above its sample folders, and a gmc-off file is matched to its corner by its folder. Set SWEEP_CORNERS, SWEEP_PARAMETERS, SWEEP_GMC_OFF or SWEEP_SAMPLES on the make command line to choose other files. SWEEP_SAMPLES defaults to the files in sample folders under each corner, and the samples sweep fails when there are none. A file that does not read, or a point that fails, is printed, written to the CSV (or to SWEEP_unread.csv) with its message, and makes the command exit non-zero. The DC error is the worst of the five dc_transfer levels, each from one first settled word with noise.
+The corner is the name of each file's folder, or of the folder above its sample folders, and a gmc-off file is matched to its corner by its folder. A file that does not read, or a point that fails, is printed, written to the CSV (or to SWEEP_unread.csv) with its message, and makes the command exit non-zero. The DC error is the worst of the five dc_transfer levels, each from one first settled word with noise.
 
 ## Figures of the synthetic set
 
