@@ -271,7 +271,7 @@ vclock clock 0 pulse(0 {{vddd}} 0 50p 50p 15.575n 31.25n)
 xclock1 clock 0 0 vddd vddd clock_b sky130_fd_sc_hd__inv_2
 xclock2 clock_b 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
 
-* comparator input: {toggles} periods of +-50 mV alternating, then a ramp of +-{ramp_mv} mV over {ramp} periods
+* comparator input: {toggles} periods of +-{toggle_mv} mV alternating, then a ramp of +-{ramp_mv} mV over {ramp} periods
 vdiff diff 0 pwl({pwl})
 ecp cinp_src mid diff 0 0.5
 ecn cinn_src mid diff 0 -0.5
@@ -295,16 +295,18 @@ rusage all
 """
 
 TOGGLES = 16
-RAMP_PERIODS = 32
-RAMP_MV = 25.0
+# The comparator's offset reached more than 23 mV in mismatch samples at ss_cold, so both reach well beyond it.
+TOGGLE_MV = 200.0
+RAMP_PERIODS = 40
+RAMP_MV = 100.0
 
 
 def edge_stimulus():
-    """Comparator input: alternating +-50 mV, changed mid-period, then a slow ramp through zero."""
+    """Comparator input: alternating levels, changed mid-period, then a slow ramp through zero."""
     period = CLOCK_S * 1e9
-    points = [(0.0, -50.0)]
+    points = [(0.0, -TOGGLE_MV)]
     for index in range(TOGGLES):
-        level = 50.0 if index % 2 == 0 else -50.0
+        level = TOGGLE_MV if index % 2 == 0 else -TOGGLE_MV
         start = (index + 0.5) * period
         points += [(start, points[-1][1]), (start + 0.1, level)]
     ramp_start = (TOGGLES + 0.5) * period
@@ -655,7 +657,7 @@ def filter_runs(folder, header, netlist, supply, full, gcen):
 def edge_runs(folder, header, netlist, cells, supply):
     """DAC edges and levels, and the comparator's offset, from a short transient."""
     pwl, stop = edge_stimulus()
-    text = EDGE_DECK.format(header=header, netlist=netlist, cells=cells, toggles=TOGGLES, ramp=RAMP_PERIODS,
+    text = EDGE_DECK.format(header=header, netlist=netlist, cells=cells, toggles=TOGGLES, toggle_mv=TOGGLE_MV, ramp=RAMP_PERIODS,
                             ramp_mv=RAMP_MV, pwl=pwl, stop=f"{stop:.3f}")
     run_deck(folder, "edges", text)
     time, columns = read_real(Path(folder) / "edges.txt", ["v(clk)", "v(d1p,d1n)", "v(diff)"])

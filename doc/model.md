@@ -35,8 +35,8 @@ A parameter file holds one `name = value` line per parameter, in SI units. A lin
 | int2_leak_per_s | 1/s | p2, G_net2 / C2 | filter: second DAC to y2, mid band over DC |
 | int2_pole_hz | Hz | second pole of the loaded second integrator | filter: excess phase from y1 to y2 at 16 MHz |
 | int2_offset_v | V | offset of the second integrator, referred to y1 | filter: the second DAC input that balances y2 |
-| comparator_offset_v | V | comparator offset, referred to y2 | edges: a ramp of +-25 mV over 32 periods |
-| dac_rise_s | s | delay from the clock edge to the mid-swing crossing of a rising DAC edge | edges: 16 alternating decisions |
+| comparator_offset_v | V | comparator offset, referred to y2 | edges: a ramp of +-100 mV over 40 periods |
+| dac_rise_s | s | delay from the clock edge to the mid-swing crossing of a rising DAC edge | edges: 16 alternating decisions of +-200 mV |
 | dac_fall_s | s | the same for a falling edge | edges |
 | dac_high_fs | FS | DAC high level, with its pulse-area error | edges |
 | dac_low_fs | FS | DAC low level, with its pulse-area error | edges |
