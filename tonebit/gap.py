@@ -64,6 +64,7 @@ def main(argv=None):
     for index, (level, measured, predicted) in enumerate(zip(arguments.levels, transistor, modelled), 1):
         print(f"model_word_{index} = {predicted:.6f}")
         print(f"transistor_word_{index} = {measured:.6f}")
+        print(f"gap_{index}_pct = {abs(measured - predicted) * 100:.4f}")
     if not math.isfinite(gap):
         sys.exit("error: the model gap is not a finite number")
     print(f"model_gap_pct = {gap:.4f}")
