@@ -108,8 +108,8 @@ plots: setup
 		--title "Wake-up from power-down at tt, input 0, transistors, integrator1 extracted"
 	$(PYTHON) -m tonebit.plots boost build/mismatch/ss_cold.csv build/mismatch/tt.csv build/mismatch/ff_hot.csv --out doc/datasheet_boost.png \
 		--title "Gain boost of integrator1 over mismatch samples, int1_gain, integrator1 extracted"
-	cp build/sweeps/level.png doc/datasheet_level.png
-	cp build/sweeps/gain.png doc/datasheet_gain.png
+	cp build/sweeps/level_tt.png doc/datasheet_level.png
+	cp build/sweeps/gain_ss_cold.png doc/datasheet_gain.png
 
 # Take the logic through the stock OpenROAD flow and print its route and slack figures
 flow:
