@@ -172,7 +172,7 @@ The limits are the specification's: startup at least 1 uA and powerdown at most 
 | net_conductance (nS) | at least 0 | 68.0, 12.1, 39.0 | 56.2, 7.8, 40.6 | 62.7, 6.5, 49.4 |
 | int2_net_conductance (nS) | at least 0 | 134.7, 10.4, 108.4 | 132.0, 7.3, 113.3 | 141.9, 5.8, 127.6 |
 
-The gain boost at ss_cold is the tail that matters. Its worst sample lies 1.9 sigma below the mean, and the limit 2.7 sigma, so a normal tail would put about 4 parts in 1,000 under 10 dB. x may have to be centred higher at ss_cold once the model gives the SNDR's sensitivity to it.
+The gain boost at ss_cold is the tail that matters. Its worst sample lies 1.9 sigma below the mean, and the limit 2.7 sigma, so a normal tail would put about 4 parts in 1,000 under 10 dB. In the model the SNDR hardly depends on the first integrator's gain above 30 dB, and the gain boost protects the DC transfer instead (doc/datasheet.md), so x is left where it is.
 
 ## Verification
 
@@ -181,7 +181,8 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | Bench | What it measures |
 |---|---|
 | sine | whole modulator, -6 dBFS coherent sine at 39.1 kHz (5 cycles in 4096 periods), 4096 cycles after 256, Hann window, SNDR from the bitstream |
-| dc_transfer | whole modulator from power-down at +0.75, -0.75, +0.375, -0.375 and 0 FS, the error of every valid sinc3 word within 256 cycles of pd release |
+| dc_transfer | whole modulator from power-down at +0.75, -0.75, +0.375, -0.375 and 0 FS, the error of every valid sinc3 word within 256 cycles of pd release, and the model's gap to those words from its DC block runs at the same corner and sample |
+| model | block runs of both integrators (DC, AC and .noise), the comparator and DAC (edges, levels and offset) and the comparator's input pair (.noise), then the loop model's 65,536-point sine at -6 dBFS (doc/model.md) |
 | power, powerdown | VDDA power while converting, and VDDA and input-source current in power-down with the clock running |
 | wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS |
 | int1_gain, int2_gain | balance point with the integrator's DC path closed by a servo on its feedback source, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
@@ -189,14 +190,15 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | startup | bias alone after a 100 us supply ramp |
 | comparator, dac, bias, logic_check | block benches that no locked row judges |
 | decimator | tonebit_dig against its reference model in Icarus, cycle by cycle, and a reset test from power-up (tests/decimator/, described in doc/logic.md) |
+| flow | tonebit_dig through the stock OpenROAD flow on sky130hd, with its route violations and its worst slack at the slow and fast corners (doc/flow.md) |
 
-A bench prints its figures as `name = value`, and the measurement code in tonebit/ (spectrum, word error, settling time, loop gain) turns records into figures. That code has pytest tests in tests/. The planted faults in tests/faults/ are patches that signoff applies to a copy: the bias start-up device removed (startup fails at ss_cold), the second transconductor sized like the first (int2_gain reads a negative net output conductance, so int2_net_conductance fails), and the third sinc3 differentiator's delay register loaded on every clock edge instead of once per word (the decimator bench reads failures above 0, so decimator_bench fails).
+A bench prints its figures as `name = value`, and the measurement code in tonebit/ (spectrum, word error, settling time, loop gain) turns records into figures. That code has pytest tests in tests/. The planted faults in tests/faults/ are patches that signoff applies to a copy: the bias start-up device removed (startup fails at ss_cold), the second transconductor sized like the first (int2_gain reads a negative net output conductance, so int2_net_conductance fails), the third sinc3 differentiator's delay register loaded on every clock edge instead of once per word (the decimator bench reads failures above 0, so decimator_bench fails), and the second DAC resistor ten times too long (the model's block runs measure c = 0.030 and its SNDR collapses, so sndr fails).
 
-The sine and dc_transfer benches resolve the DAC edges by ngspice's tight truncation-error control (trtol 1, which ngspice chooses itself for decks with XSPICE devices), with KLU (`.options xtrtol=1 klu`). In the first 5 us of the sine deck the DAC edge then moves by 0.8 to 1.2 ps rms from cycle to cycle against the clock at tt, 1.5 to 1.7 ps at ff_hot and 4.0 to 4.9 ps at ss_cold, for rising and falling edges (hand runs, schematic, and at tt also extracted). With looser control the edges land up to 0.1 ns off at random, the simulated SNDR falls by more than 20 dB and single sinc3 words scatter by 1 to 2% FS, which is an artefact of the simulator, not of the circuit (doc/notes/dac-edge-truncation-error.md).
+The sine bench resolves the DAC edges by ngspice's tight truncation-error control (trtol 1, which ngspice chooses itself for decks with XSPICE devices), with KLU (`.options xtrtol=1 klu`). dc_transfer runs at trtol 2, because its sinc3 words average out the wider edge spread that this leaves (doc/notes/dc-transfer-trtol.md). In the first 5 us of the sine deck the DAC edge then moves by 0.8 to 1.2 ps rms from cycle to cycle against the clock at tt, 1.5 to 1.7 ps at ff_hot and 4.0 to 4.9 ps at ss_cold, for rising and falling edges (hand runs, schematic, and at tt also extracted). At trtol 7 the edges land up to 0.1 ns off at random, the simulated SNDR falls by more than 20 dB and single sinc3 words scatter by 1 to 2% FS, which is an artefact of the simulator, not of the circuit (doc/notes/dac-edge-truncation-error.md).
 
 Every deck runs in the kit's HSPICE compatibility mode (ngbehavior=hsa): signoff sets it for its runs, the stability command writes it for its own deck, and benches/.spiceinit sets it for decks run by hand in benches/.
 
-Note that ngspice's devices are silent in transient, so no transistor figure here contains thermal noise. The model (doc/model.md) adds noise as estimates from .noise, but the bench that gives it each corner's parameters is not built yet.
+Note that ngspice's devices are silent in transient, so no transistor figure here contains thermal noise. The model (doc/model.md) adds noise as estimates from .noise at each corner, and the comparator's figure is an estimate from .noise of its input pair at its evaluation bias.
 
 ## Open items
 
