@@ -83,8 +83,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Ideal-loop SQNR at -6 dBFS is 70 dB, and a 0.25 Ts delay costs 7 dB.
      - high (stretch)
      - Retiming at about 2 ns. c = R2/Rdac2 = 0.35, chosen by a sine sweep of c at tt (0.27 to 0.35).
-     - sine at every corner; the model is not built yet.
-     - sine at tt: 65.9 dB with c = 0.35 and the 4096-point record (CI run of this version). The model, which sets c finally, is not built yet.
+     - sine at every corner, model bench at every corner.
+     - met for the binding row: the model reads 66.0, 64.1 and 66.5 dB at tt, ss_cold and ff_hot with c measured at 0.353 (model bench, CI run of this version), and 13 to 19 units of Rdac2 all read within 1 dB of the 17 drawn, so c stays. The stretch row (68 dB) is not met. At ss_cold the 3.1 to 3.2 ns retiming delay costs about 3.5 dB in the model (doc/notes/sine-ss-cold-margin.md).
    * - R13
      - The drawn-block configuration holds only gain_boost, which reads a large boost for a latched integrator (x from 1 to 1.31).
      - high
@@ -119,8 +119,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The plan's model fault (gmc2 sized like gmc1) cannot move the model's SNDR by more than a fraction of a dB.
      - high
      - The model fault is the second DAC resistor ten times too long, which the model measures through its own block runs.
-     - fault failing spec:sndr.
-     - open: the model is not built yet.
+     - fault rdac2_ten_times failing spec:sndr.
+     - met: with the fault the model's block runs measure c = 0.030 and its SNDR falls to 24 dB at tt (model bench, hand run with the patch), and the fault was caught at every corner (faults group of the CI run of this version).
    * - R19
      - A layout fault patched into a copy is not caught when the layout was built before signoff and is not rebuilt in the copy.
      - high
@@ -132,7 +132,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - The sine record is 4096 points after 256 settling cycles, with 5 input cycles, and the DAC edge spread may not grow beyond 11 ps rms.
      - sine at every corner.
-     - met: sine 65.9, 63.3 and 65.2 dB at tt, ss_cold and ff_hot with the 4096-point record (CI run of this version).
+     - open: the 4096-point record still scatters by 2 to 4 dB. It read 65.9, 63.3 and 65.2 dB at tt, ss_cold and ff_hot in the CI run of a686d17, and 62.4, 61.6 and 69.2 dB in the CI run of this version, whose only change to the simulated netlist is the extracted integrator1's capacitor numbering. The model's 65,536-point record reads 66.0, 64.1 and 66.5 dB. The miss at ss_cold stands in signoff/pending (doc/notes/sine-ss-cold-margin.md).
    * - R21
      - At ff, 125 C and 1.62 V with res and cap low, ota1's common-mode pair left its tail at 35 mV and the output common mode at 0.28 V, while the gain rows still read as met.
      - high
