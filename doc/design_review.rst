@@ -108,7 +108,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - sine and dc_transfer resolve the DAC edges by ngspice's tight truncation-error control with KLU instead of 36 timestep breakpoints a period, and dc_transfer drops the cycles after the first settled word (doc/notes/dac-edge-truncation-error.md). The drawn integrator1 is simulated from the project's own extraction with parallel fingers merged, 110 devices instead of 460. .ci/run prints the analysis time of every run and the CPU of the whole run.
      - .ci/run, sine and dc_transfer at every corner.
-     - open: in the CI run of this version the sine costs 2329 to 2456 s of analysis time per corner and the whole CI 239 CPU-minutes and 57 minutes, against 265 CPU-minutes and 59 minutes for the main before this work on the same machine. Per clock period the modulator costs about 77% of the breakpoint version, not 40%, and the DAC edge spread is 0.8 to 4.9 ps rms at the three corners (hand runs).
+     - open: in the CI run of b8206d4, with the model, its block runs, the decimator bench and the flow, the whole CI took 232.9 CPU-minutes and 55.9 minutes, 88% of the 264.5 CPU-minutes of the main before the drawn integrator, against 60% aimed at before the model and 75% with it. The model's own share is small: its block runs take about 44 s at each corner, those of dc_transfer about 45 s in each of its eight runs, and the model's sine about 1 s. dc_transfer runs at trtol 2 (555 to 599 s each, about 17% less, doc/notes/dc-transfer-trtol.md). The sine still costs 2323 to 2375 s per corner and per clock period about 77% of the breakpoint version, not 40%.
    * - R17
      - With gc above G the open-loop balance sweep follows a latched branch, so the net conductance read there is positive and a latched integrator can pass.
      - high
