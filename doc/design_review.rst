@@ -60,7 +60,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - medium
      - 20-bit signed sinc3.
      - decimator bench (all-ones and all-zeros groups), logic_check.
-     - met: all 40 all-ones words are exactly +2^18 (262144) and all 40 all-zeros words exactly -2^18, with checks 2009, failures 0 and reset_unknowns 0 (decimator bench, `signoff sim` run of this version at tt). logic_check gives exactly +0.5 FS for a +0.5 FS pattern (hand run).
+     - met: all 40 all-ones words are exactly +2^18 (262144) and all 40 all-zeros words exactly -2^18, with checks 2009, failures 0 and reset_unknowns 0 (decimator bench at tt, CI run of b8206d4). logic_check gives exactly +0.5 FS for a +0.5 FS pattern (hand run).
    * - R9
      - DAC transitions make the cycle-averaged supply current ripple by 2%, so it never settles to 1%.
      - medium
@@ -102,7 +102,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - valid stays low until the first settled word, cycle 248, and dc_transfer judges every word with valid high.
      - decimator bench, logic_check, dc_transfer.
-     - met: valid stays low until cycle 248 and rises exactly there in each of the 182 wake-ups that stayed awake that long, and valid, data, pd and rst agree with the reference model in every cycle, with checks 2009 and failures 0 (decimator bench, `signoff sim` run of this version at tt). logic_check, run by hand at tt, ss_cold and ff_hot, puts the first valid word at cycle 248 in both wake-ups, and dc_transfer judges every valid word.
+     - met: valid stays low until cycle 248 and rises exactly there in each of the 182 wake-ups that stayed awake that long, and valid, data, pd and rst agree with the reference model in every cycle, with checks 2009 and failures 0 (decimator bench at tt, CI run of b8206d4). logic_check, run by hand at tt, ss_cold and ff_hot, puts the first valid word at cycle 248 in both wake-ups, and dc_transfer judges every valid word.
    * - R16
      - The first landing's CI costs about 253 CPU-minutes, and a machine of this kind can be three times slower with only 2 cores against a 120-minute limit.
      - high
