@@ -395,22 +395,28 @@ def read_real(path, names):
 
 # Fits
 
-def integrator_fit(frequency, response, dc_gain, mid_hz=MID_HZ, pole_hz=POLE_HZ):
-    """Integration constant K (1/s), leak pole p (1/s) and OTA pole (Hz) of H(s) = K/(s + p) * w/(s + w).
-
-    K and p carry the path's sign, so that a latched integrator shows as a negative p. The OTA pole is the single
-    pole whose phase matches the excess phase at pole_hz.
-    """
+def sampled_response(frequency, response, dc_gain, low_hz, high_hz):
+    """An interpolator of a complex AC response, after checking that the sweep covers both fit frequencies."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    if not frequency[0] <= mid_hz < pole_hz <= frequency[-1]:
-        raise BlockError(f"the AC sweep from {frequency[0]:g} to {frequency[-1]:g} Hz misses {mid_hz:g} or {pole_hz:g} Hz")
+    if not frequency[0] <= low_hz < high_hz <= frequency[-1]:
+        raise BlockError(f"the AC sweep from {frequency[0]:g} to {frequency[-1]:g} Hz misses {low_hz:g} or {high_hz:g} Hz")
     if dc_gain == 0 or not math.isfinite(dc_gain):
         raise BlockError(f"DC gain {dc_gain} cannot set a leak")
 
     def at(hz):
         return np.interp(hz, frequency, response.real) + 1j * np.interp(hz, frequency, response.imag)
 
+    return at
+
+
+def integrator_fit(frequency, response, dc_gain, mid_hz=MID_HZ, pole_hz=POLE_HZ):
+    """Integration constant K (1/s), leak pole p (1/s) and OTA pole (Hz) of H(s) = K/(s + p) * w/(s + w).
+
+    K and p carry the path's sign, so that a latched integrator shows as a negative p. The OTA pole is the single
+    pole whose phase matches the excess phase at pole_hz.
+    """
+    at = sampled_response(frequency, response, dc_gain, mid_hz, pole_hz)
     mid, high = at(mid_hz), at(pole_hz)
     omega_mid, omega_high = 2 * math.pi * mid_hz, 2 * math.pi * pole_hz
     pole = math.inf
@@ -432,17 +438,9 @@ def path_gain(frequency, response, dc_gain, pole_hz, mid_hz=MID_HZ, lag_hz=POLE_
     A path through a long resistor adds its own distributed delay, which belongs to that path and not to the OTA,
     so it is reported rather than fitted.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if not frequency[0] <= mid_hz < lag_hz <= frequency[-1]:
-        raise BlockError(f"the AC sweep from {frequency[0]:g} to {frequency[-1]:g} Hz misses {mid_hz:g} or {lag_hz:g} Hz")
-    if dc_gain == 0 or not math.isfinite(dc_gain):
-        raise BlockError(f"DC gain {dc_gain} cannot set a leak")
+    at = sampled_response(frequency, response, dc_gain, mid_hz, lag_hz)
     if not pole_hz > 0:
         raise BlockError(f"OTA pole {pole_hz} Hz is not positive")
-
-    def at(hz):
-        return np.interp(hz, frequency, response.real) + 1j * np.interp(hz, frequency, response.imag)
 
     omega_mid, omega_lag, omega_pole = 2 * math.pi * mid_hz, 2 * math.pi * lag_hz, 2 * math.pi * pole_hz
     gain = (at(mid_hz) * (1j * omega_mid) * (1 + 1j * omega_mid / omega_pole)).real
@@ -706,11 +704,10 @@ def netlist_source(netlist):
     raise BlockError(f"{netlist}: holds no integrator1")
 
 
-def write_parameters(path, parameters, report, full):
+def write_parameters(path, parameters, full):
     lines = ["* loop model parameters from block runs at this corner" + ("" if full else ", DC transfer runs only")]
     lines += [f"{name} = {value:.9g}" for name, value in sorted(parameters.items())]
     Path(path).write_text("\n".join(lines) + "\n")
-    return lines
 
 
 def main(argv=None):
@@ -744,7 +741,7 @@ def main(argv=None):
         print(f"model parameters from block runs at this corner, {netlist_source(netlist)}", flush=True)
         parameters, report = measure(folder, Path(header).resolve(), Path(netlist).resolve(), cells, float(vdd), not arguments.dc,
                                      compensated=not arguments.gmc_off)
-        write_parameters(arguments.out, parameters, report, not arguments.dc)
+        write_parameters(arguments.out, parameters, not arguments.dc)
     except (BlockError, RecordError, ValueError, OSError) as error:
         sys.exit(f"error: {error}")
 
