@@ -1,7 +1,8 @@
-# integrator1 extraction for simulation: Magic's flat netlist of the drawn cell with every coupling and
-# ground capacitance it finds (no threshold), parallel fingers of one device merged into one line with M,
-# as the schematic writes them with nf. The fingers share their gate, drain and source nets, so the merged
-# line simulates the same currents and charges with a fraction of the device evaluations.
+# integrator1 extraction for simulation
+# Magic writes the cell hierarchically, one subcircuit per placed device generator, every finger on its own
+# line and every coupling and ground capacitance it finds (no threshold). tonebit.extraction then flattens it,
+# merges each generator's parallel fingers into one line with nf and their summed junction areas, as the
+# schematic writes them, and sorts the lines, because Magic's own order changes from build to build.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
 set here [file dirname [file normalize [info script]]]
 cd [file normalize $here/../build/layout]
@@ -16,10 +17,10 @@ extract do aliases
 extract all
 ext2spice lvs
 ext2spice format ngspice
-ext2spice hierarchy off
+ext2spice hierarchy on
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge conservative
-ext2spice -o integrator1.spice
-puts "wrote [file normalize integrator1.spice]"
+ext2spice merge none
+ext2spice -o integrator1_cells.spice
+puts "wrote [file normalize integrator1_cells.spice]"
 quit -noprompt
