@@ -1,6 +1,6 @@
 # Merged extraction lines multiplied the junction area
 
-The extracted integrator1 was written by Magic's `ext2spice merge conservative`, which puts the parallel fingers of a device on one line with M. Magic books a net's whole diffusion area on one of the fingers that touch it, and the merged line carries that finger's area, which ngspice then multiplies by M. ota1's outn got 252 um2 of MOSFET junction area against 56 um2 on outp, and ota1's tail 1,199 um2, where the drawn fingers hold 42, 42 and 174 um2. A line with M also draws one finger's mismatch for all of its copies, about twice the offset of the drawn device. On top of that, Magic's extraction of the bare capacitor cell couples each C1 half's own plates by 78 fF (52 fF on each sense bypass capacitor), which the kit's cap_mim_m3_1 model already holds as its area capacitance (2 fF/um2 on the drawn plate).
+The extracted integrator1 was written by Magic's `ext2spice merge conservative`, which puts the parallel fingers of a device on one line with M. Magic books a net's whole diffusion area on one of the fingers that touch it, and the merged line carries that finger's area, which ngspice then multiplies by M. ota1's outn got 252 um2 of MOSFET junction area against 56 um2 on outp, and ota1's tail 1,199 um2, where the drawn fingers hold 42, 42 and 174 um2. A line with M also draws one finger's mismatch for all of its copies, about twice the offset of the drawn device. On top of that, Magic's extraction of the bare capacitor cell couples each C1 half's own plates by 78 fF (45 fF on each of ota1's sense bypass capacitors), which the kit's cap_mim_m3_1 model already holds as its area capacitance (2 fF/um2 on the drawn plate).
 
 Magic now writes the cell hierarchically, one subcircuit per placed device generator with every finger on its own line, and tonebit.extraction flattens it. The parallel fingers of multi-finger generators become one line with nf, their summed width and their summed drain and source areas, booked on the nets they touch, which is how the schematic writes ota1's pairs, loads and tails. Single-finger generators (the bias diodes, the gmc devices and the dummies) stay one line each, as the schematic repeats them, so that they keep their own model bin and mismatch draw. The capacitor between a MIM device's two plates inside its own cell is dropped, and every other capacitance is kept and summed per pair of nets.
 
