@@ -49,11 +49,15 @@ build/layout/integrator1.spice: build/layout/integrator1.gds layout/extract.tcl 
 picture: build/layout/integrator1.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/integrator1.gds doc/integrator1_layout.png
 
-# Convert a -6 dBFS sine at typical and keep its spectrum
-run: setup rtl
-	$(SIGNOFF) sim signoff/tonebit.toml sine --corner tt
-	mkdir -p build/run
-	cp build/signoff/tonebit.sim.sine/spec/sine/tt/spectrum.png build/run/spectrum.png
+# Convert a -6 dBFS sine at typical and keep its spectrum. The modulator runs 4368 clock periods at transistor
+# level, which took 2323 s of ngspice analysis time on one core in the CI run of b8206d4.
+RUN_FOLDER := build/run/signoff
+run: setup rtl layout
+	@echo "make run: the whole modulator converts a -6 dBFS sine at tt for 4368 clock periods on one core."
+	@echo "It takes about 40 minutes on the machine that measured it, and up to three times as long on a slower one."
+	@echo "Watch its progress with: wc -l $(RUN_FOLDER)/spec/sine/tt/bits.txt (one line per clock period, 4368 at the end)"
+	$(SIGNOFF) sim signoff/tonebit.toml sine --corner tt -j 1 --out $(RUN_FOLDER)
+	cp $(RUN_FOLDER)/spec/sine/tt/spectrum.png build/run/spectrum.png
 	@echo "spectrum written to build/run/spectrum.png"
 
 # Run the integrators' gain benches over many mismatch samples, outside CI, and print every miss and the tails
