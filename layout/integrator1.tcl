@@ -120,16 +120,19 @@ foreach {inst nt nb side} {c1a sump outn 29.85 c1b sumn outp 29.85 ota_c1 outp o
 
 channels [expr {$x + [um 2]}]
 
+# Make the ports. The first taps of the Rdac strings from the DAC end are ports too, for the loop resonator.
+array set port_track {tapp rc1 tapn rd1}
 set i 1
-foreach p {inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa} {
-    portlabel $p $i
+foreach p {inp inn dacp dacn tapp tapn outp outn vcm ibias gcen rst pd vdda vssa} {
+    set net [expr {[info exists port_track($p)] ? $port_track($p) : $p}]
+    portlabel $net $p $i
+    lappend port_nets $net
     incr i
 }
 # Label every inner net with its flat schematic name (xota_tail, xgmc1_tail, sump), so that the extracted
 # netlist keeps the names that the benches probe
-set ports {inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa}
 foreach net [lsort [array names ::trackpos]] {
-    if {[lsearch -exact $ports $net] >= 0} { continue }
+    if {[lsearch -exact $port_nets $net] >= 0} { continue }
     netlabel $net [schematic_name $net]
 }
 select top cell

@@ -237,8 +237,8 @@ proc channels {linkx} {
     }
 }
 
-proc portlabel {net idx} {
-    netlabel $net $net
+proc portlabel {net name idx} {
+    netlabel $net $name
     port make $idx
 }
 
