@@ -24,18 +24,25 @@ rs2 sn inn 100
 rd1 dsp dm 100
 vmeas dm dp 0
 rd2 dsn dn 100
-rd3 mid dq 100
-rd4 mid dr 100
+edac3 dqs mid fb2 0 0.5
+edac4 drs mid fb2 0 -0.5
+rd3 dqs dq 100
+rd4 drs dr 100
 
 * balance servo
 * The servo closes the integrator's DC path through its feedback source, so the balance point is unique with gmc
 * balanced even when gc exceeds G. Every gain is taken inside this loop and divided by v(fb)/vdac, which gives the
 * open-loop gain at the same operating point.
 eservo fb vdac y1n y1p 1e4
+* A second servo holds the load's output at balance through its DAC input, as the loop does in conversion, so that
+* the resonator loads the taps and y2 without closing a DC path around the first integrator.
+eservo2 fb2 0 y2n y2p 1e4
 
-* first integrator, loaded by the second with its compensation held on
-xdut inp inn dp dn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
+* first integrator, loaded by the second with its compensation held on, and by the resonator from its output
+xdut inp inn dp dn tp tn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xload y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
+vtap tp tq 0
+xres y2n y2p tq tn 0 resonator
 
 .control
 * balance point with compensation on
@@ -75,6 +82,9 @@ set t2 = $&t
 tf i(vmeas) vdac
 let t = transfer_function/($loop)
 set t3 = $&t
+tf i(vtap) vdac
+let t = transfer_function/($loop)
+set t9 = $&t
 tf v(y1p,y1n) vin
 let t = transfer_function/($loop)
 set t4 = $&t
@@ -93,14 +103,18 @@ set t6 = $&t
 tf i(vmeas) vdac
 let t = transfer_function/($loop)
 set t7 = $&t
+tf i(vtap) vdac
+let t = transfer_function/($loop)
+set t10 = $&t
 tf v(y1p,y1n) vin
 let t = transfer_function/($loop)
 set t8 = $&t
 
 * net conductance from the Norton current of the feedback path
-let rdac = (0.5-($t2)/2)/($t3)
+* The current that the first tap passes to the resonator never reaches the summing node, so it is taken off.
+let rdac = (0.5-($t2)/2)/(($t3)-($t9))
 let g_net = 1e9/(rdac*($t1))
-let rdac_off = (0.5-($t6)/2)/($t7)
+let rdac_off = (0.5-($t6)/2)/(($t7)-($t10))
 let g_net_off = 1e9/(rdac_off*($t5))
 let gain_on = db(abs($t4))
 let gain_off = db(abs($t8))

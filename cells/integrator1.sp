@@ -1,5 +1,5 @@
 * integrator1
-.subckt integrator1 inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa
+.subckt integrator1 inp inn dacp dacn tapp tapn outp outn vcm ibias gcen rst pd vdda vssa
 
 * bias diode, eight units for 9.6 uA
 xd ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
@@ -17,13 +17,15 @@ xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrb5 rb4 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 
 * feedback resistors, the same units as the input resistors
-xrc1 dacp rc1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+* The first tap from the DAC end is a port, where the resonator injects, so that only a fifth of its current
+* reaches the summing node and its resistor shunts the summing node by well under 1%.
+xrc1 dacp tapp vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrc2 tapp rc2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrc3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrc4 rc3 rc4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrc5 rc4 sump vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd1 dacn rd1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd2 rd1 rd2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrd1 dacn tapn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrd2 tapn rd2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrd3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrd4 rd3 rd4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrd5 rd4 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25

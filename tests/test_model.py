@@ -21,6 +21,7 @@ def nominal(**changes):
         clock_s=CLOCK_S, supply_v=FULL_SCALE_V,
         int1_input_per_s=FULL_SCALE_V / (104e3 * 1.8e-12), int1_dac_per_s=FULL_SCALE_V / (104e3 * 1.8e-12),
         int1_leak_per_s=(2 / 104e3) / (10 ** (47 / 20) * 1.8e-12), int1_pole_hz=100e6, int1_offset_fs=2e-4,
+        int1_resonator_per_s=0.023 / (104e3 * 1.8e-12),
         int2_input_per_s=1 / (125e3 * 1e-12), int2_dac_per_s=FULL_SCALE_V / (354e3 * 1e-12),
         int2_leak_per_s=(1 / 125e3 + 1 / 354e3) / (10 ** (45 / 20) * 1e-12), int2_pole_hz=120e6, int2_offset_v=1e-3,
         comparator_offset_v=2e-3, dac_rise_s=2.0e-9, dac_fall_s=2.03e-9, dac_high_fs=1.0005, dac_low_fs=-0.9995,
@@ -32,9 +33,9 @@ def nominal(**changes):
 
 
 def ideal(**changes):
-    """No leak, no second pole, no delay, no offset, no noise, c = 0.35."""
+    """No leak, no second pole, no delay, no offset, no noise, no resonator, c = 0.35."""
     values = dict(
-        int1_leak_per_s=0.0, int2_leak_per_s=0.0, int1_pole_hz=1e12, int2_pole_hz=1e12,
+        int1_resonator_per_s=0.0, int1_leak_per_s=0.0, int2_leak_per_s=0.0, int1_pole_hz=1e12, int2_pole_hz=1e12,
         dac_rise_s=0.0, dac_fall_s=0.0, dac_high_fs=1.0, dac_low_fs=-1.0,
         int1_offset_fs=0.0, int2_offset_v=0.0, comparator_offset_v=0.0,
         int1_noise_fs_rthz=0.0, int2_noise_v_rthz=0.0, comparator_noise_v=0.0,

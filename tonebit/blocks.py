@@ -45,6 +45,7 @@ xbias pd ib1 ib2 vcm vdda 0 bias
 vin vin 0 0
 vdac1 vdac1 0 0
 vdac2 vdac2 0 0
+vres vres 0 0
 vmid mid 0 {{vdd/2}}
 ein1 sp mid infb 0 0.5
 ein2 sn mid infb 0 -0.5
@@ -67,8 +68,15 @@ eservo1 infb vin y1n y1p 1e4
 eservo2 fb vdac2 y2n y2p 1e4
 
 * both integrators with the top level's wire loads
-xint1 inp inn d1p d1n y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
+xint1 inp inn d1p d1n t1p t1n y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
 xint2 y1p y1n d2p d2n y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
+
+* The resonator into the taps is driven from a test source, crossed as in the modulator, and a second one loads
+* y2. Driven from y2 itself, it would close a DC path from y2 around integrator1 once the first servo opens.
+eres1 rsp mid vres 0 0.5
+eres2 rsn mid vres 0 -0.5
+xres rsn rsp t1p t1n 0 resonator
+xload y2n y2p mid mid 0 resonator
 cw1 y1p 0 20f
 cw2 y1n 0 20f
 cw3 y2p 0 20f
@@ -110,6 +118,9 @@ echo "dc_in1 = $&t"
 tf v(y1p,y1n) vdac1
 let t = transfer_function
 echo "dc_dac1 = $&t"
+tf v(y1p,y1n) vres
+let t = transfer_function
+echo "dc_res1 = $&t"
 tf v(y2p,y2n) vdac2
 let t = transfer_function/($loop)
 echo "dc_dac2 = $&t"
@@ -137,6 +148,10 @@ alter vdac2 ac = 1
 ac lin 16 {mid} {pole}
 wrdata ac_dac2.txt v(y1p,y1n) v(y2p,y2n) v(fb)
 alter vdac2 ac = 0
+alter vres ac = 1
+ac lin 16 {mid} {pole}
+wrdata ac_res.txt v(y1p,y1n)
+alter vres ac = 0
 """
 
 FILTER_AC_FULL = """
@@ -153,6 +168,10 @@ alter vdac2 ac = 1
 ac dec 20 1 1g
 wrdata ac_dac2.txt v(y1p,y1n) v(y2p,y2n) v(fb)
 alter vdac2 ac = 0
+alter vres ac = 1
+ac dec 20 1 1g
+wrdata ac_res.txt v(y1p,y1n)
+alter vres ac = 0
 
 * noise of integrator1 referred to the input, over the band
 noise v(y1p,y1n) vin lin 500 {start} {stop}
@@ -259,8 +278,9 @@ xbias pd ib1 ib2 vcm vdda 0 bias
 vrst rst 0 {{vdd}}
 rs1 mid inp 100
 rs2 mid inn 100
-xint1 inp inn d1n d1p y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
+xint1 inp inn d1n d1p t1p t1n y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
 xint2 y1p y1n d2n d2p y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
+xres y2n y2p t1p t1n 0 resonator
 cw5 d1p 0 30f
 cw6 d1n 0 30f
 cw7 d2p 0 30f
@@ -449,6 +469,17 @@ def path_gain(frequency, response, dc_gain, pole_hz, mid_hz=MID_HZ, lag_hz=POLE_
     return gain, leak, -math.degrees(np.angle(at(lag_hz) / fitted))
 
 
+def resonator_gain(frequency, response, dc_gain, pole_hz):
+    """The resonator's gain r (1/s) from y2 into the first integrator, and its lag at 16 MHz in degrees.
+
+    The run wires the resonator as the modulator does, crossed like the first DAC, so a resonator that closes a
+    local loop of negative feedback gives a falling y1 for a rising test source, and a positive r. A wrong sign
+    is kept, so that the model shows what it does to the loop.
+    """
+    gain, _, lag = path_gain(frequency, response, dc_gain, pole_hz)
+    return -gain, lag
+
+
 def band_density(frequency, spectrum, start=NOISE_START_HZ, stop=BAND_HZ):
     """rms density over a band from an input-referred noise spectrum in units per root hertz."""
     frequency = np.asarray(frequency, dtype=float)
@@ -604,17 +635,20 @@ def filter_runs(folder, header, netlist, supply, full, gcen):
             raise BlockError(f"{source}: an output common mode is {figures[name]:.3g} V from vcm")
     dc_in1, dc_dac1 = need(figures, "dc_in1", source), need(figures, "dc_dac1", source)
     dc_dac2, dc_in2 = need(figures, "dc_dac2", source), need(figures, "dc_in2", source)
+    dc_res1 = need(figures, "dc_res1", source)
 
     # Divide every transfer into y2 by the second servo's sensitivity, and the input path by y1
     folder = Path(folder)
     frequency, from_input = read_complex(folder / "ac_in.txt", ["v(y1p,y1n)", "v(y2p,y2n)"])
     _, from_dac1 = read_complex(folder / "ac_dac1.txt", ["v(y1p,y1n)"])
     _, from_dac2 = read_complex(folder / "ac_dac2.txt", ["v(y2p,y2n)", "v(fb)"])
+    _, from_resonator = read_complex(folder / "ac_res.txt", ["v(y1p,y1n)"])
     loop = from_dac2["v(fb)"]
     responses = {
         "in1": (from_input["v(y1p,y1n)"], dc_in1),
         "dac1": (from_dac1["v(y1p,y1n)"], dc_dac1),
         "dac2": (from_dac2["v(y2p,y2n)"] / loop, dc_dac2),
+        "resonator": (from_resonator["v(y1p,y1n)"], dc_res1),
         "y2": (from_input["v(y2p,y2n)"] / loop / from_input["v(y1p,y1n)"], dc_in2 / dc_in1),
     }
 
@@ -623,6 +657,7 @@ def filter_runs(folder, header, netlist, supply, full, gcen):
     k_y2, p_y2, pole_y2 = integrator_fit(frequency, *responses["y2"])
     k_dac1, p_dac1, lag_dac1 = path_gain(frequency, *responses["dac1"], pole_in1)
     k_dac2, p_dac2, lag_dac2 = path_gain(frequency, *responses["dac2"], pole_y2)
+    resonator, lag_resonator = resonator_gain(frequency, *responses["resonator"], pole_in1)
 
     # The DAC paths set each leak, as the gain benches take it
     parameters = {
@@ -631,6 +666,7 @@ def filter_runs(folder, header, netlist, supply, full, gcen):
         "int1_leak_per_s": p_dac1,
         "int1_pole_hz": pole_in1,
         "int1_offset_fs": -need(figures, "input_balance_v", source) / supply,
+        "int1_resonator_per_s": resonator,
         "int2_input_per_s": abs(k_y2),
         "int2_dac_per_s": abs(k_dac2) * supply,
         "int2_leak_per_s": p_dac2,
@@ -645,6 +681,8 @@ def filter_runs(folder, header, netlist, supply, full, gcen):
         "c_ratio": abs(k_dac2) / abs(k_y2),
         "dac1_path_lag_deg": lag_dac1,
         "dac2_path_lag_deg": lag_dac2,
+        "resonator_ratio": resonator / abs(k_dac1),
+        "resonator_path_lag_deg": lag_resonator,
     }
     if full:
         noise_frequency, noise = read_real(folder / "noise1.txt", ["inoise_spectrum"])

@@ -33,6 +33,7 @@ UNITS = {
     "int1_leak_per_s": "1/s",
     "int1_pole_hz": "Hz",
     "int1_offset_fs": "FS",
+    "int1_resonator_per_s": "1/s",
     "int2_input_per_s": "1/s",
     "int2_dac_per_s": "V/s per FS",
     "int2_leak_per_s": "1/s",
@@ -64,6 +65,7 @@ class Parameters:
     int1_leak_per_s: float
     int1_pole_hz: float
     int1_offset_fs: float
+    int1_resonator_per_s: float
     int2_input_per_s: float
     int2_dac_per_s: float
     int2_leak_per_s: float
@@ -171,13 +173,15 @@ def continuous(parameters):
 
     The state is (x1, y1, x2, y2): each integrator's own node x and its OTA's output y one pole
     later. u is the input in FS with the first integrator's offset and noise, e2 the offset and
-    noise at the second integrator's input in V, and v the DAC level in FS.
+    noise at the second integrator's input in V, and v the DAC level in FS. The resonator feeds
+    y2 back into x1 with the DAC's sign, so that a positive r closes a local loop of negative
+    feedback that resonates at sqrt(r b_y).
     """
     p = parameters
     omega1 = 2 * np.pi * p.int1_pole_hz
     omega2 = 2 * np.pi * p.int2_pole_hz
     state = np.array([
-        [-p.int1_leak_per_s, 0.0, 0.0, 0.0],
+        [-p.int1_leak_per_s, 0.0, 0.0, -p.int1_resonator_per_s],
         [omega1, -omega1, 0.0, 0.0],
         [0.0, p.int2_input_per_s, -p.int2_leak_per_s, 0.0],
         [0.0, 0.0, omega2, -omega2],
@@ -458,6 +462,29 @@ def leak_for_gain(parameters, gain_db):
     """int1_leak_per_s that gives the first integrator gain_db of DC gain."""
     p = parameters
     return (p.int1_input_per_s + p.int1_dac_per_s) / (p.supply_v * 10 ** (gain_db / 20))
+
+
+def resonator_ratio(parameters):
+    """g, the resonator's gain into the first integrator over the first DAC's, both per volt."""
+    p = parameters
+    return p.int1_resonator_per_s * p.supply_v / p.int1_dac_per_s
+
+
+def resonator_for_ratio(parameters, ratio):
+    """int1_resonator_per_s that gives the resonator a gain of ratio times the first DAC's."""
+    p = parameters
+    return ratio * p.int1_dac_per_s / p.supply_v
+
+
+def zero_hz(parameters):
+    """Frequency of the noise-transfer zero that the resonator sets, sqrt(r b_y) / (2 pi).
+
+    A resonator of the wrong sign gives no zero, and fails here.
+    """
+    p = parameters
+    if p.int1_resonator_per_s <= 0:
+        raise ModelError(f"int1_resonator_per_s is {p.int1_resonator_per_s:g}, so the resonator sets no zero")
+    return math.sqrt(p.int1_resonator_per_s * p.int2_input_per_s) / (2 * math.pi)
 
 
 def main(argv=None):
