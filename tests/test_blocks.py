@@ -168,6 +168,37 @@ def test_path_gain_with_a_known_pole_and_an_extra_delay():
         blocks.path_gain(frequency, delayed, gain / leak, 0.0)
 
 
+def test_resonator_gain_takes_a_falling_y1_as_a_positive_gain():
+    # The nominal resonator, 0.023 of a 5.34e6 1/s DAC path, into an integrator of 41 dB with a 51 MHz pole
+    frequency = np.logspace(0, 9, 181)
+    gain, leak, pole = 1.2286e5, 4.17e4, 51e6
+    measured = integrator(frequency, -gain, leak, pole) * np.exp(-2j * np.pi * frequency * 4e-9)
+    resonator, lag = blocks.resonator_gain(frequency, measured, -gain / leak, pole)
+    assert resonator == pytest.approx(gain, rel=2e-3)
+    assert lag == pytest.approx(360 * 16e6 * 4e-9, abs=0.5)
+
+    # A resonator wired the other way round keeps its sign
+    swapped, _ = blocks.resonator_gain(frequency, -measured, gain / leak, pole)
+    assert swapped == pytest.approx(-gain, rel=2e-3)
+
+
+def test_resonator_gain_needs_the_fit_frequencies_and_a_dc_gain():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(BlockError):
+        blocks.resonator_gain(frequency, integrator(frequency, -1.2e5, 4e4, 51e6), -3.0, 51e6)
+    frequency = np.logspace(0, 9, 181)
+    with pytest.raises(BlockError):
+        blocks.resonator_gain(frequency, integrator(frequency, -1.2e5, 4e4, 51e6), 0.0, 51e6)
+
+
+def test_filter_run_without_the_resonator_figure_fails(tmp_path, monkeypatch):
+    figures = {"residue1_v": 0.0, "residue2_v": 0.0, "cm1_shift_v": 0.0, "cm2_shift_v": 0.0,
+               "dc_in1": 200.0, "dc_dac1": 200.0, "dc_dac2": 60.0, "dc_in2": 1e4}
+    monkeypatch.setattr(blocks, "run_deck", lambda folder, name, text: figures)
+    with pytest.raises(BlockError, match="dc_res1"):
+        blocks.filter_runs(tmp_path, "header.spice", "cells.spice", 1.8, False, "{vdd}")
+
+
 def test_netlist_source(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* The cells\n* integrator1, extracted by the project\n.subckt integrator1 a b\n.ends\n")

@@ -208,6 +208,54 @@ def test_second_dac_ten_times_weaker_collapses():
     assert result.sndr_db < 45
 
 
+# Resonator
+
+def test_resonator_zero_of_the_nominal_set():
+    # r = 0.023 / (104 kOhm * 1.8 pF) = 1.2286e5 1/s and b_y = 8e6 1/s give sqrt(r b_y) / (2 pi) = 157.8 kHz
+    parameters = nominal()
+    assert model.zero_hz(parameters) == pytest.approx(157.79e3, rel=1e-3)
+    assert model.resonator_ratio(parameters) == pytest.approx(0.023, rel=1e-9)
+
+
+def test_resonator_ratio_round_trip():
+    parameters = nominal()
+    for ratio in (0.01, 0.031):
+        changed = dataclasses.replace(parameters, int1_resonator_per_s=model.resonator_for_ratio(parameters, ratio))
+        assert model.resonator_ratio(changed) == pytest.approx(ratio, rel=1e-12)
+
+
+def free_ring(resonator_per_s, periods=400):
+    """Open-loop states from y2 = 0.1 V with no input and a DAC of almost no weight."""
+    parameters = ideal(int1_resonator_per_s=resonator_per_s, dac_high_fs=1e-12, dac_low_fs=-1e-12)
+    states = model.respond(parameters, np.zeros(periods), ["low"] * periods, state=(0.0, 0.0, 0.1, 0.1))
+    return parameters, CLOCK_S * np.arange(1, periods + 1), states
+
+
+def test_resonator_rings_at_its_zero():
+    print("resonator: free ring from y2 = 0.1 V at g = 0.023")
+    parameters, time, states = free_ring(0.023 / (104e3 * 1.8e-12))
+    omega = 2 * math.pi * 157.79e3
+    assert np.max(np.abs(states[:, 3] - 0.1 * np.cos(omega * time))) < 1e-3
+    # y1 leads y2 by a quarter turn with a negative sign, so the local loop is negative feedback
+    assert np.max(np.abs(states[:, 0] + 0.1 * omega / parameters.int2_input_per_s * np.sin(omega * time))) < 1e-4
+
+
+def test_resonator_of_the_wrong_sign_grows_and_sets_no_zero():
+    parameters, _, states = free_ring(-0.023 / (104e3 * 1.8e-12))
+    assert states[-1, 3] > 1.0
+    with pytest.raises(model.ModelError, match="no zero"):
+        model.zero_hz(parameters)
+
+
+def test_resonator_raises_the_ideal_loop():
+    plain = model.measure_sine(ideal(), 1).sqnr_db
+    resonant = model.measure_sine(ideal(int1_resonator_per_s=0.023 / (104e3 * 1.8e-12)), 1).sqnr_db
+    swapped = model.measure_sine(ideal(int1_resonator_per_s=-0.023 / (104e3 * 1.8e-12)), 1).sqnr_db
+    print(f"ideal loop: SQNR {plain:.1f} dB, {resonant:.1f} dB with g = 0.023, {swapped:.1f} dB with g = -0.023")
+    assert resonant > plain + 2
+    assert swapped < plain - 2
+
+
 @pytest.mark.parametrize("bits", [np.ones(4096), np.where(np.arange(4096) % 2 == 0, 1.0, -1.0)])
 def test_a_bitstream_with_no_tone_gives_a_figure(bits):
     figure = model.band(bits, 5)
@@ -287,6 +335,8 @@ def test_case_file_reads():
 
 @pytest.mark.parametrize("drop, extra, message", [
     ("int1_pole_hz", "", "missing parameter int1_pole_hz"),
+    ("int1_resonator_per_s", "", "missing parameter int1_resonator_per_s"),
+    ("int1_resonator_per_s", "int1_resonator_per_s = 1.2e5 1/s\n", "not a number"),
     (None, "int3_leak_per_s = 1\n", "unknown parameter"),
     (None, "supply_v = 1.8\n", "given again"),
     ("clock_s", "clock_s = 31.25n\n", "not a number"),
