@@ -7,11 +7,11 @@ The model (tonebit/model.py) runs the loop of tonebit one clock period at a time
 With input u and DAC level v in FS, and differential voltages in V, each integrator has its own node x and its OTA's output y one pole later:
 
 ```
-dx1/dt = a_in (u + offset1 + n1) - a_dac v - p1 x1        dy1/dt = w1 (x1 - y1)
-dx2/dt = b_y (y1 + offset2 + n2) - b_dac v - p2 x2        dy2/dt = w2 (x2 - y2)
+dx1/dt = a_in (u + offset1 + n1) - a_dac v - r y2 - p1 x1        dy1/dt = w1 (x1 - y1)
+dx2/dt = b_y (y1 + offset2 + n2) - b_dac v - p2 x2               dy2/dt = w2 (x2 - y2)
 ```
 
-w1 and w2 are 2 pi times the poles in hertz. A negative p is a latched integrator. The comparator decides sign(y2 + comparator offset + comparator noise) at each rising clock edge n Ts. The retiming flip-flop moves v to the new level at n Ts + dac_rise_s when it rises and at n Ts + dac_fall_s when it falls, and v takes dac_high_fs or dac_low_fs. The input is held over each period.
+w1 and w2 are 2 pi times the poles in hertz. A negative p is a latched integrator. r is the resonator, which feeds y2 back into the first integrator with the DAC's sign. With a positive r, the two integrators form a local loop of negative feedback that rings at f0 = sqrt(r b_y) / (2 pi), and the loop's noise transfer has its zero pair there instead of at DC. A negative r is a resonator wired the wrong way round, and the local loop then has a pole pair in the right half-plane. The resonator's strength is given as g = r VFS / a_dac, the ratio of its gain into the first integrator to the first DAC's, both per volt. The comparator decides sign(y2 + comparator offset + comparator noise) at each rising clock edge n Ts. The retiming flip-flop moves v to the new level at n Ts + dac_rise_s when it rises and at n Ts + dac_fall_s when it falls, and v takes dac_high_fs or dac_low_fs. The input is held over each period.
 
 The system is linear between edges, so each period is integrated exactly with the matrix exponential of the augmented system [[A, B], [0, 0]]. The transitions for a held level, a rising edge and a falling edge are computed once per parameter set. Every state is clipped to plus or minus supply_v at the end of each period, because no OTA swings beyond its rails. An unstable loop therefore settles into a bounded limit cycle and gives a low SNDR rather than diverging.
 
@@ -30,6 +30,7 @@ A parameter file holds one `name = value` line per parameter, in SI units. A lin
 | int1_leak_per_s | 1/s | p1, G_net1 / C1 | filter: first DAC to y1, mid band over DC |
 | int1_pole_hz | Hz | second pole of the loaded first integrator | filter: excess phase from input to y1 at 16 MHz |
 | int1_offset_fs | FS | input-referred offset of the first integrator | filter: the input that balances y1 |
+| int1_resonator_per_s | 1/s | r, g / (Rdac1 C1) | filter: resonator test source to y1, mid band |
 | int2_input_per_s | 1/s | b_y, 1 / (R2 C2) | filter: y1 to y2, mid band |
 | int2_dac_per_s | V/s per FS | b_dac, VFS / (Rdac2 C2) | filter: second DAC to y2, mid band |
 | int2_leak_per_s | 1/s | p2, G_net2 / C2 | filter: second DAC to y2, mid band over DC |
@@ -46,6 +47,23 @@ A parameter file holds one `name = value` line per parameter, in SI units. A lin
 
 The first integrator's DC gain, which the sweeps print, is (a_in + a_dac) / (supply_v p1), the summing node's G / C over p1. With the nominal values (Rin1 = Rdac1 = 104 kOhm, C1 = 1.8 pF, R2 = 125 kOhm, C2 = 1 pF, Rdac2 = 354 kOhm, 1.8 V), a_in = a_dac = 9.62e6 V/s per FS, b_y = 8e6 1/s and b_dac = 5.08e6 V/s per FS, which is c = 0.35. tests/cases/model_tt.txt holds a synthetic typical set built from these values. It is for tests and examples, not from block runs.
 
+## Resonator
+
+The resonator (cells/resonator.sp) is a res_high_po line of 906 kOhm per side from y2 into the first tap of each Rdac1 string, counted from the DAC end (ports tapp and tapn of integrator1), crossed like the first DAC. The DAC drives the same tap through one 20.8 kOhm unit, and both currents then share the rest of the string in the same way, so g is the ratio of that unit to the resonator's resistance (0.023) and does not depend on where the tap sits. Only about a fifth of the injected current reaches the summing node, so the line is a fifth as long as a direct one. The summing node's conductance moves by about 0.2%, and the first DAC's gain falls by 1.8%, which the block runs measure.
+
+g was chosen with the model from the parameter files of the model bench at each corner before the resonator was added (integrator1 extracted), with r set for each g. The table gives the mean SNDR of seeds 1 to 4 at 65,536 points, with the measured DAC edges and with dac_rise_s set to dac_fall_s.
+
+| g | f0 at tt (kHz) | tt (dB) | ss_cold (dB) | ff_hot (dB) | tt, equal edges (dB) | ss_cold, equal edges (dB) | ff_hot, equal edges (dB) |
+|---|---|---|---|---|---|---|---|
+| 0.015 | 116 | 67.9 | 65.4 | 69.2 | 70.0 | 67.9 | 69.9 |
+| 0.019 | 131 | 68.3 | 65.2 | 69.3 | 70.1 | 67.9 | 69.8 |
+| 0.023 | 144 | 68.4 | 65.6 | 68.6 | 70.6 | 68.6 | 69.4 |
+| 0.027 | 156 | 68.3 | 65.7 | 68.1 | 70.1 | 69.2 | 68.3 |
+| 0.031 | 167 | 67.9 | 65.8 | 66.9 | 69.7 | 69.1 | 66.8 |
+| 0.035 | 178 | 67.5 | 66.1 | 65.6 | 69.0 | 69.0 | 66.1 |
+
+The zero moves with the resistors and capacitors, from 119 kHz at ss_cold to 175 kHz at ff_hot for g = 0.023, so ss_cold would take a larger g and ff_hot a smaller one. g = 0.023 puts the zero at fB/sqrt(3) at tt and gives the best worst corner with equal edges. With the measured edges ss_cold stays near 65.6 dB, because its rising and falling DAC edges differ by 68 ps (doc/notes/resonator-ss-cold-edges.md).
+
 ## Block runs
 
 tonebit/blocks.py measures every parameter at one corner and sample, through the corner header and netlist that signoff supplies, so that integrator1 is its extracted layout. The model bench (`signoff sim signoff/tonebit.toml model --corner tt`) runs it and then the model's sine. Its runs are plain ngspice decks, each with its log in the run's blocks folder:
@@ -57,7 +75,7 @@ tonebit/blocks.py measures every parameter at one corner and sample, through the
 | int2_noise | integrator2 from a 100 Ohm source | .noise of integrator2 referred to its input |
 | comparator_noise | the comparator's input pair and tail, as the netlist gives them, at the start of evaluation | the pair's white input density |
 
-In the filter run a servo on the input balances integrator1 and is then opened with that input held, so that OTA1's output resistance stays in series with R2 at DC, and a servo on the second DAC input keeps integrator2 balanced. Each transfer into y2 is divided by that servo's sensitivity, as int2_gain does. Each integrator's signal path is fitted to K / (s + p) times one pole: K from 1 MHz, p from K over the DC gain, and the pole from the excess phase at 16 MHz. Each DAC path is fitted with its integrator's pole, and the lag that it adds beyond that pole at 16 MHz is printed (dac1_path_lag_deg, dac2_path_lag_deg), because a long resistor adds its own distributed delay. The comparator's rms noise is the pair's density over a bandwidth of 1 / (2 t), where t is the earlier of the two DAC edge delays, by which every decision has been made. That is an estimate.
+In the filter run the resonator that feeds integrator1's taps is driven from its own test source, crossed as in the modulator, and a second resonator loads y2 into the mid-supply source. Driven from y2 itself, the resonator would close a DC path from y2 around integrator1 once the input servo opens, and every fit of integrator2 would fail (doc/notes/model-resonator-dc-path.md). A servo on the input balances integrator1 and is then opened with that input held, so that OTA1's output resistance stays in series with R2 at DC, and a servo on the second DAC input keeps integrator2 balanced. Each transfer into y2 is divided by that servo's sensitivity, as int2_gain does. Each integrator's signal path is fitted to K / (s + p) times one pole: K from 1 MHz, p from K over the DC gain, and the pole from the excess phase at 16 MHz. Each DAC path, and the resonator's path into integrator1, is fitted with its integrator's pole, and the lag that it adds beyond that pole at 16 MHz is printed (dac1_path_lag_deg, dac2_path_lag_deg, resonator_path_lag_deg), because a long resistor adds its own distributed delay. The resonator's g is printed as resonator_ratio. Its lag of 28 to 36 deg at 16 MHz is not modelled, because the path carries only 2% of the first DAC's weight and matters in band, where its lag is below 0.6 deg. The comparator's rms noise is the pair's density over a bandwidth of 1 / (2 t), where t is the earlier of the two DAC edge delays, by which every decision has been made. That is an estimate.
 
 A failed run, a balance point more than 50 mV from zero, an output common mode more than 0.1 V from vcm, a DAC that does not follow the decisions or a fit that does not hold stops the bench with a message, and no parameter is ever filled in.
 
@@ -111,14 +129,19 @@ The figures below come from the model with tests/cases/model_tt.txt and variants
 
 | Case | Figure |
 |---|---|
-| ideal loop (no leak, no second pole, no offset, no noise, exact levels), c = 0.35, d = 0 | SQNR 68.9 dB |
+| ideal loop (no leak, no second pole, no offset, no noise, exact levels, no resonator), c = 0.35, d = 0 | SQNR 68.9 dB |
 | the same with both DAC edges 2 ns late | SQNR 69.4 dB |
-| synthetic typical set | SNDR 67.4 dB, SQNR 67.8 dB, noise SNR 77.6 dB |
-| synthetic typical set with int2_dac_per_s ten times smaller (c = 0.035) | SNDR 27.1 dB, a bounded limit cycle |
-| synthetic typical set, worst first settled word over the five DC levels | 0.30% FS |
-| first integrator at 30 dB instead of 47 dB (gain sweep, 16,384 points) | SNDR 67.8 dB, DC error 1.7% FS |
+| the ideal loop with a resonator of g = 0.023 (f0 = 157.8 kHz) | SQNR 72.5 dB |
+| the ideal loop with g = -0.023 | SQNR 64.8 dB |
+| synthetic typical set (g = 0.023) | SNDR 69.4 dB, SQNR 70.2 dB, noise SNR 77.1 dB |
+| synthetic typical set without the resonator | SNDR 67.4 dB, SQNR 67.8 dB |
+| synthetic typical set with int2_dac_per_s ten times smaller (c = 0.035) | SNDR 26.5 dB, a bounded limit cycle |
+| synthetic typical set, worst first settled word over the five DC levels | 0.49% FS at +0.75 FS (0.30% FS without the resonator) |
+| first integrator at 30 dB instead of 47 dB (gain sweep, 16,384 points) | SNDR 69.1 dB, DC error 1.9% FS |
 
-Note that rise and fall delays that differ cost SNDR through the second harmonic, because each DAC transition then adds a fixed area error and the number of transitions follows the signal. In the synthetic set, 30 ps of difference costs 1.4 dB, and 100 ps costs 6 dB.
+Note that rise and fall delays that differ cost SNDR through the second harmonic, because each DAC transition then adds a fixed area error and the number of transitions follows the signal. In the synthetic set, 30 ps of difference costs 2.0 dB, and 100 ps costs 8.3 dB.
+
+The resonator costs some DC accuracy. Its loop filter has no pole at DC, so the mean DAC level differs from a DC input by g times the mean of y2 over VFS, and near full scale y2 no longer averages to zero. In the synthetic set that adds about 0.2% FS to the first settled word at +0.75 FS.
 
 A 65,536-point sine (two runs of 66,048 periods) takes 0.74 s on this project's machine, and 70,000 periods of one run take 0.39 s.
 
