@@ -107,3 +107,42 @@ def test_unread_record_clears_on_a_clean_run(tmp_path):
     assert (tmp_path / "samples_unread.csv").is_file()
     sweeps.main(["samples", str(path), "--out", str(tmp_path), "--points", str(POINTS)])
     assert not (tmp_path / "samples_unread.csv").exists()
+
+
+def test_best_ratio_takes_the_best_worst_corner_in_either_order():
+    table = [
+        {"corner": "tt", "ratio": 0.019, "sndr_db": 70.0}, {"corner": "ss_cold", "ratio": 0.019, "sndr_db": 66.0},
+        {"corner": "tt", "ratio": 0.027, "sndr_db": 68.0}, {"corner": "ss_cold", "ratio": 0.027, "sndr_db": 67.0},
+    ]
+    assert sweeps.best_ratio(table) == (0.027, 67.0)
+    assert sweeps.best_ratio(table[::-1]) == (0.027, 67.0)
+
+
+def test_best_ratio_skips_a_ratio_missing_at_a_corner():
+    table = [
+        {"corner": "tt", "ratio": 0.019, "sndr_db": 70.0}, {"corner": "ss_cold", "ratio": 0.019, "sndr_db": 66.0},
+        {"corner": "tt", "ratio": 0.027, "sndr_db": 69.0},
+    ]
+    assert sweeps.best_ratio(table) == (0.019, 66.0)
+    with pytest.raises(ValueError):
+        sweeps.best_ratio([])
+
+
+def test_resonator_sweep_raises_the_synthetic_set(tmp_path):
+    path = place(tmp_path / "tt")
+    sweeps.main(["resonator", str(path), "--out", str(tmp_path / "out"), "--points", "8192"])
+    table = rows(tmp_path / "out" / "resonator.csv")
+    assert len(table) == 2 * len(sweeps.RATIOS)
+    assert all(row["status"] == "ok" for row in table)
+    measured = {float(row["ratio"]): float(row["sndr_db"]) for row in table if row["edges"] == "measured"}
+    assert measured[0.023] > measured[0.0] + 1
+    zero = [float(row["zero_hz"]) for row in table if row["edges"] == "measured" and row["ratio"] == "0.023"]
+    assert zero == [pytest.approx(157.8e3, rel=1e-3)]
+
+
+def test_resonator_sweep_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "tt" / "parameters.txt"
+    path.parent.mkdir()
+    path.write_text("clock_s = fast\n")
+    with pytest.raises(SystemExit, match="unread"):
+        sweeps.main(["resonator", str(path), "--out", str(tmp_path / "out")])

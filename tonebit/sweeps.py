@@ -14,6 +14,8 @@ from . import model, words
 
 LEVELS_DBFS = tuple(range(-80, 1, 5))
 GAINS_DB = tuple(range(20, 71, 5))
+RATIOS = (0.0, 0.015, 0.019, 0.023, 0.027, 0.031, 0.035)
+RATIO_SEEDS = 4
 SNDR_LIMIT_DB = 62
 DC_LIMIT_PCT = 2
 
@@ -207,6 +209,71 @@ def sweep_samples(loaded, out, seed, points):
     return rows
 
 
+def best_ratio(rows):
+    """The resonator ratio whose lowest SNDR over the corners is highest, and that SNDR.
+
+    rows holds one dict per corner and ratio with ratio and sndr_db, and a ratio missing at any corner is not chosen.
+    """
+    corners = {row["corner"] for row in rows}
+    worst = {}
+    for ratio in {row["ratio"] for row in rows}:
+        values = [row["sndr_db"] for row in rows if row["ratio"] == ratio]
+        if len(values) == len(corners) and all(math.isfinite(value) for value in values):
+            worst[ratio] = min(values)
+    if not worst:
+        raise ValueError("no resonator ratio has an SNDR at every corner")
+    ratio = max(worst, key=lambda key: (worst[key], -key))
+    return ratio, worst[ratio]
+
+
+def sweep_resonator(loaded, out, seed, points, seeds=RATIO_SEEDS):
+    """Mean SNDR at -6 dBFS against the resonator's g at each corner, with the measured DAC edges and equal ones."""
+    columns = ["corner", "file", "edges", "ratio", "zero_hz", "sndr_db", "lowest_db", "noise", "status"]
+    table = []
+    for path, parameters in loaded:
+        name = corner(path)
+        print(f"sweeps: SNDR against g at {name}, {len(RATIOS)} ratios, {seeds} seeds of {points} points, from {path}")
+        for edges in ("measured", "equal"):
+            base = parameters if edges == "measured" else dataclasses.replace(parameters, dac_rise_s=parameters.dac_fall_s)
+            for ratio in RATIOS:
+                case = dataclasses.replace(base, int1_resonator_per_s=model.resonator_for_ratio(base, ratio))
+                row = {"corner": name, "file": str(path), "edges": edges, "ratio": ratio}
+
+                # Average over seeds, because one draw of the chaotic loop scatters by a few tenths of a dB
+                def figures():
+                    values = [model.measure_sine(case, seed + index, points=points).sndr_db for index in range(seeds)]
+                    zero = model.zero_hz(case) if ratio > 0 else 0.0
+                    return {"zero_hz": f"{zero:.0f}", "sndr_db": f"{np.mean(values):.3f}", "lowest_db": f"{min(values):.3f}",
+                            "noise": model.NOISE_NOTE}
+
+                table.append(attempt(row, figures))
+                print(f"sweeps:   {edges} edges, g = {ratio:g}: mean SNDR {row.get('sndr_db', '-')} dB, {row['status']}")
+    write_csv(out / "resonator.csv", columns, table)
+
+    # Pick the ratio with the best worst corner, for each kind of edge
+    for edges in ("measured", "equal"):
+        rows = [{"corner": row["corner"], "ratio": row["ratio"], "sndr_db": number(row, "sndr_db")}
+                for row in table if row["edges"] == edges]
+        try:
+            ratio, worst = best_ratio(rows)
+            print(f"sweeps: with {edges} edges g = {ratio:g} gives the best worst corner, {worst:.2f} dB")
+        except ValueError as error:
+            print(f"sweeps: with {edges} edges {error}")
+
+    # Plot each corner's curves
+    plt, canvas, axes = figure("SNDR at -6 dBFS against the resonator's g, model", "g", "SNDR (dB)")
+    for index, (path, _) in enumerate(loaded):
+        name = corner(path)
+        for edges, style in (("measured", "o-"), ("equal", "s--")):
+            rows = [row for row in table if row["corner"] == name and row["edges"] == edges]
+            axes.plot([row["ratio"] for row in rows], [number(row, "sndr_db") for row in rows], style, markersize=3,
+                      color=f"C{index}", label=f"{name}, {edges} edges")
+    axes.axhline(SNDR_LIMIT_DB, color="gray", linestyle=":", linewidth=0.8)
+    axes.legend(fontsize=7)
+    save(plt, canvas, out / "resonator.png")
+    return table
+
+
 def record_unread(out, name, failures):
     """Record the files that did not read beside the sweep's own results, and clear an earlier record."""
     record = out / f"{name}_unread.csv"
@@ -219,9 +286,9 @@ def record_unread(out, name, failures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tonebit.sweeps", description="long sweeps of the tonebit model")
-    parser.add_argument("sweep", choices=("level", "gain", "samples"),
+    parser.add_argument("sweep", choices=("level", "gain", "samples", "resonator"),
                         help="level: SNDR against input level; gain: SNDR and DC error against int1 gain; "
-                             "samples: SNDR for each file")
+                             "samples: SNDR for each file; resonator: SNDR against the resonator's g")
     parser.add_argument("parameters", nargs="*", help="parameter files, one per corner or sample")
     parser.add_argument("--gmc-off", nargs="+", default=[], metavar="FILE",
                         help="for gain: parameter files with gmc off, matched to the corners by folder")
@@ -251,6 +318,8 @@ def main(argv=None):
         rows = sweep_levels(loaded, out, arguments.seed, arguments.points)
     elif arguments.sweep == "gain":
         rows = sweep_gain(loaded, switched_off, out, arguments.seed, arguments.points)
+    elif arguments.sweep == "resonator":
+        rows = sweep_resonator(loaded, out, arguments.seed, arguments.points) if loaded else []
     else:
         rows = sweep_samples(loaded, out, arguments.seed, arguments.points) if loaded else []
     failed = sum(row["status"] != "ok" for row in rows)

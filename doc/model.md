@@ -51,7 +51,7 @@ The first integrator's DC gain, which the sweeps print, is (a_in + a_dac) / (sup
 
 The resonator (cells/resonator.sp) is a res_high_po line of 906 kOhm per side from y2 into the first tap of each Rdac1 string, counted from the DAC end (ports tapp and tapn of integrator1), crossed like the first DAC. The DAC drives the same tap through one 20.8 kOhm unit, and both currents then share the rest of the string in the same way, so g is the ratio of that unit to the resonator's resistance (0.023) and does not depend on where the tap sits. Only about a fifth of the injected current reaches the summing node, so the line is a fifth as long as a direct one. The summing node's conductance moves by about 0.2%, and the first DAC's gain falls by 1.8%, which the block runs measure.
 
-g was chosen with the model from the parameter files of the model bench at each corner before the resonator was added (integrator1 extracted), with r set for each g. The table gives the mean SNDR of seeds 1 to 4 at 65,536 points, with the measured DAC edges and with dac_rise_s set to dac_fall_s.
+g was chosen with the model from the parameter files of the model bench at each corner before the resonator was added (integrator1 extracted), with r set for each g, as the resonator sweep does. The table gives the mean SNDR of seeds 1 to 4 at 65,536 points, with the measured DAC edges and with dac_rise_s set to dac_fall_s.
 
 | g | f0 at tt (kHz) | tt (dB) | ss_cold (dB) | ff_hot (dB) | tt, equal edges (dB) | ss_cold, equal edges (dB) | ff_hot, equal edges (dB) |
 |---|---|---|---|---|---|---|---|
@@ -120,6 +120,7 @@ The noise alone is the in-band noise and distortion power with noise less that w
 | SNDR against input level, -80 to 0 dBFS in 5 dB steps | `python3 -m tonebit.sweeps level FILE ...` | level_CORNER.csv, .png |
 | SNDR at -6 dBFS and DC transfer error against int1's DC gain, 20 to 70 dB, with the measured gmc-on and gmc-off points | `python3 -m tonebit.sweeps gain FILE ... --gmc-off FILE ...` | gain_CORNER.csv, .png |
 | SNDR at -6 dBFS for each file, such as mismatch samples | `python3 -m tonebit.sweeps samples FILE ...` | samples.csv, .png |
+| mean SNDR at -6 dBFS of seeds 1 to 4 against the resonator's g, 0 to 0.035, with the measured DAC edges and with dac_rise_s set to dac_fall_s, and the g with the best worst corner | `python3 -m tonebit.sweeps resonator FILE ...` | resonator.csv, .png |
 
 The corner is the name of each file's folder, or of the folder above its sample folders, and a gmc-off file is matched to its corner by its folder. A file that does not read, or a point that fails, is printed, written to the CSV (or to SWEEP_unread.csv) with its message, and makes the command exit non-zero. The DC error is the worst of the five dc_transfer levels, each from one first settled word with noise.
 
