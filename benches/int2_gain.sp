@@ -34,10 +34,14 @@ rd4 dsn dr 100
 eservo1 infb vin y1n y1p 1e4
 eservo2 fb vdac y2n y2p 1e4
 
-* second integrator, fed from the first, and loaded by the resonator into the first's taps
+* second integrator, fed from the first
 xsource inp inn dp dn tp tn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xdut y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
-xres y2n y2p tp tn 0 resonator
+
+* Load y2 and the first integrator's taps with a resonator each, from the mid-supply source. One resonator from y2
+* into the taps would close a DC path around integrator2 once the first servo opens.
+xresload y2n y2p mid mid 0 resonator
+xrestap mid mid tp tn 0 resonator
 
 .control
 * balance point of both integrators
