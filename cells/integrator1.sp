@@ -16,6 +16,32 @@ xrb3 rb2 rb3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrb5 rb4 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 
+* input tap load, the resonator's 906 kOhm per side as one line between the first input taps
+* The resonator loads the first Rdac1 taps and takes 1.8% off the DAC path, so the input taps carry the same load
+* to keep Rin1 and Rdac1 in ratio. Between the two sides it holds the differential gain and draws no common-mode current.
+xrt1 ra1 rt1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt2 rt1 rt2 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt3 rt2 rt3 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt4 rt3 rt4 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt5 rt4 rt5 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt6 rt5 rt6 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt7 rt6 rt7 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt8 rt7 rt8 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt9 rt8 rt9 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt10 rt9 rt10 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt11 rt10 rt11 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt12 rt11 rt12 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt13 rt12 rt13 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt14 rt13 rt14 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt15 rt14 rt15 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt16 rt15 rt16 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt17 rt16 rt17 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt18 rt17 rt18 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt19 rt18 rt19 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt20 rt19 rt20 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt21 rt20 rt21 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt22 rt21 rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+
 * feedback resistors, the same units as the input resistors
 * The first tap from the DAC end is a port, where the resonator injects, so that only a fifth of its current
 * reaches the summing node and its resistor shunts the summing node by well under 1%.
