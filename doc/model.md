@@ -49,7 +49,7 @@ The first integrator's DC gain, which the sweeps print, is (a_in + a_dac) / (sup
 
 ## Resonator
 
-The resonator (cells/resonator.sp) is a res_high_po line of 906 kOhm per side from y2 into the first tap of each Rdac1 string, counted from the DAC end (ports tapp and tapn of integrator1), crossed like the first DAC. The DAC drives the same tap through one 20.8 kOhm unit, and both currents then share the rest of the string in the same way, so g is the ratio of that unit to the resonator's resistance (0.023) and does not depend on where the tap sits. Only about a fifth of the injected current reaches the summing node, so the line is a fifth as long as a direct one. The summing node's conductance moves by about 0.2%, and the first DAC's gain falls by 1.8%, which the block runs measure.
+The resonator (cells/resonator.sp) is a res_high_po line of 906 kOhm per side from y2 into the first tap of each Rdac1 string, counted from the DAC end (ports tapp and tapn of integrator1), crossed like the first DAC. The DAC drives the same tap through one 20.8 kOhm unit, and both currents then share the rest of the string in the same way, so g is the ratio of that unit to the resonator's resistance (0.023) and does not depend on where the tap sits. Only about a fifth of the injected current reaches the summing node, so the line is a fifth as long as a direct one. The summing node's conductance moves by about 0.2%. The load at the tap also takes 1.8% off the first DAC's gain, so integrator1 carries the same 906 kOhm per side as one line between its first input taps, which keeps Rin1 and Rdac1 in ratio (doc/notes/resonator-tap-gain-error.md).
 
 g was chosen with the model from the parameter files of the model bench at each corner before the resonator was added (integrator1 extracted), with r set for each g, as the resonator sweep does. The table gives the mean SNDR of seeds 1 to 4 at 65,536 points, with the measured DAC edges and with dac_rise_s set to dac_fall_s.
 
