@@ -64,6 +64,8 @@ g was chosen with the model from the parameter files of the model bench at each 
 
 The zero moves with the resistors and capacitors, from 119 kHz at ss_cold to 175 kHz at ff_hot for g = 0.023, so ss_cold would take a larger g and ff_hot a smaller one. g = 0.023 puts the zero at fB/sqrt(3) at tt and gives the best worst corner with equal edges. With the measured edges ss_cold stays near 65.6 dB, because its rising and falling DAC edges differ by 68 ps (doc/notes/resonator-ss-cold-edges.md).
 
+With the resonator built, the model bench reads 68.2, 66.0 and 67.9 dB at tt, ss_cold and ff_hot (schematic, seed 1, g = 0.0231, 0.0237 and 0.0225), and the same parameter files with dac_rise_s set to dac_fall_s read 70.0, 68.1 and 68.7 dB. Over 30 mismatch samples at ss_cold the model reads 61.8 to 67.9 dB with the measured edges (the lowest with 113 ps between them) and 67.0 to 69.2 dB with equal edges (samples sweep, schematic).
+
 ## Block runs
 
 tonebit/blocks.py measures every parameter at one corner and sample, through the corner header and netlist that signoff supplies, so that integrator1 is its extracted layout. The model bench (`signoff sim signoff/tonebit.toml model --corner tt`) runs it and then the model's sine. Its runs are plain ngspice decks, each with its log in the run's blocks folder:
