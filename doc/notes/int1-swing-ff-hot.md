@@ -4,7 +4,7 @@ Short runs of the whole modulator with the resonator (schematic, 224 clock perio
 
 | Corner | y1 at +-0.75 FS (V) | y1 at -6 dBFS (V) | y1 without the resonator at -6 dBFS (V) | range within 6 dB (V) | range above 30 dB (V) |
 |---|---|---|---|---|---|
-| tt | -0.412 to +0.412 | -0.399 to +0.399 |  | -0.445 to +0.444 | -0.487 to +0.486 |
+| tt | -0.412 to +0.412 | -0.399 to +0.399 | -0.382 to +0.382 | -0.445 to +0.444 | -0.487 to +0.486 |
 | ss_cold | -0.338 to +0.336 | -0.331 to +0.327 | -0.308 to +0.306 | -0.495 to +0.490 | -0.523 to +0.517 |
 | ff_hot | -0.475 to +0.485 | -0.502 to +0.512 | -0.463 to +0.472 | -0.372 to +0.379 | -0.421 to +0.427 |
 
