@@ -1,5 +1,5 @@
 * integrator1
-.subckt integrator1 inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa
+.subckt integrator1 inp inn dacp dacn tapp tapn outp outn vcm ibias gcen rst pd vdda vssa
 
 * bias diode, eight units for 9.6 uA
 xd ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
@@ -16,14 +16,42 @@ xrb3 rb2 rb3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrb5 rb4 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 
+* input tap load, the resonator's 906 kOhm per side as one line between the first input taps
+* The resonator loads the first Rdac1 taps and takes 1.8% off the DAC path, so the input taps carry the same load
+* to keep Rin1 and Rdac1 in ratio. Between the two sides it holds the differential gain and draws no common-mode current.
+xrt1 ra1 rt1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt2 rt1 rt2 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt3 rt2 rt3 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt4 rt3 rt4 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt5 rt4 rt5 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt6 rt5 rt6 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt7 rt6 rt7 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt8 rt7 rt8 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt9 rt8 rt9 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt10 rt9 rt10 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt11 rt10 rt11 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt12 rt11 rt12 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt13 rt12 rt13 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt14 rt13 rt14 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt15 rt14 rt15 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt16 rt15 rt16 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt17 rt16 rt17 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt18 rt17 rt18 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt19 rt18 rt19 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt20 rt19 rt20 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt21 rt20 rt21 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt22 rt21 rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+
 * feedback resistors, the same units as the input resistors
-xrc1 dacp rc1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrc2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+* The first tap from the DAC end is a port, where the resonator injects, so that only a fifth of its current
+* reaches the summing node and its resistor shunts the summing node by well under 1%.
+xrc1 dacp tapp vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrc2 tapp rc2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrc3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrc4 rc3 rc4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrc5 rc4 sump vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd1 dacn rd1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
-xrd2 rd1 rd2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrd1 dacn tapn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
+xrd2 tapn rd2 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrd3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrd4 rd3 rd4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrd5 rd4 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
