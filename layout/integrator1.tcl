@@ -31,6 +31,10 @@ proc R {inst ntop nbot} {
     global x G RL
     set x [expr {[res $inst $x 0 $ntop $nbot $RL] + $G}]
 }
+proc RN {inst ntop nbot} {
+    global x G
+    set x [expr {[res $inst $x 0 $ntop $nbot 81.8 sky130_fd_pr__res_high_po_0p35] + $G}]
+}
 
 # ---- integrator: bias diodes and reset switches
 for {set i 1} {$i <= 8} {incr i} { M $N xd$i {ibias ibias vssa vssa} w 4 l 2 nf 1 }
@@ -111,6 +115,14 @@ foreach i {1 2 3 4} {
     }
 }
 R rdum4 vssa vssa
+
+# ---- input tap load: 22 narrow units from the first Rin tap of one side to the other's, the resonator's load
+# on the Rdac taps mirrored onto the input path
+for {set i 1} {$i <= 22} {incr i} {
+    set n1 [expr {$i == 1 ? "ra1" : "rt[expr {$i-1}]"}]
+    set n2 [expr {$i == 22 ? "rb1" : "rt$i"}]
+    if {$i % 2} { RN xrt$i $n1 $n2 } else { RN xrt$i $n2 $n1 }
+}
 
 # ---- capacitors: the halves of C1 side by side, then ota1's sense bypass pair
 set x [expr {$x + [um 4]}]

@@ -134,8 +134,8 @@ proc mos {gen inst x y nets args} {
 }
 
 # A res_high_po_1p41 unit: net ntop at its upper end, nbot at its lower end
-proc res {inst x y ntop nbot len} {
-    lassign [place sky130_fd_pr__res_high_po_1p41 $inst $x $y l $len] ox oy r w h
+proc res {inst x y ntop nbot len {gen sky130_fd_pr__res_high_po_1p41}} {
+    lassign [place $gen $inst $x $y l $len] ox oy r w h
     set ends {}
     foreach q [dict get $r viali] {
         lassign $q a b c e
