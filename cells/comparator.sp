@@ -65,38 +65,41 @@ Xdly3_n dly3 dly2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.
 Xdly3_p dly3 dly2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
 Xdly4_n dly4 dly3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 Xdly4_p dly4 dly3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
-Xdly5_n ckdb dly4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares the slow edge
-Xdly5_p ckdb dly4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the slow edge
-Xdly6_n ckd ckdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives eight gates
-Xdly6_p ckd ckdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives eight gates
+Xdly5_n ckdb dly4 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the slow edge, drives ckd and the master
+Xdly5_p ckdb dly4 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the slow edge, drives ckd and the master
+Xdly6_n ckd ckdb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge on the slave pass gates
+Xdly6_p ckd ckdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp edge on the slave pass gates
 
 * Retime master, open while ckd is low
-Xms_tan ma ckdb decb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xms_tap ma ckd decb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xms_tbn mb ckdb dec vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xms_tbp mb ckd dec vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xms_ian na ma vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one slave pass gate
-Xms_iap na ma vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one slave pass gate
-Xms_ibn nb mb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one slave pass gate
-Xms_ibp nb mb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one slave pass gate
-Xms_kap1 ms_kap na vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
-Xms_kap2 ma ckdb ms_kap vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
-Xms_kan2 ma ckd ms_kan vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
-Xms_kan1 ms_kan na vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
-Xms_kbp1 ms_kbp nb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
-Xms_kbp2 mb ckdb ms_kbp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
-Xms_kbn2 mb ckd ms_kbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
-Xms_kbn1 ms_kbn nb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+* The master captures dec alone, so that q and qb come from one bit. Two halves that
+* captured dec and decb separately both took one level when a slow decision left both set.
+Xms_tn m ckdb dec vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xms_tp m ckd dec vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xms_in mb m vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper loop only
+Xms_ip mb m vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper loop only
+Xms_kp1 ms_kp mb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kp2 m ckdb ms_kp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kn2 m ckd ms_kn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xms_kn1 ms_kn mb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+
+* Drive the slave from both polarities of the master bit
+Xms_an na m vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, the slave edge speed sets its random skew
+Xms_ap na m vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ wide, the slave edge speed sets its random skew
+Xms_bn nb mb vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, the slave edge speed sets its random skew
+Xms_bp nb mb vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ wide, the slave edge speed sets its random skew
 
 * Retime slave, open while ckd is high
-Xsl_tan sa ckd na vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xsl_tap sa ckdb na vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xsl_tbn sb ckd nb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xsl_tbp sb ckdb nb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xsl_kbp1 sl_kbp sa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
-Xsl_kbp2 sb ckd sl_kbp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
-Xsl_kbn2 sb ckdb sl_kbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+* Both slave nodes switch together through equal paths, so that q and qb rise and fall alike.
+Xsl_tan sa ckd nb vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide for a fast, well matched slave edge
+Xsl_tap sa ckdb nb vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide for a fast, well matched slave edge
+Xsl_tbn sb ckd na vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide for a fast, well matched slave edge
+Xsl_tbp sb ckdb na vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide for a fast, well matched slave edge
+Xsl_kbp1 sl_kbp1 sa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kbp2 sl_kbp2 vssa sl_kbp1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the power-down device of sa, always on
+Xsl_kbp3 sb ckd sl_kbp2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kbn3 sb ckdb sl_kbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
 Xsl_kbn1 sl_kbn sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xsl_kbn2 sl_kbn vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the power-down device of sa, always off
 
 * Clear the slave in power-down
 Xsl_kap1 sl_kap1 sb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
@@ -107,11 +110,10 @@ Xsl_kan1 sl_kan sb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 Xsl_kan2 sl_kan pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls sa low in power-down
 
 * Drive q and qb
-Xout_qn q sb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the DAC gate logic
-Xout_qp q sb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the DAC gate logic
-* Take qb from q, so that the two can never rest low together when a slow decision leaves both halves of the flip-flop set
-Xout_qbn qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the DAC gate logic
-Xout_qbp qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the DAC gate logic
+Xout_qn q sb vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sharp edges into the DAC gate logic
+Xout_qp q sb vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ sharp edges into the DAC gate logic
+Xout_qbn qb sa vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sharp edges into the DAC gate logic
+Xout_qbp qb sa vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ sharp edges into the DAC gate logic
 
 * Wire loads
 Cw_cks cks vssa 3f $ wire load estimate

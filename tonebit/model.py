@@ -460,6 +460,11 @@ def leak_for_gain(parameters, gain_db):
     return (p.int1_input_per_s + p.int1_dac_per_s) / (p.supply_v * 10 ** (gain_db / 20))
 
 
+def edge_difference_ps(parameters):
+    """How far apart the DAC's rising and falling edges lie, in ps, whichever comes first."""
+    return abs(parameters.dac_rise_s - parameters.dac_fall_s) * 1e12
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tonebit.model", description="tonebit loop model")
     parser.add_argument("parameters", help="parameter file of `name = value` lines")
@@ -474,7 +479,7 @@ def main(argv=None):
     try:
         parameters = read_parameters(arguments.parameters)
         print(f"model: parameters from {arguments.parameters}", file=sys.stderr)
-        figures = []
+        figures = [("dac_edge_difference_ps", f"{edge_difference_ps(parameters):.2f}")]
 
         # Measure the sine
         if arguments.sine:
