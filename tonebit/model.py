@@ -487,6 +487,11 @@ def zero_hz(parameters):
     return math.sqrt(p.int1_resonator_per_s * p.int2_input_per_s) / (2 * math.pi)
 
 
+def edge_difference_ps(parameters):
+    """How far apart the DAC's rising and falling edges lie, in ps, whichever comes first."""
+    return abs(parameters.dac_rise_s - parameters.dac_fall_s) * 1e12
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tonebit.model", description="tonebit loop model")
     parser.add_argument("parameters", help="parameter file of `name = value` lines")
@@ -501,7 +506,7 @@ def main(argv=None):
     try:
         parameters = read_parameters(arguments.parameters)
         print(f"model: parameters from {arguments.parameters}", file=sys.stderr)
-        figures = []
+        figures = [("dac_edge_difference_ps", f"{edge_difference_ps(parameters):.2f}")]
 
         # Measure the sine
         if arguments.sine:
