@@ -9,10 +9,18 @@ xm2 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt W=24 L=1 nf=2 ad=3.48 as=6.96
 * tail, 83 bias units for 100 uA
 xm3 tail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=332 L=2 nf=83 ad=48.14 as=48.14 pd=431.14 ps=431.14
 
-* loads, four times the common-mode diode
-xm4 outn pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=2 ad=6.96 as=13.92 pd=52.64 ps=105.28
-* lvt because the regular pfet's 1.1 V threshold at ss_cold leaves no headroom from 1.62 V
-xm5 outp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=2 ad=6.96 as=13.92 pd=52.64 ps=105.28
+* loads, half steered by the common-mode loop and half held by a fixed mirror
+* Steering half of each load halves the common-mode loop gain and the gate capacitance on pg, which moves the
+* load-gate pole above the crossover. At 1.98 V the whole load on pg left the loop under 45 deg.
+xm4 outn pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* twice the common-mode diode, lvt because the regular pfet's 1.1 V threshold at ss_cold leaves no headroom
+xm5 outp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm17 outn pb vdda vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* four times the fixed diode, so the fixed half carries a quarter of the tail
+xm18 outp pb vdda vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm19 pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* five bias units, 6 uA, for 25 uA per side in the fixed half
+xm20 pb ibias vssa vssa sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=2.9 pd=26.45 ps=26.45
 
 * common-mode sense, 83 kOhm per side
 xr1 outp s1 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
@@ -51,6 +59,7 @@ xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.5
 xm10 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm11 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm12 pg pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm21 pb pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load estimate
 cw1 outp vssa 15f
@@ -60,4 +69,6 @@ cw2 outn vssa 15f
 cw3 pg vssa 10f
 * wire load estimate
 cw4 tail vssa 10f
+* wire load estimate
+cw5 pb vssa 5f
 .ends ota2
