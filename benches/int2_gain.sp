@@ -1,12 +1,19 @@
 int2_gain: DC gain and net conductance of the second integrator
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/tonebit.sp
-.param vdd=1.8
+.param vdd=1.8 vddd=1.8
 
 * supplies and bias
 vdda vdda 0 {vdd}
-vpd pd 0 0
-vrst rst 0 0
+vddd vddd 0 {vddd}
+
+* pd and rst from the logic supply through the IP's level shifters
+* gcen is switched between operating points, where ngspice can settle a shifter's cross-coupled pair in a false
+* state, so it is driven at VDDA level as the shifter's output would be.
+vpd pd_logic 0 0
+vrst rst_logic 0 0
+xshift_pd pd_logic pd vddd vdda 0 level_shifter
+xshift_rst rst_logic rst vddd vdda 0 level_shifter
 vgc1 gcen1 0 {vdd}
 vgc2 gcen2 0 {vdd}
 xbias pd ib1 ib2 vcm vdda 0 bias

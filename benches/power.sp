@@ -24,7 +24,7 @@ rs1 sp inp 100
 rs2 sn inn 100
 
 * modulator
-xdut inp inn clk pd rst gcen dout vdda 0 tonebit
+xdut inp inn clk pd rst gcen dout vdda vddd 0 tonebit
 cdout dout 0 10f
 
 .options xtrtol=7 klu
