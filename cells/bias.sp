@@ -71,13 +71,15 @@ Xsense_reset sense pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 Xstart ngate sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few uA into ngate at ss_cold
 
 * Divide vdda for vcm
-* Both ends switch off in power-down, so vcm is released.
+* Both ends switch off in power-down, and a long switch then holds vcm at vssa, where no current flows, so that
+* vcm never rests where leakage takes it.
 Xdivider_top divider_upper pd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on-resistance equal to the bottom switch at 12 uA, so vcm sits within 0.04% of vdda/2
 Xdivider_0 divider_upper divider_a vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
 Xdivider_1 divider_a vcm vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
 Xdivider_2 vcm divider_b vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
 Xdivider_3 divider_b divider_lower vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
 Xdivider_bottom divider_lower pdb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance equal to the top switch at 12 uA, so vcm sits within 0.04% of vdda/2
+Xhold_vcm vcm pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of kOhm, discharges the gates on vcm within 0.3 us
 
 * Add wire loads
 Cwire_pgate pgate vssa 20f $ wire load estimate
