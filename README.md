@@ -113,59 +113,83 @@ The analysis times add up to 13597 s over 198 runs. The whole CI run took 55.9 m
 
 ## Crossings
 
-The three locked corners pair slow process with cold and low supply, and fast process with hot and high supply. The tables below give each block's shortest bench at the other crossings that the specification's ranges allow: ss and ff at 1.62 V and 1.98 V and at -40 C and 125 C with their own passives, and with the passives against the transistors (ss with res and cap low, ff with res and cap high). Every figure comes from one hand run at nominal values (no mismatch), with integrator1 extracted and the other blocks from their schematics, on the version just before this one, in which integrator2 also took 9.6 uA from eight bias units. That version's second OTA had 3.6 deg less common-mode margin at ff_hot than this one (stability at ff_hot, hand runs), so the int2_cm column is pessimistic by a few degrees. The corners are in signoff/crossings.toml, whose own rows hold the crossings where the integrators once stopped working, and the supply is set on the command line:
+The three locked corners pair slow process with cold and low supply, and fast process with hot and high supply. signoff/crossings.toml holds the other crossings that the specification's ranges allow: ss and ff at -40 C and 125 C with their own passives and with the passives against the transistors (ss with res and cap low, ff with res and cap high), each at 1.62 V (ss_cold, ff_hot_rchigh) and at 1.98 V (ss_cold_1v98, ff_hot_rchigh_1v98), with the logic supply vddd equal to VDDA. Two more corners split the supplies at ff and 125 C with res and cap low: ff_hot_split_low_logic (VDDA 1.98 V, vddd 1.62 V) and ff_hot_split_high_logic (VDDA 1.62 V, vddd 1.98 V). Its rows judge only the crossings where a loop or a figure once fell short, because a stability run costs 90 to 160 s. You can run any bench at any of its corners by hand:
 
 ```
-signoff sim signoff/crossings.toml int1_gain int2_gain stability startup powerdown bias --corner ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh --at vdd=1.62
-signoff sim signoff/crossings.toml int1_gain int2_gain stability --corner ... --at vdd=1.98
-signoff sim signoff/crossings.toml startup powerdown bias --corner ... --at vdd=1.98 --at vddd=1.98
+signoff sim signoff/crossings.toml stability --corner ff_cold_rchigh_1v98 -j 2
+signoff sim signoff/crossings.toml powerdown wake int1_gain int2_gain --corner ff_hot_split_low_logic -j 2
 ```
 
-Give vddd with vdd for the decks that drive pd through kit inverters, because they take the logic supply from vddd, whose corner value is 1.62 V. With vddd at 1.62 V and vdda at 1.98 V the power-down switches are only partly off, and powerdown reads 35 uA at ff, 125 C.
+### Loop stability
 
-Output CM is the first integrator's output common mode at balance, against vcm = vdd/2. ctail is the Vds of ota1's common-mode amplifier tail. The limits are the specification's: boost at least 10 dB, g_net above 0, integrator phase margin at least 60 deg and common-mode margins at least 45 deg.
+The table gives the phase margin of every loop of the stability bench at all sixteen crossings, from one hand run at each on nominal values (no mismatch), with integrator1 extracted and the other blocks from their schematics, on the second OTA of commit 07bc0a7. The limits are the specification's: at least 60 deg for each integrator's differential loop and at least 45 deg for each common-mode loop.
 
-| Crossing | Supply (V) | int1 boost (dB) | int1 g_net (nS) | int1 output CM (V) | ota1 ctail (V) | int2 g_net (nS) | int2 output CM (V) | PM int1, int2 (deg) | int1_cm, gmc1_cm PM (deg) | int2_cm, gmc2_cm PM (deg) | Result |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, rc high | 1.62 | 13.2 | 70 | 0.808 | 0.159 | 134 | 0.808 | 92.3, 91.3 | 58.6, 67.6 | 53.9, 77.6 | pass |
-| ss, -40 C, rc high | 1.98 | 15.9 | 49 | 0.990 | 0.308 | 118 | 0.990 | 92.2, 91.0 | 48.9, 65.4 | 39.0, 76.3 | fail, int2_cm 39.0 |
-| ss, 125 C, rc high | 1.62 | 14.5 | 56 | 0.811 | 0.176 | 120 | 0.809 | 92.4, 91.4 | 62.5, 66.4 | 59.4, 77.2 | pass |
-| ss, 125 C, rc high | 1.98 | 16.2 | 43 | 0.994 | 0.323 | 109 | 0.994 | 92.3, 91.2 | 50.0, 65.1 | 43.7, 76.7 | fail, int2_cm 43.7 |
-| ff, -40 C, rc low | 1.62 | 14.1 | 81 | 0.808 | 0.170 | 157 | 0.808 | 92.3, 90.8 | 54.6, 69.6 | 48.6, 78.6 | pass |
-| ff, -40 C, rc low | 1.98 | 16.9 | 55 | 0.990 | 0.318 | 138 | 0.990 | 92.2, 90.6 | 47.6, 67.7 | 39.3, 77.4 | fail, int2_cm 39.3 |
-| ff, 125 C, rc low | 1.62 | 14.0 | 81 | 0.810 | 0.174 | 154 | 0.807 | 92.6, 91.1 | 59.8, 69.2 | 55.4, 78.9 | pass |
-| ff, 125 C, rc low | 1.98 | 15.5 | 64 | 0.994 | 0.320 | 139 | 0.994 | 92.4, 90.9 | 49.5, 68.0 | 43.8, 78.6 | fail, int2_cm 43.8 |
-| ss, -40 C, rc low | 1.62 | 12.2 | 105 | 0.807 | 0.135 | 185 | 0.806 | 92.4, 90.9 | 59.5, 70.6 | 54.8, 80.2 | pass |
-| ss, -40 C, rc low | 1.98 | 14.3 | 79 | 0.989 | 0.283 | 166 | 0.989 | 92.2, 90.7 | 47.5, 68.7 | 40.7, 79.3 | fail, int2_cm 40.7 |
-| ss, 125 C, rc low | 1.62 | 12.8 | 96 | 0.802 | 0.133 | 178 | 0.789 | 92.6, 91.1 | 67.3, 69.0 | 71.1, 79.0 | pass |
-| ss, 125 C, rc low | 1.98 | 14.0 | 78 | 0.993 | 0.276 | 162 | 0.992 | 92.4, 90.9 | 50.1, 68.1 | 47.1, 79.2 | pass |
-| ff, -40 C, rc high | 1.62 | 15.5 | 51 | 0.809 | 0.193 | 113 | 0.809 | 92.2, 91.2 | 54.5, 66.9 | 47.0, 75.9 | pass |
-| ff, -40 C, rc high | 1.98 | 19.4 | 31 | 0.990 | 0.343 | 97 | 0.990 | 92.1, 91.0 | 49.0, 64.6 | 38.1, 74.5 | fail, int2_cm 38.1 |
-| ff, 125 C, rc high | 1.62 | 15.7 | 47 | 0.813 | 0.217 | 104 | 0.812 | 92.4, 91.3 | 57.0, 67.0 | 51.6, 77.3 | pass |
-| ff, 125 C, rc high | 1.98 | 17.8 | 35 | 0.995 | 0.364 | 94 | 0.995 | 92.2, 91.2 | 49.9, 65.5 | 41.6, 76.5 | fail, int2_cm 41.6 |
+| Crossing | Supply (V) | int1, int2 (deg) | int1_cm, gmc1_cm (deg) | int2_cm, gmc2_cm (deg) | int2_cm unity gain (MHz) | Result |
+|---|---|---|---|---|---|---|
+| ss, -40 C, rc high | 1.62 | 92.3, 91.3 | 58.7, 67.6 | 78.0, 77.2 | 9.4 | pass |
+| ss, -40 C, rc high | 1.98 | 92.2, 91.1 | 49.6, 65.4 | 69.6, 76.1 | 14.3 | pass |
+| ss, 125 C, rc high | 1.62 | 92.4, 91.4 | 62.8, 66.4 | 80.6, 76.7 | 6.1 | pass |
+| ss, 125 C, rc high | 1.98 | 92.3, 91.2 | 50.7, 65.1 | 72.7, 76.5 | 10.1 | pass |
+| ff, -40 C, rc low | 1.62 | 92.3, 90.9 | 55.3, 69.6 | 71.6, 78.3 | 10.7 | pass |
+| ff, -40 C, rc low | 1.98 | 92.2, 90.6 | 48.3, 67.7 | 66.3, 77.3 | 15.4 | pass |
+| ff, 125 C, rc low | 1.62 | 92.6, 91.1 | 60.9, 69.2 | 75.8, 78.4 | 6.9 | pass |
+| ff, 125 C, rc low | 1.98 | 92.4, 90.9 | 50.3, 68.0 | 70.0, 78.4 | 11.2 | pass |
+| ss, -40 C, rc low | 1.62 | 92.4, 91.0 | 60.1, 70.6 | 75.2, 79.8 | 8.9 | pass |
+| ss, -40 C, rc low | 1.98 | 92.2, 90.7 | 48.2, 68.7 | 69.2, 79.1 | 15.9 | pass |
+| ss, 125 C, rc low | 1.62 | 92.6, 91.2 | 69.3, 69.0 | 84.4, 78.0 | 4.2 | pass |
+| ss, 125 C, rc low | 1.98 | 92.4, 90.9 | 51.0, 68.1 | 73.0, 78.9 | 10.6 | pass |
+| ff, -40 C, rc high | 1.62 | 92.2, 91.2 | 54.8, 66.9 | 73.1, 75.7 | 10.5 | pass |
+| ff, -40 C, rc high | 1.98 | 92.1, 91.0 | 49.7, 64.6 | 66.7, 74.3 | 13.6 | pass |
+| ff, 125 C, rc high | 1.62 | 92.4, 91.3 | 57.4, 67.0 | 76.1, 76.9 | 7.6 | pass |
+| ff, 125 C, rc high | 1.98 | 92.2, 91.2 | 50.6, 65.5 | 69.7, 76.3 | 10.3 | pass |
 
-At 1.98 V the second OTA's common-mode loop missed its 45 deg at seven of the eight crossings in that version, by up to 6.9 deg, and signoff/pending lists it. At ff, -40 C with res and cap high the schematic with four bias units in integrator2 gave 42.9 deg, with eight 41.1 deg, and the extracted first integrator with eight 38.1 deg (stability, hand runs), so the drawn first integrator also takes part of the margin that the wider common-mode pair had already reduced. The locked ff_hot corner is the crossing at ff, 125 C, res and cap low and 1.98 V, where this version gives 47.4 deg (CI).
+Every loop keeps its margin at every crossing. The least margins are 48.2 deg for the first OTA's common-mode loop (ss, -40 C, rc low, 1.98 V), 64.6 deg for gmc1_cm and 66.3 deg for the second OTA's common-mode loop (ff, -40 C, rc low, 1.98 V). Before its load was split, the second OTA's common-mode loop kept 38.1 to 47.1 deg at 1.98 V and missed 45 deg at seven of the eight crossings there (doc/notes/ota2-common-mode-high-supply.md). The rows int2_cm_phase_margin_crossing and int1_cm_phase_margin_high_supply hold those seven crossings at 1.98 V.
 
-| Crossing | Supply (V) | startup iref (uA) | bias iref (uA) | bias vcm (V) | bias settle (us) | powerdown idd (uA) | powerdown input (uA) | Result |
-|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, rc high | 1.62 | 1.69 | 1.69 | 0.8097 | 0.79 | 0.0116 | 0.00066 | pass |
-| ss, -40 C, rc high | 1.98 | 1.79 | 1.79 | 0.9898 | 0.53 | 0.00371 | 0.001 | pass |
-| ss, 125 C, rc high | 1.62 | 2.36 | 2.36 | 0.8102 | 0.72 | 0.103 | 0.068 | pass |
-| ss, 125 C, rc high | 1.98 | 2.45 | 2.45 | 0.9902 | 0.48 | 0.113 | 0.069 | pass |
-| ff, -40 C, rc low | 1.62 | 2.38 | 2.38 | 0.8096 | 0.51 | 0.0081 | 0.00071 | pass |
-| ff, -40 C, rc low | 1.98 | 2.52 | 2.52 | 0.9897 | 0.38 | 0.000459 | 0.0011 | pass |
-| ff, 125 C, rc low | 1.62 | 3.31 | 3.31 | 0.8102 | 0.67 | 1.36 | 0.49 | pass |
-| ff, 125 C, rc low | 1.98 | 3.43 | 3.43 | 0.9902 | 0.49 | 1.99 | 0.51 | pass |
-| ss, -40 C, rc low | 1.62 | 2.45 | 2.45 | 0.8096 | 0.84 | 0.0116 | 0.00066 | pass |
-| ss, -40 C, rc low | 1.98 | 2.60 | 2.60 | 0.9897 | 0.33 | 0.00371 | 0.001 | pass |
-| ss, 125 C, rc low | 1.62 | 3.51 | 3.51 | 0.8102 | 0.71 | 0.103 | 0.068 | pass |
-| ss, 125 C, rc low | 1.98 | 3.64 | 3.64 | 0.9903 | 0.54 | 0.113 | 0.069 | pass |
-| ff, -40 C, rc high | 1.62 | 1.65 | 1.65 | 0.8097 | 0.50 | 0.0081 | 0.00071 | pass |
-| ff, -40 C, rc high | 1.98 | 1.75 | 1.75 | 0.9898 | 0.53 | 0.000459 | 0.0011 | pass |
-| ff, 125 C, rc high | 1.62 | 2.24 | 2.24 | 0.8101 | 0.69 | 1.36 | 0.48 | pass |
-| ff, 125 C, rc high | 1.98 | 2.33 | 2.33 | 0.9902 | 0.41 | 2 | 0.51 | pass |
+### Split supplies
 
-The limits are the specification's: startup at least 1 uA and powerdown at most 5 uA. The bias bench has no row, and its settle column is the reference current's settling after pd release.
+Every digital input (pd, rst, clk, gcen) reaches the IP through a level shifter on VDDA (cells/level_shifter.sp), and the clock is held low on the logic side in power-down. The gain benches take pd, rst and gcen through the same shifters. The table gives hand runs on the schematic, with integrator1 extracted in the gain and wake benches. The limits are the specification's: powerdown at most 5 uA, wake at most 2 us, boost at least 10 dB and g_net above 0.
+
+| Corner | VDDA, vddd (V) | powerdown idd (uA) | wake (us) | int1 boost (dB) | int1 g_net (nS) | int2 g_net (nS) | Result |
+|---|---|---|---|---|---|---|---|
+| ff_hot_split_low_logic | 1.98, 1.62 | 3.90 | 0.83 | 15.5 | 64 | 139 | pass |
+| ff_hot_split_high_logic | 1.62, 1.98 | 2.43 | 0.95 | 14.0 | 81 | 153 | pass |
+
+The gain figures come from runs in which gcen also passed a shifter. The gain benches now drive gcen at VDDA level, because between two operating points ngspice settled the shifter on gcen in a false state in one mismatch sample of int2_gain at ss_cold.
+
+Before the shifters, VDDA at 1.98 V with the logic at 1.62 V drew 35 uA in power-down at ff and 125 C (doc/notes/logic-supply-split-powerdown.md).
+
+### Bias
+
+The bias figures below come from one hand run of startup and bias at each crossing on the version before the level shifters, with the supply given by --at. The bias in operation is the same now, because the vcm hold switch conducts only in power-down. The limit is the specification's: startup at least 1 uA. The bias bench has no row, and its settle column is the reference current's settling after pd release.
+
+| Crossing | Supply (V) | startup iref (uA) | bias iref (uA) | bias vcm (V) | bias settle (us) | Result |
+|---|---|---|---|---|---|---|
+| ss, -40 C, rc high | 1.62 | 1.69 | 1.69 | 0.8097 | 0.79 | pass |
+| ss, -40 C, rc high | 1.98 | 1.79 | 1.79 | 0.9898 | 0.53 | pass |
+| ss, 125 C, rc high | 1.62 | 2.36 | 2.36 | 0.8102 | 0.72 | pass |
+| ss, 125 C, rc high | 1.98 | 2.45 | 2.45 | 0.9902 | 0.48 | pass |
+| ff, -40 C, rc low | 1.62 | 2.38 | 2.38 | 0.8096 | 0.51 | pass |
+| ff, -40 C, rc low | 1.98 | 2.52 | 2.52 | 0.9897 | 0.38 | pass |
+| ff, 125 C, rc low | 1.62 | 3.31 | 3.31 | 0.8102 | 0.67 | pass |
+| ff, 125 C, rc low | 1.98 | 3.43 | 3.43 | 0.9902 | 0.49 | pass |
+| ss, -40 C, rc low | 1.62 | 2.45 | 2.45 | 0.8096 | 0.84 | pass |
+| ss, -40 C, rc low | 1.98 | 2.60 | 2.60 | 0.9897 | 0.33 | pass |
+| ss, 125 C, rc low | 1.62 | 3.51 | 3.51 | 0.8102 | 0.71 | pass |
+| ss, 125 C, rc low | 1.98 | 3.64 | 3.64 | 0.9903 | 0.54 | pass |
+| ff, -40 C, rc high | 1.62 | 1.65 | 1.65 | 0.8097 | 0.50 | pass |
+| ff, -40 C, rc high | 1.98 | 1.75 | 1.75 | 0.9898 | 0.53 | pass |
+| ff, 125 C, rc high | 1.62 | 2.24 | 2.24 | 0.8101 | 0.69 | pass |
+| ff, 125 C, rc high | 1.98 | 2.33 | 2.33 | 0.9902 | 0.41 | pass |
+
+### vcm in power-down
+
+vcm rests at vssa in power-down. The wake_vcm bench wakes the modulator twice, once with vcm pulled to vssa and once with vcm pulled to VDDA by bench devices until the IP's own pd falls, and judges the same figure as the wake bench. The row wake_from_vcm_rails holds it at ss_cold, which wakes slowest.
+
+| Corner | wake_vcm settle (us) | vcm settle (us) | vcm at release (V) | Result |
+|---|---|---|---|---|
+| ss_cold | 1.62 | 1.28 | 0.00, 1.61 | pass |
+
+This run was made before the clock was stopped on the logic side in power-down, which changes nothing after release.
 
 ## Mismatch
 
