@@ -145,6 +145,8 @@ The table gives the phase margin of every loop of the stability bench at all six
 
 Every loop keeps its margin at every crossing. The least margins are 48.2 deg for the first OTA's common-mode loop (ss, -40 C, rc low, 1.98 V), 64.6 deg for gmc1_cm and 66.3 deg for the second OTA's common-mode loop (ff, -40 C, rc low, 1.98 V). Before its load was split, the second OTA's common-mode loop kept 38.1 to 47.1 deg at 1.98 V and missed 45 deg at seven of the eight crossings there (doc/notes/ota2-common-mode-high-supply.md). The rows int2_cm_phase_margin_crossing and int1_cm_phase_margin_high_supply hold those seven crossings at 1.98 V.
 
+Note that the split load costs the wake row at ff_hot: the wake bench read 4.38 us there with it and 0.83 us with the earlier second OTA (hand runs, integrator1 extracted), because the output common modes wander by about 1% after the wake-up at +0.75 FS (doc/notes/wake-ff-hot-ota2-load-split.md). This is not fixed yet.
+
 ### Split supplies
 
 Every digital input (pd, rst, clk, gcen) reaches the IP through a level shifter on VDDA (cells/level_shifter.sp), and the clock is held low on the logic side in power-down. The gain benches take pd, rst and gcen through the same shifters. The table gives hand runs on the schematic, with integrator1 extracted in the gain and wake benches. The limits are the specification's: powerdown at most 5 uA, wake at most 2 us, boost at least 10 dB and g_net above 0.
