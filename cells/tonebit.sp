@@ -50,6 +50,11 @@ xb1p qx q vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2
 xb2n dout qx vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xb2p dout qx vdda vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
+* matching load on qb
+* The DAC switches from q and qb through equal paths, so qb carries the same first inverter as q, unloaded.
+xb1dn qbx qb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1dp qbx qb vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * wire load estimate
 cw1 y1p vssa 20f
 * wire load estimate
