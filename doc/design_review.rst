@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. A review of the landed design by short runs of its benches at single corners and by reading its netlists and layout script, and a reading of the plan for the margin, extraction and current-sense work, added R22 to R36. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R7
      - Straight from the SR latch, the DAC edge moves with the decision time, about 49 dB below a -6 dBFS tone.
      - high
-     - Master-slave retiming flip-flop clocked about 2 ns after sampling from a delay chain, with qb taken from q so that a slow decision can only repeat a bit.
+     - Master-slave retiming flip-flop clocked about 2 ns after sampling from a delay chain. The master captures one bit, and q and qb come from the two nodes of a symmetric slave through equal inverters, so that a slow decision can only repeat a bit (R22, R31).
      - comparator bench (retime_spread_ps) at every corner, sine.
      - comparator bench at tt: retiming spread 6.3 ps from 0.1 to 700 mV and no wrong bit (hand run). sine: 65.9, 63.3 and 65.2 dB at tt, ss_cold and ff_hot with the 4096-point record (CI run of this version).
    * - R8
@@ -139,3 +139,93 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The common-mode pairs of ota1 and ota2 were widened and shortened for tail headroom, their sense bypass capacitors doubled for margin (doc/notes/ota-common-mode-tail-headroom.md), and the gain benches print no figure for an integrator whose output common mode is more than 0.1 V from vcm or whose uncompensated gain has collapsed (doc/notes/gain-bench-dead-integrator.md).
      - int1_gain, int2_gain and stability at every crossing, kept as rows in signoff/crossings.toml (crossings section of the README).
      - met for the gain benches at every crossing (extracted integrator1, nominal, hand runs), and the seven crossing rows passed (SIGNOFF PASS for signoff/crossings.toml in the CI run of this version). The second OTA's common-mode margin is under 45 deg at 1.98 V at several crossings, listed in signoff/pending with its figures.
+   * - R22
+     - The differential DAC's rising transitions centred 38, 68 and 20 ps before its falling ones at tt, ss_cold and ff_hot, and 126 ps in one mismatch sample at ss_cold (61.5 dB in the model), because qb was made from q by one more inverter.
+     - high
+     - The master captures one bit, two equal inverters give both polarities to a symmetric slave whose two nodes switch through equal pass gates, q and qb are equal inverters on those nodes, and the slave's keepers carry dummies that match the power-down devices (doc/notes/dac-edge-asymmetry.md).
+     - model edges run at every corner (row dac_edge_difference, at most 10 ps), and 30 samples at ss_cold.
+     - met: rise minus fall 0.83, 0.31 and 0.02 ps at tt, ss_cold and ff_hot (model edges run, hand runs before the resonator was merged), and at most 16.9 ps over 30 samples at ss_cold (model bench on the merged design, hand run, integrator1 extracted). The comparator decides 1 mV in 1.26 ns at ss_cold and retimes it at 2.68 ns (comparator bench, hand run).
+   * - R23
+     - A 4096-point transistor sine of this chaotic loop scatters by about 1.4 dB rms, so at ss_cold about one CI run in 25 read below 62 dB on the draw alone.
+     - high
+     - Margin: matched DAC edges (R22) and a resonator that sets a noise-transfer zero in band (R36), so that the model reads at least 68 dB at every corner. The record length and the chance of a miss belong to the CI work that follows.
+     - model at every corner, and the scatter over 200 seeds at the record length used.
+     - met in the model: 71.0 and 70.0 dB at tt and ss_cold, and 68.9 to 70.6 dB (mean 69.8) over 30 samples at ss_cold (model bench on the merged design, integrator1 extracted, hand runs). The scatter over 200 seeds and the record length are open, with the CI's cost.
+   * - R24
+     - At ff, -40 C, res and cap high and 1.98 V the second OTA's common-mode loop kept 39.8 deg, with its load-gate pole below the crossover.
+     - high
+     - Only half of each ota2 load is steered by the common-mode loop, and the other half is held by a fixed mirror, which halves the loop's gain and the capacitance on the load gates (doc/notes/ota2-common-mode-high-supply.md).
+     - stability at all sixteen crossings, rows in signoff/crossings.toml at both supplies.
+     - met: int2_cm at least 66.3 deg and int1_cm at least 48.2 deg over all sixteen crossings (stability, hand runs, integrator1 extracted, before the resonator and the matched edges were merged), with the seven 1.98 V crossings where int2_cm once missed as rows in signoff/crossings.toml. The split load read 4.38 us in wake at ff_hot with the old comparator, whose unequal DAC edges kicked the output common modes, and 0.83 us with the matched edges (wake, hand run, doc/notes/wake-ff-hot-ota2-load-split.md).
+   * - R25
+     - Magic's merged lines gave a node's whole diffusion area to one finger and ngspice multiplied it by M: ota1's outn carried 252 um2 of junction area against 56 um2 on outp, its tail 1,199 um2, and each line with M drew one finger's mismatch for all copies. Each C1 half also carried 78 fF of plate coupling that the kit's model already holds.
+     - high
+     - Magic writes the cell hierarchically, and tonebit.extraction merges each multi-finger device into one nf line with its summed width and areas, keeps single-finger devices apart and drops a MIM device's own plate coupling (doc/notes/extraction-merged-junction-area.md).
+     - junction areas of the two netlists, int1_gain's offset spread over 30 samples, extracted and schematic.
+     - met: outp and outn 42.0 and 42.0 um2, the tail 174 um2 (tonebit.extraction areas). Offset sigma over 30 samples at tt: 3.33 mV with the merged lines, 4.19 mV with the nf lines, 3.68 mV on the schematic (int1_gain, hand runs), within the 13% sampling error of 30 samples.
+   * - R26
+     - Magic wrote the extracted capacitors in another order in every build, so every CI run of one commit drew a different transistor sine.
+     - medium
+     - The flattened netlist is written sorted by nets and values (doc/notes/extraction-order.md).
+     - tests/test_extraction.py builds the layout twice and compares the netlists byte for byte.
+     - met: the two builds are byte-identical (pytest).
+   * - R27
+     - The drawn integrator is one long row: sumn couples 93 fF to outn and sump 0.8 fF to outp, the dummies sit in their own rings, each gmc pair is one device per side and the C1 halves are translated, not mirrored.
+     - medium
+     - The core is redrawn compact and mirrored, with common-centroid pairs and shielded mirrored sum and output pairs.
+     - the extracted coupling table per net pair, lvs and drc.
+     - open: belongs to the next drawing (signoff/pending, integrator1_matching). The input tap load added here is drawn in the same row.
+   * - R28
+     - `make run` on a fresh clone stopped at once, because its sine needs the extracted integrator1.
+     - medium
+     - The target builds the layout, states its cost on one core before it starts and where to watch its progress.
+     - `make run` on a fresh clone with an empty HOME.
+     - met: it built the layout and ran the sine at tt to its spectrum, 2358 s of analysis time, 62.7 dB on the loop before the matched edges and the resonator (hand run on a fresh clone, integrator1 extracted).
+   * - R29
+     - In power-down the vcm divider switches off at both ends, so vcm floats (1.09 V after 1 us) and no bench woke from where leakage takes it.
+     - medium
+     - In power-down a long NMOS switch holds vcm at vssa, where no current flows.
+     - wake from vcm pulled to 0 and to VDDA before release.
+     - met: wake_vcm at ss_cold settles in 1.62 us from vcm pulled to vssa and to VDDA, vcm itself in 1.28 us (hand run), row wake_from_vcm_rails in signoff/crossings.toml.
+   * - R30
+     - The retiming delay chain's slow edges turn noise into DAC edge jitter that no bench sees, and the comparator's kickback on y2 is judged nowhere.
+     - medium
+     - The model carries edge jitter from .noise of the delay chain and the kickback from the comparator bench.
+     - the model's SNDR with and without both terms at every corner.
+     - open: belongs to the CI and model work that follows.
+   * - R31
+     - q and qb from two flip-flop halves that capture separately would bring back both DAC outputs low for half a period near a zero input.
+     - high
+     - One captured bit is the only source of both outputs, with paths of equal delay after the split (R22).
+     - the share of time that d1p and d1n sit at one level, in a whole-modulator deck at 0 and +0.75 FS.
+     - met: 0.0089% and 0.0019% of the conversion time at 0 and +0.75 FS at tt, against 0.08% before (hand run of a whole-modulator deck, integrator1 extracted).
+   * - R32
+     - In the current-sense mode with Rin1 disconnected, x reaches 1.7 and integrator1 latches.
+     - high
+     - Rin1's outer ends switch to vcm in that mode.
+     - int1_gain in the current-sense mode at every corner and sample.
+     - open: belongs to the current-sense mode, not built yet.
+   * - R33
+     - Chopping only the front end leaves ota1's and gmc1's offsets at their rail-mode share of a much smaller full scale.
+     - high
+     - The first stage is chopped too, on the front end's clock and phase.
+     - offset over mismatch in the current-sense mode, chopping on and off.
+     - open: belongs to the current-sense mode, not built yet.
+   * - R34
+     - The CPU cap does not close: the shorter sines alone leave about 178 CPU-minutes before the new mode's benches.
+     - high
+     - A bench-by-bench budget with the cuts from the whole-circuit decks' cost per period and record length.
+     - .ci/run's CPU report and the README's table, side by side with b8206d4.
+     - open: belongs to the CI work that follows (signoff/pending, cpu_budget).
+   * - R35
+     - With the logic supply at 1.62 V and VDDA at 1.98 V at ff and 125 C, the power-down switches were only partly off and powerdown read 35 uA.
+     - high
+     - pd, rst, clk and gcen are shifted into the VDDA domain by cross-coupled level shifters that draw no static current, through a vddd pin of tonebit, and the clock is stopped on the logic side in power-down (doc/notes/logic-supply-split-powerdown.md).
+     - powerdown, wake and the gain benches with the supplies split both ways at ff and 125 C, rows in signoff/crossings.toml.
+     - met: powerdown 3.90 and 2.43 uA, wake 0.83 and 0.95 us, int1 boost 15.5 and 14.0 dB with the logic at 1.62 V and VDDA at 1.98 V and the reverse, at ff and 125 C (hand runs), rows in signoff/crossings.toml. The gain benches drive gcen at the VDDA level, because a shifter on gcen once settled in a false state between the benches' DC operating points.
+   * - R36
+     - The current-sense mode needs at most 8 uV rms at the sense inputs at 1.62 V, and a resonator drawn as a T network with Rin1-sized arms would add about 9.4 uS at the summing node and take the boost to 7.3 dB.
+     - medium
+     - The resonator (906 kOhm per side, g = 0.023) injects from y2 into the first taps of the Rdac1 strings, where only about a fifth of its current reaches the summing node, and the same load is drawn between the first input taps so that Rin1 and Rdac1 stay in ratio (doc/model.md). The noise case belongs to the current-sense mode.
+     - int1_gain with the resonator at every corner and sample; the current-sense model at ss_cold.
+     - met: gain boost 14.5 to 17.1, 12.6 to 15.3 and 14.6 to 16.6 dB and net conductance 62.7 to 89.2, 70.6 to 106.0 and 76.1 to 99.5 nS at tt, ss_cold and ff_hot over 10 samples with the resonator attached (int1_gain, schematic, hand runs). The noise case is open with the current-sense mode.

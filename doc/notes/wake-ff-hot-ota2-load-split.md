@@ -5,3 +5,5 @@ With half of the second OTA's load held by a fixed mirror, the wake bench at ff_
 The common-mode loop now steers only part of the load, so its gain is lower and the common-mode error that the large differential swing at +0.75 FS makes is larger. Steering two thirds of the load (32 um on pg, 16 um fixed) still read 2.60 us.
 
 This is not fixed yet. The stability margin at 1.98 V and the wake at ff_hot pull the common-mode loop's gain in opposite directions, so the next step is to keep the whole load on pg and move the load-gate pole instead (a smaller common-mode diode with a shorter load, or a zero in the loop), checked by the stability bench at the sixteen crossings and the wake bench at ff_hot.
+
+With the matched DAC edges (doc/notes/dac-edge-asymmetry.md) the same split load reads 0.83 us in the wake bench at ff_hot (hand run, integrator1 extracted). The unequal edges of the old comparator had kicked both output common modes at every transition, and the split loop's lower gain let that kick through. The half split stays.
