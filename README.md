@@ -34,7 +34,8 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| tonebit | cells/tonebit.sp | inp inn clk pd rst gcen dout vdda vssa | the modulator |
+| tonebit | cells/tonebit.sp | inp inn clk pd rst gcen dout vdda vddd vssa | the modulator; vddd is the logic supply that drives pd, rst, clk and gcen |
+| level_shifter | cells/level_shifter.sp | in out vddd vdda vssa | input inverter on vddd, cross-coupled shifter and buffer on VDDA, no static current |
 | integrator1 | cells/integrator1.sp | inp inn dacp dacn tapp tapn outp outn vcm ibias gcen rst pd vdda vssa | Rin1 = Rdac1 = 104 kOhm, C1 = 1.8 pF, reset switches, ota1, three gmc units, the first tap of each Rdac1 string from the DAC end as tapp and tapn, 1.81 MOhm between the first input taps to match the resonator's load |
 | integrator2 | cells/integrator2.sp | inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa | R2 = 125 kOhm, Rdac2 = 354 kOhm (c = 0.35), C2 = 1 pF, narrow resistors, reset switches, ota2, one gmc unit |
 | resonator | cells/resonator.sp | inp inn outp outn vssa | 906 kOhm of narrow res_high_po per side from y2 into integrator1's taps, crossed like the first DAC, g = 0.023 (doc/model.md) |
