@@ -147,7 +147,7 @@ The table gives the phase margin of every loop of the stability bench at all six
 
 Every loop keeps its margin at every crossing. The least margins are 48.2 deg for the first OTA's common-mode loop (ss, -40 C, rc low, 1.98 V), 64.6 deg for gmc1_cm and 66.3 deg for the second OTA's common-mode loop (ff, -40 C, rc low, 1.98 V). Before its load was split, the second OTA's common-mode loop kept 38.1 to 47.1 deg at 1.98 V and missed 45 deg at seven of the eight crossings there (doc/notes/ota2-common-mode-high-supply.md). The rows int2_cm_phase_margin_crossing and int1_cm_phase_margin_high_supply hold those seven crossings at 1.98 V.
 
-Note that the split load costs the wake row at ff_hot: the wake bench read 4.38 us there with it and 0.83 us with the earlier second OTA (hand runs, integrator1 extracted), because the output common modes wander by about 1% after the wake-up at +0.75 FS (doc/notes/wake-ff-hot-ota2-load-split.md). This is not fixed yet.
+The split load first failed the wake row at ff_hot (4.38 us, hand run), because the old comparator's unequal DAC edges kicked both output common modes at every transition and the split loop's lower gain let that kick through. With the matched DAC edges the same bench reads 0.83 us there (hand run, integrator1 extracted, doc/notes/wake-ff-hot-ota2-load-split.md).
 
 ### Split supplies
 
@@ -197,7 +197,7 @@ This run was made before the clock was stopped on the logic side in power-down, 
 
 ## Mismatch
 
-`make mismatch` ran int1_gain and int2_gain on the extracted integrator1 over 100 fixed-seed mismatch samples at ss_cold and 30 at tt and ff_hot, in this version. Every sample met every row, and no sample was a dead integrator.
+`make mismatch` ran int1_gain and int2_gain on the extracted integrator1 over 100 fixed-seed mismatch samples at ss_cold and 30 at tt and ff_hot, on an earlier version without the resonator, the split second OTA load and the nf extraction. It was not rerun on this version. Every sample met every row, and no sample was a dead integrator.
 
 | Row | Limit | ss_cold (100) mean, sigma, worst | tt (30) mean, sigma, worst | ff_hot (30) mean, sigma, worst |
 |---|---|---|---|---|
