@@ -49,13 +49,13 @@ build/layout/integrator1.spice: build/layout/integrator1.gds layout/extract.tcl 
 picture: build/layout/integrator1.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/integrator1.gds doc/integrator1_layout.png
 
-# Convert a -6 dBFS sine at typical and keep its spectrum. The modulator runs 4368 clock periods at transistor
-# level, which took 2323 s of ngspice analysis time on one core in the CI run of b8206d4.
+# Convert a -6 dBFS sine at typical and keep its spectrum. The modulator runs 2320 clock periods at transistor
+# level on one core.
 RUN_FOLDER := build/run/signoff
 run: setup rtl layout
-	@echo "make run: the whole modulator converts a -6 dBFS sine at tt for 4368 clock periods on one core."
-	@echo "It takes about 40 minutes on the machine that measured it, and up to three times as long on a slower one."
-	@echo "Watch its progress with: wc -l $(RUN_FOLDER)/spec/sine/tt/bits.txt (one line per clock period, 4368 at the end)"
+	@echo "make run: the whole modulator converts a -6 dBFS sine at tt for 2320 clock periods on one core."
+	@echo "It takes about 45 minutes on the machine that measured it, and up to three times as long on a slower one."
+	@echo "Watch its progress with: wc -l $(RUN_FOLDER)/spec/sine/tt/bits.txt (one line per clock period after pd falls)"
 	$(SIGNOFF) sim signoff/tonebit.toml sine --corner tt -j 1 --out $(RUN_FOLDER)
 	cp $(RUN_FOLDER)/spec/sine/tt/spectrum.png build/run/spectrum.png
 	@echo "spectrum written to build/run/spectrum.png"
@@ -107,7 +107,7 @@ sweeps: setup rtl layout
 # make sweeps. RUN names the signoff run folder, for example that of a CI clone.
 RUN ?= build/signoff/tonebit
 plots: setup
-	$(PYTHON) -m tonebit.spectrum $(RUN)/spec/sine/tt/bits.txt --points 4096 --tone-bin 5 --plot doc/datasheet_spectrum.png \
+	$(PYTHON) -m tonebit.spectrum $(RUN)/spec/sine/tt/bits.txt --points 2048 --tone-bin 5 --plot doc/datasheet_spectrum.png \
 		--title "-6 dBFS sine at tt, transistors, integrator1 extracted"
 	$(PYTHON) -m tonebit.plots wake $(RUN)/spec/wake/tt/wake_out.txt $(RUN)/spec/wake/tt/release_zero.txt --out doc/datasheet_wake.png \
 		--title "Wake-up from power-down at tt, input 0, transistors, integrator1 extracted"

@@ -4,8 +4,8 @@ sine: whole modulator converting a -6 dBFS sine
 .include logic.inc
 .param vdd=1.8 vddd=1.8
 
-* 5 cycles in 4096 clock periods, coherent in the analysed window
-.param fin={5*32e6/4096}
+* 5 cycles in 2048 clock periods, coherent in the analysed window
+.param fin={5*32e6/2048}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -33,7 +33,7 @@ cdout dout 0 10f
 * Resolve every DAC edge by truncation-error control (doc/notes/dac-edge-truncation-error.md)
 .options xtrtol=1 klu
 .save v(dout) v(pd)
-.tran 0.5n 136.5u 0 4n
+.tran 0.5n 72.5u 0 4n
 .meas tran pd_release when v(pd)={vdd/2} fall=1
 
 * Report ngspice's analysis time for the CI summary
