@@ -150,7 +150,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - Margin: matched DAC edges (R22) and a resonator that sets a noise-transfer zero in band (R36), so that the model reads at least 68 dB at every corner. The record length and the chance of a miss belong to the CI work that follows.
      - model at every corner, and the scatter over 200 seeds at the record length used.
-     - met in the model: 71.0 and 70.0 dB at tt and ss_cold, and 68.9 to 70.6 dB (mean 69.8) over 30 samples at ss_cold (model bench on the merged design, integrator1 extracted, hand runs). The scatter over 200 seeds and the record length are open, with the CI's cost.
+     - met in the model: 71.0 and 70.0 dB at tt and ss_cold, and 68.9 to 70.6 dB (mean 69.8) over 30 samples at ss_cold (model bench on the merged design, integrator1 extracted, hand runs). The transistor sine now converts 2048 points, and the model's 2048-point record over 200 seeds at each corner's parameters put no draw below 62 dB (lowest 64.2 dB at ss_cold, hand script, doc/notes/sine-record-2048.md); the chance of a miss per CI run is not yet printed by a model command. The first integrator swings about 80 mV beyond its 30 dB range at ff_hot (signoff/pending, int1_swing_ff_hot).
    * - R24
      - At ff, -40 C, res and cap high and 1.98 V the second OTA's common-mode loop kept 39.8 deg, with its load-gate pole below the crossover.
      - high
