@@ -272,10 +272,11 @@ def main(argv=None):
             subcircuits = parse(text)
             devices, capacitors = flatten(subcircuits, arguments.top)
             merged = merge_fingers(devices)
-            arguments.out.write_text(write(arguments.top, subcircuits[arguments.top].ports, merged,
-                                           merge_capacitors(capacitors), arguments.netlist.name))
+            summed = merge_capacitors(capacitors)
+            arguments.out.write_text(write(arguments.top, subcircuits[arguments.top].ports, merged, summed,
+                                           arguments.netlist.name))
             print(f"extraction: {len(devices)} fingers written as {len(merged)} devices, "
-                  f"{len(capacitors)} capacitors as {len(merge_capacitors(capacitors))}, into {arguments.out}")
+                  f"{len(capacitors)} capacitors as {len(summed)}, into {arguments.out}")
         else:
             areas = junction_areas(read_flat(text))
             for net in arguments.nets:
