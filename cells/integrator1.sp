@@ -16,8 +16,8 @@ xrb3 rb2 rb3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrb5 rb4 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 
-* input tap load, the resonator's 906 kOhm per side as one line between the first input taps
-* The resonator loads the first Rdac1 taps and takes 1.8% off the DAC path, so the input taps carry the same load
+* input tap load, the resonator's 658 kOhm per side as one line between the first input taps
+* The resonator loads the first Rdac1 taps and takes 2.5% off the DAC path, so the input taps carry the same load
 * to keep Rin1 and Rdac1 in ratio. Between the two sides it holds the differential gain and draws no common-mode current.
 xrt1 ra1 rt1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt2 rt1 rt2 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
@@ -34,13 +34,7 @@ xrt12 rt11 rt12 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt13 rt12 rt13 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt14 rt13 rt14 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt15 rt14 rt15 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
-xrt16 rt15 rt16 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
-xrt17 rt16 rt17 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
-xrt18 rt17 rt18 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
-xrt19 rt18 rt19 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
-xrt20 rt19 rt20 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
-xrt21 rt20 rt21 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
-xrt22 rt21 rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt16 rt15 rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 
 * feedback resistors, the same units as the input resistors
 * The first tap from the DAC end is a port, where the resonator injects, so that only a fifth of its current
@@ -56,9 +50,12 @@ xrd3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrd4 rd3 rd4 vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 xrd5 rd4 sumn vssa sky130_fd_pr__res_high_po w=1.41 l=89.25
 
-* integrating capacitors, 1.8 pF per side for T1 = 187.5 ns
-xc1 sump outn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xc2 sumn outp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+* integrating capacitors, 2.48 pF per side for T1 = 258 ns, two plates each under the kit's 30 um limit
+* 1.8 pF let y1 pass the OTA's 30 dB range by 80 mV at ff_hot, where the resistors and capacitors are low
+xc1a sump outn sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
+xc1b sump outn sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
+xc2a sumn outp sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
+xc2b sumn outp sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 
 * reset switches
 xs1 outn rst sump vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

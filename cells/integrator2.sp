@@ -19,8 +19,8 @@ xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrb5 rb4 rb5 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrb6 rb5 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 
-* feedback resistors, seventeen units for 354 kOhm, c = 0.35
-* c of 0.27, 0.30, 0.33 and 0.35 gave 65.0, 62.8, 67.4 and 66.2 dB in the sine bench at tt, and 0.35 is kept for the longer loop delay at ss_cold
+* feedback resistors, twenty-three units for 479 kOhm, c = 0.26
+* c scales inversely with T1, so 0.26 with the first integrator at T1 = 258 ns keeps the loop of c = 0.35 at 187.5 ns
 xrc1 dacp rc1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc2 rc1 rc2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc3 rc2 rc3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
@@ -37,7 +37,13 @@ xrc13 rc12 rc13 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc14 rc13 rc14 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc15 rc14 rc15 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrc16 rc15 rc16 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrc17 rc16 sump vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc17 rc16 rc17 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc18 rc17 rc18 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc19 rc18 rc19 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc20 rc19 rc20 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc21 rc20 rc21 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc22 rc21 rc22 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrc23 rc22 sump vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd1 dacn rd1 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd2 rd1 rd2 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd3 rd2 rd3 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
@@ -54,7 +60,13 @@ xrd13 rd12 rd13 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd14 rd13 rd14 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd15 rd14 rd15 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 xrd16 rd15 rd16 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
-xrd17 rd16 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd17 rd16 rd17 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd18 rd17 rd18 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd19 rd18 rd19 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd20 rd19 rd20 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd21 rd20 rd21 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd22 rd21 rd22 vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
+xrd23 rd22 sumn vssa sky130_fd_pr__res_high_po w=0.35 l=19.97
 
 * integrating capacitors, 1 pF per side for T2 = 125 ns. Every path into this last integrator scales with 1/C2,
 * so its size leaves the single-bit loop unchanged and sets only the output swing: 1 pF keeps y2 inside the

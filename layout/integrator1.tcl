@@ -116,17 +116,17 @@ foreach i {1 2 3 4} {
 }
 R rdum4 vssa vssa
 
-# ---- input tap load: 22 narrow units from the first Rin tap of one side to the other's, the resonator's load
+# ---- input tap load: 16 narrow units from the first Rin tap of one side to the other's, the resonator's load
 # on the Rdac taps mirrored onto the input path
-for {set i 1} {$i <= 22} {incr i} {
+for {set i 1} {$i <= 16} {incr i} {
     set n1 [expr {$i == 1 ? "ra1" : "rt[expr {$i-1}]"}]
-    set n2 [expr {$i == 22 ? "rb1" : "rt$i"}]
+    set n2 [expr {$i == 16 ? "rb1" : "rt$i"}]
     if {$i % 2} { RN xrt$i $n1 $n2 } else { RN xrt$i $n2 $n1 }
 }
 
-# ---- capacitors: the halves of C1 side by side, then ota1's sense bypass pair
+# ---- capacitors: the halves of C1 as two plates each in A B B A order, then ota1's sense bypass pair
 set x [expr {$x + [um 4]}]
-foreach {inst nt nb side} {c1a sump outn 29.85 c1b sumn outp 29.85 ota_c1 outp o_cms 22.6 ota_c2 outn o_cms 22.6} {
+foreach {inst nt nb side} {c1a1 sump outn 24.7 c1b1 sumn outp 24.7 c1b2 sumn outp 24.7 c1a2 sump outn 24.7 ota_c1 outp o_cms 22.6 ota_c2 outn o_cms 22.6} {
     set x [expr {[mim $inst $x [um 20] $nt $nb $side] + [um 6]}]
 }
 
