@@ -36,9 +36,9 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 |---|---|---|---|
 | tonebit | cells/tonebit.sp | inp inn clk pd rst gcen dout vdda vddd vssa | the modulator; vddd is the logic supply that drives pd, rst, clk and gcen |
 | level_shifter | cells/level_shifter.sp | in out vddd vdda vssa | input inverter on vddd, cross-coupled shifter and buffer on VDDA, no static current |
-| integrator1 | cells/integrator1.sp | inp inn dacp dacn tapp tapn outp outn vcm ibias gcen rst pd vdda vssa | Rin1 = Rdac1 = 104 kOhm, C1 = 1.8 pF, reset switches, ota1, three gmc units, the first tap of each Rdac1 string from the DAC end as tapp and tapn, 1.81 MOhm between the first input taps to match the resonator's load |
-| integrator2 | cells/integrator2.sp | inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa | R2 = 125 kOhm, Rdac2 = 354 kOhm (c = 0.35), C2 = 1 pF, narrow resistors, reset switches, ota2, one gmc unit |
-| resonator | cells/resonator.sp | inp inn outp outn vssa | 906 kOhm of narrow res_high_po per side from y2 into integrator1's taps, crossed like the first DAC, g = 0.023 (doc/model.md) |
+| integrator1 | cells/integrator1.sp | inp inn dacp dacn tapp tapn outp outn vcm ibias gcen rst pd vdda vssa | Rin1 = Rdac1 = 104 kOhm, C1 = 2.48 pF as two plates (T1 = 258 ns), reset switches, ota1, three gmc units, the first tap of each Rdac1 string from the DAC end as tapp and tapn, 1.32 MOhm between the first input taps to match the resonator's load |
+| integrator2 | cells/integrator2.sp | inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa | R2 = 125 kOhm, Rdac2 = 479 kOhm (c = 0.26), C2 = 1 pF, narrow resistors, reset switches, ota2, one gmc unit |
+| resonator | cells/resonator.sp | inp inn outp outn vssa | 658 kOhm of narrow res_high_po per side from y2 into integrator1's taps, crossed like the first DAC, g = 0.032 (doc/model.md) |
 | ota1, ota2 | cells/ota1.sp, cells/ota2.sp | inp inn outp outn vcm ibias pd vdda vssa | lvt NMOS pair, lvt PMOS current-source loads, res_high_po common-mode sense with bypass capacitors and power-down switches, 300 uA (ota1) and 100 uA (ota2) tails |
 | gmc | cells/gmc.sp | p n vcm ibias en vdda vssa | cross-coupled lvt pair at the reference density, tail, long PMOS loads, five-transistor common-mode loop |
 | comparator | cells/comparator.sp | inp inn clk pd q qb vdda vssa | clock gated by pd, StrongARM, NAND SR latch, master-slave retiming flip-flop on a 2 ns delayed clock whose master captures one bit, q and qb from the two nodes of its slave |
@@ -52,7 +52,7 @@ gcen enables every transconductor and is a test mode: with gcen low the integrat
 
 integrator1 is drawn by layout/integrator1.tcl, a Magic script that places the kit's device generators in one row at explicit coordinates and takes every terminal by a straight metal2 line to its net's metal3 track in a channel above or below the row. ota1's input and load pairs are split into A B B A halves between dummies, and Rin and Rdac are interleaved in one resistor array between dummies. Every inner net's track carries a label with its flat schematic name (xota_tail, xgmc1_tail, sump), so that benches can probe it.
 
-layout/extract.tcl extracts the drawn cell with every capacitance Magic finds, one subcircuit per placed device generator, and tonebit.extraction flattens it into build/layout/integrator1.spice. The parallel fingers of each multi-finger device become one line with nf, their summed width and their summed drain and source areas, as the schematic writes them, so that every net carries the junction area that is drawn and every device draws the mismatch of its whole area. Single-finger devices stay one line each. The coupling that Magic finds between a MIM capacitor's own plates is dropped, because the kit's model already holds it. The lines are sorted, so that two builds of one layout write the same bytes and every CI run of one commit simulates the same matrix (doc/notes/extraction-merged-junction-area.md, doc/notes/extraction-order.md). The configurations simulate this netlist through their extracted key, and signoff matches it against the schematic. Written finger by finger, the cell has 464 devices instead of 122, and the whole modulator takes three times as long to simulate.
+layout/extract.tcl extracts the drawn cell with every capacitance Magic finds, one subcircuit per placed device generator, and tonebit.extraction flattens it into build/layout/integrator1.spice. The parallel fingers of each multi-finger device become one line with nf, their summed width and their summed drain and source areas, as the schematic writes them, so that every net carries the junction area that is drawn and every device draws the mismatch of its whole area. Single-finger devices stay one line each. The coupling that Magic finds between a MIM capacitor's own plates is dropped, because the kit's model already holds it. The lines are sorted, so that two builds of one layout write the same bytes and every CI run of one commit simulates the same matrix (doc/notes/extraction-merged-junction-area.md, doc/notes/extraction-order.md). The configurations simulate this netlist through their extracted key, and signoff matches it against the schematic. The build prints its count: 482 fingers written as 140 device lines. Written finger by finger, the whole modulator took three times as long to simulate.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
@@ -213,12 +213,13 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 
 | Bench | What it measures |
 |---|---|
-| sine | whole modulator, -6 dBFS coherent sine at 39.1 kHz (5 cycles in 4096 periods), 4096 cycles after 256, Hann window, SNDR from the bitstream |
+| sine | whole modulator, -6 dBFS coherent sine at 78.1 kHz (5 cycles in 2048 periods), 2048 cycles after 256, Hann window, SNDR from the bitstream |
 | dc_transfer | whole modulator from power-down at +0.75, -0.75, +0.375, -0.375 and 0 FS, the error of every valid sinc3 word within 256 cycles of pd release, and the model's gap to those words from its DC block runs at the same corner and sample |
 | model | block runs of both integrators (DC, AC and .noise), the comparator and DAC (edges, levels and offset) and the comparator's input pair (.noise), then the loop model's 65,536-point sine at -6 dBFS (doc/model.md) |
 | power, powerdown | VDDA power while converting, and VDDA and input-source current in power-down with the clock running |
 | wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS |
 | int1_gain, int2_gain | balance point with the integrator's DC path closed by a servo on its feedback source, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
+| int1_range | the swing per side of integrator1's output, held by the same servo, at which its DC gain with the transconductors on falls to 30 dB, found by bisection on each side of balance. sine and dc_transfer print y1_peak_v, the largest swing per side from vcm while the loop converts, and rows of the project's own hold both to 0.40 V |
 | stability | Tian-probe loop gain of each integrator's differential loop and of each OTA's and transconductor's common-mode loop, on a probed copy of the netlist |
 | startup | bias alone after a 100 us supply ramp |
 | comparator, dac, bias, logic_check | block benches that no locked row judges |

@@ -45,11 +45,13 @@ A parameter file holds one `name = value` line per parameter, in SI units. A lin
 | int2_noise_v_rthz | V/sqrt(Hz) | one-sided noise density of the second integrator, referred to y1 | int2_noise: .noise from 500 Hz to 250 kHz |
 | comparator_noise_v | V rms | noise of one decision | comparator_noise: .noise of the input pair at its evaluation bias |
 
-The first integrator's DC gain, which the sweeps print, is (a_in + a_dac) / (supply_v p1), the summing node's G / C over p1. With the nominal values (Rin1 = Rdac1 = 104 kOhm, C1 = 1.8 pF, R2 = 125 kOhm, C2 = 1 pF, Rdac2 = 354 kOhm, 1.8 V), a_in = a_dac = 9.62e6 V/s per FS, b_y = 8e6 1/s and b_dac = 5.08e6 V/s per FS, which is c = 0.35. tests/cases/model_tt.txt holds a synthetic typical set built from these values. It is for tests and examples, not from block runs.
+The first integrator's DC gain, which the sweeps print, is (a_in + a_dac) / (supply_v p1), the summing node's G / C over p1. tests/cases/model_tt.txt holds a synthetic typical set built from the values of an earlier design (Rin1 = Rdac1 = 104 kOhm, C1 = 1.8 pF, R2 = 125 kOhm, C2 = 1 pF, Rdac2 = 354 kOhm, 1.8 V), which give a_in = a_dac = 9.62e6 V/s per FS, b_y = 8e6 1/s and b_dac = 5.08e6 V/s per FS, or c = 0.35. It is for tests and examples, not from block runs. The built design has C1 = 2.48 pF and Rdac2 = 479 kOhm, so a_in and a_dac are 1.38 times smaller and c is 0.26, which keeps the loop's shape (see Resonator).
 
 ## Resonator
 
-The resonator (cells/resonator.sp) is a res_high_po line of 906 kOhm per side from y2 into the first tap of each Rdac1 string, counted from the DAC end (ports tapp and tapn of integrator1), crossed like the first DAC. The DAC drives the same tap through one 20.8 kOhm unit, and both currents then share the rest of the string in the same way, so g is the ratio of that unit to the resonator's resistance (0.023) and does not depend on where the tap sits. Only about a fifth of the injected current reaches the summing node, so the line is a fifth as long as a direct one. The summing node's conductance moves by about 0.2%. The load at the tap also takes 1.8% off the first DAC's gain, so integrator1 carries the same 906 kOhm per side as one line between its first input taps, which keeps Rin1 and Rdac1 in ratio (doc/notes/resonator-tap-gain-error.md).
+The resonator (cells/resonator.sp) is a res_high_po line of 658 kOhm per side from y2 into the first tap of each Rdac1 string, counted from the DAC end (ports tapp and tapn of integrator1), crossed like the first DAC. The DAC drives the same tap through one 20.8 kOhm unit, and both currents then share the rest of the string in the same way, so g is the ratio of that unit to the resonator's resistance (0.032) and does not depend on where the tap sits. Only about a fifth of the injected current reaches the summing node, so the line is a fifth as long as a direct one. The load at the tap takes about 2.5% off the first DAC's gain, so integrator1 carries the same 658 kOhm per side as one line between its first input taps, which keeps Rin1 and Rdac1 in ratio (doc/notes/resonator-tap-gain-error.md).
+
+The table and figures below were taken with C1 = 1.8 pF (T1 = 187.5 ns), c = 0.35 and g = 0.023. C1 was then raised to 2.48 pF, because the first integrator swung beyond its OTA's 30 dB range at ff_hot (doc/notes/int1-swing-ff-hot.md). Scaling T1 by k = 1.38 keeps the loop when c is divided by k and g multiplied by k: the swing of both integrators falls by k, and the resonator's zero, at sqrt(r b_y) with r = g/(Rdac1 C1), stays where it was. Hence Rdac2 = 479 kOhm (c = 0.26) and 658 kOhm per side (g = 0.032).
 
 g was chosen with the model from the parameter files of the model bench at each corner before the resonator was added (integrator1 extracted), with r set for each g, as the resonator sweep does. The table gives the mean SNDR of seeds 1 to 4 at 65,536 points, with the measured DAC edges and with dac_rise_s set to dac_fall_s.
 
@@ -65,6 +67,8 @@ g was chosen with the model from the parameter files of the model bench at each 
 The zero moves with the resistors and capacitors, from 119 kHz at ss_cold to 175 kHz at ff_hot for g = 0.023, so ss_cold would take a larger g and ff_hot a smaller one. g = 0.023 puts the zero at fB/sqrt(3) at tt and gives the best worst corner with equal edges. With the measured edges ss_cold stays near 65.6 dB, because its rising and falling DAC edges differ by 68 ps (doc/notes/resonator-ss-cold-edges.md).
 
 With the resonator built, the model bench reads 68.2, 66.0 and 67.9 dB at tt, ss_cold and ff_hot (schematic, seed 1, g = 0.0231, 0.0237 and 0.0225), and the same parameter files with dac_rise_s set to dac_fall_s read 70.0, 68.1 and 68.7 dB. Over 30 mismatch samples at ss_cold the model reads 61.8 to 67.9 dB with the measured edges (the lowest with 113 ps between them) and 67.0 to 69.2 dB with equal edges (samples sweep, schematic).
+
+With C1 = 2.48 pF, c = 0.26, g = 0.032 and the matched DAC edges, the model bench reads 70.4, 69.8 and 69.0 dB at tt, ss_cold and ff_hot (model bench, integrator1 extracted, hand runs of this version; measured g 0.0318, 0.0326 and 0.0310), against 71.3, 70.3 and 69.2 dB with C1 = 1.8 pF in the CI run of d79d2de.
 
 ## Block runs
 
