@@ -150,7 +150,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - Margin: matched DAC edges (R22) and a resonator that sets a noise-transfer zero in band (R36), so that the model reads at least 68 dB at every corner. The record length and the chance of a miss belong to the CI work that follows.
      - model at every corner, and the scatter over 200 seeds at the record length used.
-     - met in the model: 71.0 and 70.0 dB at tt and ss_cold, and 68.9 to 70.6 dB (mean 69.8) over 30 samples at ss_cold (model bench on the merged design, integrator1 extracted, hand runs). The transistor sine now converts 2048 points, and the model's 2048-point record over 200 seeds at each corner's parameters put no draw below 62 dB (lowest 64.2 dB at ss_cold, hand script, doc/notes/sine-record-2048.md); the chance of a miss per CI run is not yet printed by a model command. The first integrator swings about 80 mV beyond its 30 dB range at ff_hot (signoff/pending, int1_swing_ff_hot).
+     - met in the model: 71.0 and 70.0 dB at tt and ss_cold, and 68.9 to 70.6 dB (mean 69.8) over 30 samples at ss_cold (model bench on the merged design, integrator1 extracted, hand runs). The transistor sine now converts 2048 points, and the model's 2048-point record over 200 seeds at each corner's parameters put no draw below 62 dB (lowest 64.2 dB at ss_cold, hand script, doc/notes/sine-record-2048.md); the chance of a miss per CI run is not yet printed by a model command. The first integrator swung 60 to 90 mV beyond its 30 dB range at ff_hot. T1 is now 258 ns with c and g scaled to keep the loop, and y1 peaks at 0.370 V at +-0.75 FS and 0.375 V at the -6 dBFS sine there, against a 0.423 V range (short whole-modulator runs and int1_range, integrator1 extracted, hand runs; rows int1_swing_sine, int1_swing_dc and int1_range_30db, doc/notes/int1-swing-ff-hot.md).
    * - R24
      - At ff, -40 C, res and cap high and 1.98 V the second OTA's common-mode loop kept 39.8 deg, with its load-gate pole below the crossover.
      - high
@@ -226,6 +226,6 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R36
      - The current-sense mode needs at most 8 uV rms at the sense inputs at 1.62 V, and a resonator drawn as a T network with Rin1-sized arms would add about 9.4 uS at the summing node and take the boost to 7.3 dB.
      - medium
-     - The resonator (906 kOhm per side, g = 0.023) injects from y2 into the first taps of the Rdac1 strings, where only about a fifth of its current reaches the summing node, and the same load is drawn between the first input taps so that Rin1 and Rdac1 stay in ratio (doc/model.md). The noise case belongs to the current-sense mode.
+     - The resonator (658 kOhm per side, g = 0.032 with T1 = 258 ns) injects from y2 into the first taps of the Rdac1 strings, where only about a fifth of its current reaches the summing node, and the same load is drawn between the first input taps so that Rin1 and Rdac1 stay in ratio (doc/model.md). The noise case belongs to the current-sense mode.
      - int1_gain with the resonator at every corner and sample; the current-sense model at ss_cold.
      - met: gain boost 14.5 to 17.1, 12.6 to 15.3 and 14.6 to 16.6 dB and net conductance 62.7 to 89.2, 70.6 to 106.0 and 76.1 to 99.5 nS at tt, ss_cold and ff_hot over 10 samples with the resonator attached (int1_gain, schematic, hand runs). The noise case is open with the current-sense mode.
