@@ -150,7 +150,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - Margin: matched DAC edges (R22) and a resonator that sets a noise-transfer zero in band (R36), so that the model reads at least 68 dB at every corner. The record length and the chance of a miss belong to the CI work that follows.
      - model at every corner, and the scatter over 200 seeds at the record length used.
-     - met in the model: 71.0 and 70.0 dB at tt and ss_cold, and 68.9 to 70.6 dB (mean 69.8) over 30 samples at ss_cold (model bench on the merged design, integrator1 extracted, hand runs). The transistor sine now converts 2048 points, and the model's 2048-point record over 200 seeds at each corner's parameters put no draw below 62 dB (lowest 64.2 dB at ss_cold, hand script, doc/notes/sine-record-2048.md); the chance of a miss per CI run is not yet printed by a model command. The first integrator swung 60 to 90 mV beyond its 30 dB range at ff_hot. T1 is now 258 ns with c and g scaled to keep the loop, and y1 peaks at 0.370 V at +-0.75 FS and 0.375 V at the -6 dBFS sine there, against a 0.423 V range (short whole-modulator runs and int1_range, integrator1 extracted, hand runs; rows int1_swing_sine, int1_swing_dc and int1_range_30db, doc/notes/int1-swing-ff-hot.md).
+     - met in the model: 70.4, 69.8 and 69.0 dB at tt, ss_cold and ff_hot (model bench in the CI run of cd729a3, integrator1 extracted), and 68.6 to 70.9 dB (mean 69.9) over 30 samples at ss_cold (model bench, hand run of cd729a3). The transistor sine read 69.9, 68.2 and 70.4 dB in the same CI run. The transistor sine now converts 2048 points, and the model's 2048-point record over 200 seeds at each corner's parameters put no draw below 62 dB (lowest 64.2 dB at ss_cold, hand script, doc/notes/sine-record-2048.md); the chance of a miss per CI run is not yet printed by a model command. The first integrator swung 60 to 90 mV beyond its 30 dB range at ff_hot. T1 is now 258 ns with c and g scaled to keep the loop, and y1 peaks at 0.370 V at +-0.75 FS and 0.375 V at the -6 dBFS sine there, against a 0.423 V range (short whole-modulator runs and int1_range, integrator1 extracted, hand runs; rows int1_swing_sine, int1_swing_dc and int1_range_30db, doc/notes/int1-swing-ff-hot.md).
    * - R24
      - At ff, -40 C, res and cap high and 1.98 V the second OTA's common-mode loop kept 39.8 deg, with its load-gate pole below the crossover.
      - high
