@@ -13,7 +13,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # Row, what the datasheet calls it, and where its figure comes from
 ROWS = (
     ("sndr", "SNDR at -6 dBFS in 250 kHz", "model, block runs with integrator1 extracted"),
-    ("function", "SNDR at -6 dBFS in 250 kHz, 4096 points", "transistors, integrator1 extracted"),
+    ("function", "SNDR at -6 dBFS in 250 kHz, 2048 points", "transistors, integrator1 extracted"),
     ("dc_transfer", "DC error of the first settled word, -0.75 to +0.75 FS", "transistors, integrator1 extracted"),
     ("dc_transfer_mismatch", "the same over 5 mismatch samples at tt", "transistors, integrator1 extracted"),
     ("model_agreement", "model against transistors on the DC transfer", "model and transistors"),
