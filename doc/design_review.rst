@@ -144,7 +144,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - The master captures one bit, two equal inverters give both polarities to a symmetric slave whose two nodes switch through equal pass gates, q and qb are equal inverters on those nodes, and the slave's keepers carry dummies that match the power-down devices (doc/notes/dac-edge-asymmetry.md).
      - model edges run at every corner (row dac_edge_difference, at most 10 ps), and 30 samples at ss_cold.
-     - met: rise minus fall 0.83, 0.31 and 0.02 ps at tt, ss_cold and ff_hot (model edges run, hand runs before the resonator was merged), and at most 16.9 ps over 30 samples at ss_cold (model bench on the merged design, hand run, integrator1 extracted). The comparator decides 1 mV in 1.26 ns at ss_cold and retimes it at 2.68 ns (comparator bench, hand run).
+     - met: rise minus fall 0.83, 0.30 and 0.02 ps at tt, ss_cold and ff_hot (row dac_edge_difference in the CI run of cd729a3), and at most 14.5 ps over 30 samples at ss_cold (model bench, hand run of cd729a3, integrator1 extracted). The comparator decides 1 mV in 1.26 ns at ss_cold and retimes it at 2.68 ns (comparator bench, hand run).
    * - R23
      - A 4096-point transistor sine of this chaotic loop scatters by about 1.4 dB rms, so at ss_cold about one CI run in 25 read below 62 dB on the draw alone.
      - high
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - Only half of each ota2 load is steered by the common-mode loop, and the other half is held by a fixed mirror, which halves the loop's gain and the capacitance on the load gates (doc/notes/ota2-common-mode-high-supply.md).
      - stability at all sixteen crossings, rows in signoff/crossings.toml at both supplies.
-     - met: int2_cm at least 66.3 deg and int1_cm at least 48.2 deg over all sixteen crossings (stability, hand runs, integrator1 extracted, before the resonator and the matched edges were merged), with the seven 1.98 V crossings where int2_cm once missed as rows in signoff/crossings.toml. The split load read 4.38 us in wake at ff_hot with the old comparator, whose unequal DAC edges kicked the output common modes, and 0.83 us with the matched edges (wake, hand run, doc/notes/wake-ff-hot-ota2-load-split.md).
+     - met: int2_cm at least 66.3 deg and int1_cm at least 48.2 deg over all sixteen crossings (stability, hand runs, integrator1 extracted, before the resonator and the matched edges were merged). In the CI run of cd729a3 the seven 1.98 V crossing rows read int2_cm 65.0 to 71.0 deg and int1_cm 54.3 to 58.2 deg (signoff/crossings.toml, SIGNOFF PASS). The split load read 4.38 us in wake at ff_hot with the old comparator, whose unequal DAC edges kicked the output common modes, and 0.83 us with the matched edges (wake, hand run, doc/notes/wake-ff-hot-ota2-load-split.md).
    * - R25
      - Magic's merged lines gave a node's whole diffusion area to one finger and ngspice multiplied it by M: ota1's outn carried 252 um2 of junction area against 56 um2 on outp, its tail 1,199 um2, and each line with M drew one finger's mismatch for all copies. Each C1 half also carried 78 fF of plate coupling that the kit's model already holds.
      - high
@@ -222,7 +222,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - pd, rst, clk and gcen are shifted into the VDDA domain by cross-coupled level shifters that draw no static current, through a vddd pin of tonebit, and the clock is stopped on the logic side in power-down (doc/notes/logic-supply-split-powerdown.md).
      - powerdown, wake and the gain benches with the supplies split both ways at ff and 125 C, rows in signoff/crossings.toml.
-     - met: powerdown 3.90 and 2.43 uA, wake 0.83 and 0.95 us, int1 boost 15.5 and 14.0 dB with the logic at 1.62 V and VDDA at 1.98 V and the reverse, at ff and 125 C (hand runs), rows in signoff/crossings.toml. The gain benches drive gcen at the VDDA level, because a shifter on gcen once settled in a false state between the benches' DC operating points.
+     - met: powerdown 4.03 and 2.51 uA, wake 0.84 and 0.95 us, int1 boost 15.2 and 13.8 dB with the logic at 1.62 V and VDDA at 1.98 V and the reverse, at ff and 125 C (rows in signoff/crossings.toml, CI run of cd729a3). The gain benches drive gcen at the VDDA level, because a shifter on gcen once settled in a false state between the benches' DC operating points.
    * - R36
      - The current-sense mode needs at most 8 uV rms at the sense inputs at 1.62 V, and a resonator drawn as a T network with Rin1-sized arms would add about 9.4 uS at the summing node and take the boost to 7.3 dB.
      - medium
