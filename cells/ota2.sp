@@ -16,10 +16,10 @@ xm4 outn pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48
 * twice the common-mode diode, lvt because the regular pfet's 1.1 V threshold at ss_cold leaves no headroom
 xm5 outp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm17 outn pb vdda vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* four times the fixed diode, so the fixed half carries a quarter of the tail
+* four times the fixed diode, 24 uA per side, about a quarter of the 100 uA tail
 xm18 outp pb vdda vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm19 pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* five bias units, 6 uA, for 25 uA per side in the fixed half
+* five bias units, 6 uA, for 24 uA per side in the fixed half
 xm20 pb ibias vssa vssa sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=2.9 pd=26.45 ps=26.45
 
 * common-mode sense, 83 kOhm per side

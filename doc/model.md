@@ -148,7 +148,7 @@ The figures below come from the model with tests/cases/model_tt.txt and variants
 
 Note that rise and fall delays that differ cost SNDR through the second harmonic, because each DAC transition then adds a fixed area error and the number of transitions follows the signal. In the synthetic set, 30 ps of difference costs 2.0 dB, and 100 ps costs 8.3 dB.
 
-The resonator costs some DC accuracy. Its loop filter has no pole at DC, so the mean DAC level differs from a DC input by g times the mean of y2 over VFS, and near full scale y2 no longer averages to zero. In the synthetic set that adds about 0.2% FS to the first settled word at +0.75 FS.
+The resonator costs some DC accuracy. Its loop filter has no pole at DC, so the mean DAC level differs from a DC input by g times the mean of y2 over VFS, and with a single-bit quantizer the mean of y2 follows the input (about 0.07 of the level at tt). On the noiseless DC parameters of the CI run of cd729a3, that term takes 0.22%, 0.16% and 0.27% of the level off the first settled word at +0.75 FS at tt, ss_cold and ff_hot, about as much as the first integrator's finite DC gain (doc/notes/dc-transfer-resonator-dc-term.md).
 
 A 65,536-point sine (two runs of 66,048 periods) takes 0.74 s on this project's machine, and 70,000 periods of one run take 0.39 s.
 

@@ -17,4 +17,6 @@ The first version of this retiming used pass gates, slave drivers and output inv
 | SNDR at tt, ss_cold, ff_hot | 66.0, 64.1, 66.5 dB | 67.9, 66.3, 66.6 dB |
 | SNDR at ss_cold over 30 mismatch samples | 61.5 dB lowest | 65.4 dB lowest, 66.3 dB mean |
 
+The model figures in this table belong to the loop as it stood then, without the resonator and with T1 = 187.5 ns. With the resonator and T1 = 258 ns the model reads 70.40, 69.76 and 68.99 dB at tt, ss_cold and ff_hot, and 68.6 to 70.9 dB over 30 mismatch samples at ss_cold (CI run of cd729a3, and a hand run of the model bench on that commit).
+
 q and qb stay complementary. In a deck of the whole modulator at tt (integrator1 extracted, trtol 1) that wakes at 0 FS and then at +0.75 FS, d1p and d1n sit on the same side of half the supply for 0.009% and 0.002% of the conversion time. The same deck was not run on the earlier retiming.
