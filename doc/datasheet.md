@@ -12,11 +12,15 @@ The two integrators use single-stage OTAs of only 30 to 35 dB DC gain. Each carr
           Rin1          C1                   R2            C2
  inp/inn --/\/\--+------||------+       +---/\/\--+-------||------+
                  |              |       |         |               |
-          Rdac1  +---[ota1]-----+-------+  Rdac2  +----[ota2]-----+--[comparator]--+--> dout
- d1n/d1p --/\/\--+   [gmc x3]     y1     d2n/d2p --/\/\--+ [gmc x1]   y2   clk, 2 ns   |
-                                                                          retiming     |
-          d1p/d1n, d2p/d2n <------------[ dac, both devices off in pd ]<---------------+
+          Rdac1  +---[ota1]-----+-------+  Rdac2  +----[ota2]-----+--+--[comparator]--+--> dout
+ d1n/d1p -/\/+/\-+   [gmc x3]     y1     d2n/d2p --/\/\--+ [gmc x1]   y2 |    2 ns       |
+             |                                                           |  retiming     |
+             +----<---- resonator, 658 kOhm a side, crossed ----<--------+               |
+          d1p/d1n, d2p/d2n <------------[ dac, both devices off in pd ]<-----------------+
           bias: beta multiplier, start-up, power-down, vcm divider
+
+ logic supply (vddd):  clk --[stop in pd]--[shifter]--> comparator clock
+                       pd, rst, gcen --[shifters]--> VDDA domain
 
  dout --> tonebit_dig: enable synchroniser, 48-cycle reset count, sinc3 by 64 --> data[19:0], valid
               |                      |
@@ -30,12 +34,13 @@ The analog macro (cells/tonebit.sp) and the logic (rtl/tonebit_dig.sv) are joine
 | Pin | Block | Direction | Function |
 |---|---|---|---|
 | inp, inn | tonebit | in | differential input, common mode VDDA/2 |
-| clk | tonebit | in | 32 MHz clock, the same edge as tonebit_dig's |
-| pd | tonebit | in | power-down, from tonebit_dig |
-| rst | tonebit | in | integrator reset, from tonebit_dig |
-| gcen | tonebit | in | transconductor enable, tie high (low is a test mode without compensation) |
+| clk_in | tonebit | in | 32 MHz clock at the logic level, the same edge as tonebit_dig's |
+| pd_in | tonebit | in | power-down at the logic level, from tonebit_dig |
+| rst_in | tonebit | in | integrator reset at the logic level, from tonebit_dig |
+| gcen_in | tonebit | in | transconductor enable at the logic level, tie high (low is a test mode without compensation) |
 | dout | tonebit | out | bitstream |
 | vdda, vssa | tonebit | supply | analog supply and ground |
+| vddd | tonebit | supply | logic supply of the level shifters' inputs and the clock stop, the same supply as tonebit_dig's |
 | clk | tonebit_dig | in | 32 MHz clock |
 | enable | tonebit_dig | in | request to convert, asynchronous |
 | bitstream | tonebit_dig | in | dout of the macro |
