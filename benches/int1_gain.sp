@@ -49,7 +49,7 @@ eservo2 fb2 0 y2n y2p 1e4
 xdut inp inn dp dn tp tn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xload y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 vtap tp tq 0
-xres y2n y2p tq tn 0 resonator
+xres y2n y2p tq tn pd vdda 0 resonator
 
 .control
 * balance point with compensation on

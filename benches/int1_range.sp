@@ -42,7 +42,7 @@ eservo2 fb2 0 y2n y2p 1e4
 * first integrator, loaded by the second and by the resonator as in int1_gain
 xdut inp inn dp dn tp tn y1p y1n vcm ib1 gcen1 rst pd vdda 0 integrator1
 xload y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
-xres y2n y2p tp tn 0 resonator
+xres y2n y2p tp tn pd vdda 0 resonator
 
 .control
 * Find the swing per side where the gain falls through 30 dB, on each side of balance, by bisection.

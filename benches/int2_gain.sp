@@ -47,8 +47,8 @@ xdut y1p y1n dq dr y2p y2n vcm ib2 gcen2 rst pd vdda 0 integrator2
 
 * Load y2 and the first integrator's taps with a resonator each, from the mid-supply source. One resonator from y2
 * into the taps would close a DC path around integrator2 once the first servo opens.
-xresload y2n y2p mid mid 0 resonator
-xrestap mid mid tp tn 0 resonator
+xresload y2n y2p mid mid pd vdda 0 resonator
+xrestap mid mid tp tn pd vdda 0 resonator
 
 .control
 * balance point of both integrators

@@ -3,8 +3,8 @@
 .subckt bias pd ib1 ib2 vcm vdda vssa
 
 * Invert power-down
-Xinvert_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-Xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+Xinvert_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, l = 0.18 for leakage like the shifters
+Xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in power-down, l = 0.18 cuts its leakage at ff_hot from 0.14 uA
 
 * Set the reference current
 * Four units at 0.6 uA form the reference device and sixteen form the wide device, so K = 4.
@@ -71,9 +71,10 @@ Xsense_reset sense pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 Xstart ngate sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few uA into ngate at ss_cold
 
 * Divide vdda for vcm
-* Both ends switch off in power-down, and a long switch then holds vcm at vssa, where no current flows, so that
-* vcm never rests where leakage takes it.
-Xdivider_top divider_upper pd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on-resistance equal to the bottom switch at 12 uA, so vcm sits within 0.04% of vdda/2
+* Both ends switch off in power-down, and a long switch then holds vcm at vssa, so that vcm never rests where
+* leakage takes it. The whole supply then stands across the top switch, and its off-current runs through the
+* upper segments into the hold. At 0.15 um it leaked 1.8 uA at ff_hot, so it is 0.25 um long.
+Xdivider_top divider_upper pd vdda vdda sky130_fd_pr__pfet_01v8 w=27 l=0.25 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ on-resistance equal to the bottom switch at 12 uA, so vcm sits within 0.04% of vdda/2
 Xdivider_0 divider_upper divider_a vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
 Xdivider_1 divider_a vcm vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us
 Xdivider_2 vcm divider_b vssa sky130_fd_pr__res_high_po w=0.35 l=37.5 $ 37.5 kOhm segment, 12 uA in total, so vcm recovers from the pF of gates on it within 0.5 us

@@ -29,8 +29,10 @@ xm17 pg sense vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=15 ad=0.29 as=0.29 pd=
 xm18 vdda pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * enable
-xm12 enb en vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm13 enb en vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The inverter is 0.18 um long, because at 0.15 um its PMOS, off while gcen is high, leaked 0.14 uA per unit
+* at ff_hot, also in power-down.
+xm12 enb en vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm13 enb en vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm14 bn en ibias vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm15 bn enb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm16 pg en vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -26,8 +26,8 @@ xrt4 rt3 rt4 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt5 rt4 rt5 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt6 rt5 rt6 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt7 rt6 rt7 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
-xrt8 rt7 rt8 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
-xrt9 rt8 rt9 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt8 rt7 load_a vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrt9 load_b rt9 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt10 rt9 rt10 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt11 rt10 rt11 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt12 rt11 rt12 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
@@ -35,6 +35,16 @@ xrt13 rt12 rt13 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt14 rt13 rt14 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt15 rt14 rt15 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt16 rt15 rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+
+* open the tap load in power-down
+* The resonator opens each of its lines with one switch, so this line, which stands for both, opens with two of
+* the same in series. They sit in the middle of the line, where it rests at the common mode.
+xst1_n load_a pdb load_mid vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the resonator's switch
+xst1_p load_a pd load_mid vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as the resonator's switch
+xst2_n load_mid pdb load_b vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the resonator's switch
+xst2_p load_mid pd load_b vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as the resonator's switch
+xinvert_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, long for no leakage
+xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, long for no leakage
 
 * feedback resistors, the same units as the input resistors
 * The first tap from the DAC end is a port, where the resonator injects, so that only a fifth of its current

@@ -3,8 +3,11 @@
 .subckt level_shifter in out vddd vdda vssa
 
 * Invert the input on the logic supply
-Xinput_n in_b in vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives one pull-down gate
-Xinput_p in_b in vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
+* The input inverter, pull-downs and buffers are 0.18 um long, because an off device at 0.15 um leaks at ff and
+* 125 C, and the power-down current counts both supplies. On VDDA this cut the leakage from 0.39 to 0.03 uA per
+* shifter, and on vddd from 0.21 uA.
+Xinput_n in_b in vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.18 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives one pull-down gate
+Xinput_p in_b in vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near equal edges
 
 * Shift to the analog supply
 * The pull-downs see only the logic swing on their gates, so they must overcome the cross-coupled loads with
@@ -15,8 +18,6 @@ Xload_a side_a side_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 Xload_b side_b side_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak against the pull-down
 
 * Buffer on the analog supply
-* L = 0.18 on the pull-downs and buffers cuts the off leakage at ff and 125 C from 0.39 to 0.03 uA per shifter,
-* which counts in the power-down current.
 * side_b falls fast and rises slowly, so the first inverter trips low on it to even out the two edges.
 Xbuffer1_n out_b side_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold
 Xbuffer1_p out_b side_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold

@@ -50,7 +50,8 @@ xm8 ctail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=252 L=2 nf=63 ad=36.54 as=36
 xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=36 L=2 nf=3 ad=10.44 as=10.44 pd=73.74 ps=73.74
 
 * power-down
-xm10 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm11 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The inverter is 0.18 um long, because at 0.15 um its PMOS, off in power-down, leaked 0.14 uA at ff_hot.
+xm10 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm11 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm12 pg pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ota1

@@ -56,8 +56,9 @@ xm8 ctail ibias vssa vssa sky130_fd_pr__nfet_01v8 W=84 L=2 nf=21 ad=12.18 as=12.
 xm9 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * power-down
-xm10 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm11 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The inverter is 0.18 um long, because at 0.15 um its PMOS, off in power-down, leaked 0.14 uA at ff_hot.
+xm10 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm11 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm12 pg pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm21 pb pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

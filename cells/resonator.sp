@@ -1,10 +1,10 @@
 * resonator
-.subckt resonator inp inn outp outn vssa
+.subckt resonator inp inn outp outn pd vdda vssa
 
 * eight 82.3 kOhm units per side, 658 kOhm against Rdac1's 20.8 kOhm unit for g = 0.032. With T1 = 258 ns this
 * puts the noise-transfer zero where g = 0.023 put it at T1 = 187.5 ns, near fB/sqrt(3) at tt
 * 0.35 um wide, so that the line's substrate capacitance adds no delay to the path
-xra1 inp ra1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xra1 line_a ra1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xra2 ra1 ra2 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xra3 ra2 ra3 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xra4 ra3 ra4 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
@@ -13,7 +13,7 @@ xra6 ra5 ra6 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xra7 ra6 ra7 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xra8 ra7 outp vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 
-xrb1 inn rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+xrb1 line_b rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrb2 rb1 rb2 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrb3 rb2 rb3 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrb4 rb3 rb4 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
@@ -21,4 +21,17 @@ xrb5 rb4 rb5 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrb6 rb5 rb6 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrb7 rb6 rb7 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrb8 rb7 outn vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
+
+* open the lines in power-down
+* With both integrators shorted, each crossed line joins the inp and inn sides through R2 and y1, and drew 1 to
+* 3 uA through the input pins at ff_hot. The switches sit at the y2 end, which swings least. Their on-resistance is
+* at most 1.44 kOhm (0.22% of a line) at ss_cold, and integrator1's tap load carries two of the same in series.
+xsa_n inp pdb line_a vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as ota1's sense switch
+xsa_p inp pd line_a vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ longer than ota1's sense switch, which leaked 0.05 uA here at ff_hot
+xsb_n inn pdb line_b vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as ota1's sense switch
+xsb_p inn pd line_b vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ longer than ota1's sense switch, which leaked 0.05 uA here at ff_hot
+
+* invert power-down
+xinvert_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, long for no leakage
+xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, long for no leakage
 .ends resonator

@@ -38,7 +38,7 @@ xint1 inp inn d1n d1p t1p t1n y1p y1n vcm ib1 gcen rst pd vdda vssa integrator1
 xint2 y1p y1n d2n d2p y2p y2n vcm ib2 gcen rst pd vdda vssa integrator2
 
 * resonator, crossed like the first DAC so that y2 is subtracted and sets a noise-transfer zero
-xres y2n y2p t1p t1n vssa resonator
+xres y2n y2p t1p t1n pd vdda vssa resonator
 
 * quantizer and feedback
 xcomp y2p y2n clk pd q qb vdda vssa comparator

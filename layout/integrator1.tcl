@@ -44,8 +44,8 @@ M $NL xs4 {outp pd sumn vssa} w 0.42 l 1 nf 1
 M $NL xs2 {outp rst sumn vssa} w 0.42 l 1 nf 1
 
 # ---- ota1
-M $N  ota_m10 {o_pdb pd vssa vssa} w 0.42 l 0.15 nf 1
-M $P  ota_m11 {o_pdb pd vdda vdda} w 0.84 l 0.15 nf 1
+M $N  ota_m10 {o_pdb pd vssa vssa} w 0.42 l 0.18 nf 1
+M $P  ota_m11 {o_pdb pd vdda vdda} w 0.84 l 0.18 nf 1
 M $P  ota_m12 {o_pg o_pdb vdda vdda} w 1 l 0.15 nf 1
 M $N  ota_m3  {o_tail ibias vssa vssa} w 4 l 2 nf 83 m 3
 # input pair, common centroid A B B A between dummies
@@ -87,8 +87,8 @@ foreach k {1 2 3} {
     M $PL ${p}m11 [list ${p}sense ${p}sense vdda vdda] w 1 l 15 nf 1
     M $PL ${p}m17 [list ${p}pg ${p}sense vdda vdda] w 1 l 15 nf 1
     M $PL ${p}m18 [list vdda ${p}pg vdda vdda] w 8 l 8 nf 1
-    M $N  ${p}m12 [list ${p}enb gcen vssa vssa] w 0.42 l 0.15 nf 1
-    M $P  ${p}m13 [list ${p}enb gcen vdda vdda] w 0.84 l 0.15 nf 1
+    M $N  ${p}m12 [list ${p}enb gcen vssa vssa] w 0.42 l 0.18 nf 1
+    M $P  ${p}m13 [list ${p}enb gcen vdda vdda] w 0.84 l 0.18 nf 1
     M $N  ${p}m14 [list ${p}bn gcen ibias vssa] w 0.42 l 0.5 nf 1
     M $N  ${p}m15 [list ${p}bn ${p}enb vssa vssa] w 0.42 l 0.15 nf 1
     M $P  ${p}m16 [list ${p}pg gcen vdda vdda] w 0.42 l 0.15 nf 1
@@ -116,13 +116,17 @@ foreach i {1 2 3 4} {
 }
 R rdum4 vssa vssa
 
-# ---- input tap load: 16 narrow units from the first Rin tap of one side to the other's, the resonator's load
-# on the Rdac taps mirrored onto the input path
-for {set i 1} {$i <= 16} {incr i} {
-    set n1 [expr {$i == 1 ? "ra1" : "rt[expr {$i-1}]"}]
-    set n2 [expr {$i == 16 ? "rb1" : "rt$i"}]
-    if {$i % 2} { RN xrt$i $n1 $n2 } else { RN xrt$i $n2 $n1 }
-}
+# ---- input tap load: two lines of 8 narrow units from the first Rin tap of each side, the resonator's load on
+# the Rdac taps mirrored onto the input path, joined by two switches that open it in power-down. Each line is
+# drawn end to end, so that only its ends and the switch nodes reach the channels.
+set x [resline xrt $x 0 ra1 load_a 8 81.8 $G]
+M $NL xst1_n {load_a pdb load_mid vssa} w 8 l 0.15 nf 1
+M $PL xst1_p {load_a pd load_mid vdda} w 24 l 0.5 nf 1
+M $NL xst2_n {load_mid pdb load_b vssa} w 8 l 0.15 nf 1
+M $PL xst2_p {load_mid pd load_b vdda} w 24 l 0.5 nf 1
+M $N  xinvert_n {pdb pd vssa vssa} w 0.42 l 0.5 nf 1
+M $P  xinvert_p {pdb pd vdda vdda} w 0.84 l 0.5 nf 1
+set x [resline xrt_b $x 0 rb1 load_b 8 81.8 $G]
 
 # ---- capacitors: the halves of C1 as two plates each in A B B A order, then ota1's sense bypass pair
 set x [expr {$x + [um 4]}]

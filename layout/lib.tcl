@@ -152,6 +152,50 @@ proc res {inst x y ntop nbot len {gen sky130_fd_pr__res_high_po_1p41}} {
     return [expr {$x + $w}]
 }
 
+# A line of count res_high_po units joined end to end by metal2 straps inside the row, so that its inner nodes
+# need no channel track. The first unit's lower end is nstart. The last unit's free end is nend, at the bottom
+# channel for an even count. Returns the x right of the line.
+proc resline {prefix x y nstart nend count len gap {gen sky130_fd_pr__res_high_po_0p35}} {
+    set previous ""
+    for {set i 1} {$i <= $count} {incr i} {
+        lassign [place $gen $prefix$i $x $y l $len] ox oy r w h
+        set ends {}
+        foreach q [dict get $r viali] {
+            lassign $q a b c e
+            lappend ends [list [expr {$ox + ($a + $c) / 2}] [expr {$oy + ($b + $e) / 2}]]
+        }
+        lassign [lsort -integer -index 1 $ends] lo hi
+        via1 {*}$lo y
+        via1 {*}$hi y
+        # join to the previous unit, at the top after an odd unit and at the bottom after an even one
+        if {$previous ne ""} {
+            set side [expr {$i % 2 == 0 ? 1 : 0}]
+            lassign [lindex $previous $side] xa ya
+            lassign [lindex [list $lo $hi] $side] xb yb
+            rect metal2 [expr {$xa-26}] [expr {$ya-32}] [expr {$xb+26}] [expr {$yb+32}]
+        }
+        if {$i == 1} {
+            lassign $lo xl yl
+            rect metal2 [expr {$xl-26}] $yl [expr {$xl+26}] [expr {$y - 100}]
+            term $nstart bot $xl [expr {$y - 100}]
+        }
+        if {$i == $count} {
+            if {$count % 2 == 0} {
+                lassign $lo xe ye
+                rect metal2 [expr {$xe-26}] $ye [expr {$xe+26}] [expr {$y - 100}]
+                term $nend bot $xe [expr {$y - 100}]
+            } else {
+                lassign $hi xe ye
+                rect metal2 [expr {$xe-26}] $ye [expr {$xe+26}] $::rowtop
+                term $nend top $xe $::rowtop
+            }
+        }
+        set previous [list $lo $hi]
+        set x [expr {$x + $w + $gap}]
+    }
+    return $x
+}
+
 # A MIM capacitor: top plate (metal4) ntop, bottom plate (metal3) nbot, both taken up to the top channel
 proc mim {inst x y ntop nbot side} {
     lassign [place sky130_fd_pr__cap_mim_m3_1 $inst $x $y w $side l $side] ox oy r w h

@@ -75,8 +75,8 @@ xint2 y1p y1n d2p d2n y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
 * y2. Driven from y2 itself, it would close a DC path from y2 around integrator1 once the first servo opens.
 eres1 rsp mid vres 0 0.5
 eres2 rsn mid vres 0 -0.5
-xres rsn rsp t1p t1n 0 resonator
-xload y2n y2p mid mid 0 resonator
+xres rsn rsp t1p t1n pd vdda 0 resonator
+xload y2n y2p mid mid pd vdda 0 resonator
 cw1 y1p 0 20f
 cw2 y1n 0 20f
 cw3 y2p 0 20f
@@ -280,7 +280,7 @@ rs1 mid inp 100
 rs2 mid inn 100
 xint1 inp inn d1n d1p t1p t1n y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
 xint2 y1p y1n d2n d2p y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
-xres y2n y2p t1p t1n 0 resonator
+xres y2n y2p t1p t1n pd vdda 0 resonator
 cw5 d1p 0 30f
 cw6 d1n 0 30f
 cw7 d2p 0 30f
