@@ -36,6 +36,10 @@ xrt14 rt13 rt14 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt15 rt14 rt15 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xrt16 rt15 rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 
+* invert power-down for the tap load's switches and the PMOS shorts
+xinvert_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, long for no leakage
+xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, long for no leakage
+
 * open the tap load in power-down
 * The resonator opens each of its lines with one switch, so this line, which stands for both, opens with two of
 * the same in series. They sit in the middle of the line, where it rests at the common mode.
@@ -43,8 +47,6 @@ xst1_n load_a pdb load_mid vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 a
 xst1_p load_a pd load_mid vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as the resonator's switch
 xst2_n load_mid pdb load_b vssa sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the resonator's switch
 xst2_p load_mid pd load_b vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as the resonator's switch
-xinvert_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, long for no leakage
-xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, long for no leakage
 
 * feedback resistors, the same units as the input resistors
 * The first tap from the DAC end is a port, where the resonator injects, so that only a fifth of its current
@@ -73,6 +75,11 @@ xs1 outn rst sump vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd
 xs2 outp rst sumn vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs3 outn pd sump vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs4 outp pd sumn vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* In power-down the side at the higher input rests 0.15 to 0.25 V below VDDA, where the NMOS shorts hardly
+* conduct. The OTA loads' leakage then lifted that side above the input and crossed to the other side through every
+* off switch, and left through one input pin. A PMOS beside each power-down short holds that side at its input.
+xs5 outn pdb sump vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum W and long L, off by 0.4 V or more while converting
+xs6 outp pdb sumn vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum W and long L, off by 0.4 V or more while converting
 
 * amplifier
 xota sump sumn outp outn vcm ibias pd vdda vssa ota1

@@ -80,6 +80,15 @@ xs1 outn rst sump vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd
 xs2 outp rst sumn vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs3 outn pd sump vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs4 outp pd sumn vssa sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* In power-down the side at the higher input rests 0.15 to 0.25 V below VDDA, where the NMOS shorts hardly
+* conduct. The OTA loads' leakage then lifted that side above the input and crossed to the other side through every
+* off switch, and left through one input pin. A PMOS beside each power-down short holds that side at its input.
+xs5 outn pdb sump vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum W and long L, off by 0.4 V or more while converting
+xs6 outp pdb sumn vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum W and long L, off by 0.4 V or more while converting
+
+* invert power-down for the PMOS shorts
+xinvert_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, long for no leakage
+xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, long for no leakage
 
 * amplifier
 xota sump sumn outp outn vcm ibias pd vdda vssa ota2
