@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. A review of the landed design by short runs of its benches at single corners and by reading its netlists and layout script, and a reading of the plan for the margin, extraction and current-sense work, added R22 to R36. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. A review of the landed design by short runs of its benches at single corners and by reading its netlists and layout script, and a reading of the plan for the margin, extraction and current-sense work, added R22 to R36. Short runs of the powerdown bench on the landed margin work added R37 to R39. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - Both devices of every DAC driver off in power-down, integrators shorted, so every resistor-joined node rests at the input common mode.
      - powerdown at every corner with +0.75 FS applied, printing idd_ua and input_ua.
-     - powerdown: 0.096, 0.012 and 1.97 uA from VDDA and 0.047, 0.0003 and 0.56 uA from the input at tt, ss_cold and ff_hot (CI run), after the sense strings were given power-down switches.
+     - powerdown: input_ua 0.0007, 0.0004 and 0.40 uA at tt, ss_cold and ff_hot (hand runs, integrator1 extracted), after the resonator lines and the tap load were opened in power-down (R38) and a PMOS was put beside each power-down short.
    * - R7
      - Straight from the SR latch, the DAC edge moves with the decision time, about 49 dB below a -6 dBFS tone.
      - high
@@ -184,7 +184,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R29
      - In power-down the vcm divider switches off at both ends, so vcm floats (1.09 V after 1 us) and no bench woke from where leakage takes it.
      - medium
-     - In power-down a long NMOS switch holds vcm at vssa, where no current flows.
+     - In power-down a long NMOS switch holds vcm at vssa. The off-current of the divider's top switch flows through it (R37).
      - wake from vcm pulled to 0 and to VDDA before release.
      - met: wake_vcm at ss_cold settles in 1.62 us from vcm pulled to vssa and to VDDA, vcm itself in 1.28 us (hand run), row wake_from_vcm_rails in signoff/crossings.toml.
    * - R30
@@ -229,3 +229,21 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The resonator (658 kOhm per side, g = 0.032 with T1 = 258 ns) injects from y2 into the first taps of the Rdac1 strings, where only about a fifth of its current reaches the summing node, and the same load is drawn between the first input taps so that Rin1 and Rdac1 stay in ratio (doc/model.md). The noise case belongs to the current-sense mode.
      - int1_gain with the resonator at every corner and sample; the current-sense model at ss_cold.
      - met: gain boost 14.5 to 17.1, 12.6 to 15.3 and 14.6 to 16.6 dB and net conductance 62.7 to 89.2, 70.6 to 106.0 and 76.1 to 99.5 nS at tt, ss_cold and ff_hot over 10 samples with the resonator attached (int1_gain, schematic, hand runs). The noise case is open with the current-sense mode.
+   * - R37
+     - The vcm hold pulls vcm to vssa, so the whole supply stands across the divider's 16/0.15 um top switch, whose off-current runs through 75 kOhm into the hold: the bias block draws 1.94 uA in power-down at ff_hot.
+     - high
+     - The top switch is 27/0.25 um, which leaks 0.3 nA with 1.98 V across it at ff and 125 C and keeps its on-resistance equal to the bottom switch's.
+     - powerdown at ff_hot and both supply splits against the 2.5 uA design target; bias, wake and wake_vcm.
+     - met: bias block 0.012 uA in power-down at ff_hot, vcm 0.90000, 0.80974 and 0.99029 V at tt, ss_cold and ff_hot (bias bench). wake_vcm at ss_cold 1.63 us (hand runs).
+   * - R38
+     - With both integrators shorted in power-down, each crossed resonator line and the input tap load join the inp and inn sides: 3.06 uA out of inp and 3.65 uA into inn at ff_hot.
+     - high
+     - Each resonator line opens at its y2 end through a transmission gate, and the tap load through two of the same in series, so that both loads stay equal in conversion. A PMOS beside each power-down short holds the higher side at its input, so that the OTA loads' leakage does not cross to the other pin.
+     - powerdown prints inp_ua, inn_ua and input_ua, and the rows powerdown_input and powerdown_input_split_supply hold input_ua to 0.5 uA.
+     - met: input_ua 0.0007, 0.0004 and 0.40 uA at tt, ss_cold and ff_hot, 0.40 and 0.42 uA with the supplies split (hand runs, integrator1 extracted). The model at tt reads a resonator ratio of 0.03176 against 0.03178 before, and an SNDR of 70.55 dB.
+   * - R39
+     - The IP's vddd pin draws 0.97 uA in power-down at ff_hot, which the bench fed from the logic's source, so VDDA and vddd together read 5.00 uA against 5 uA.
+     - high
+     - powerdown.idd_ua is VDDA and the IP's vddd pin together, with the logic on a source of its own. The level shifters' input inverters and the bias, OTA and gmc inverters whose PMOS is off in power-down are 0.18 um long.
+     - powerdown at ff_hot and both splits, rows powerdown_target and powerdown_target_split_supply at 2.5 uA.
+     - met: 1.68 uA at ff_hot (1.29 from VDDA, 0.39 from vddd), 1.52 and 1.37 uA with the supplies split (hand runs, integrator1 extracted). Of the vddd current 0.35 uA is the clock-stop gates, still at 0.15 um.

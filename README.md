@@ -36,9 +36,9 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 |---|---|---|---|
 | tonebit | cells/tonebit.sp | inp inn clk pd rst gcen dout vdda vddd vssa | the modulator; vddd is the logic supply that drives pd, rst, clk and gcen |
 | level_shifter | cells/level_shifter.sp | in out vddd vdda vssa | input inverter on vddd, cross-coupled shifter and buffer on VDDA, no static current |
-| integrator1 | cells/integrator1.sp | inp inn dacp dacn tapp tapn outp outn vcm ibias gcen rst pd vdda vssa | Rin1 = Rdac1 = 104 kOhm, C1 = 2.48 pF as two plates (T1 = 258 ns), reset switches, ota1, three gmc units, the first tap of each Rdac1 string from the DAC end as tapp and tapn, 1.32 MOhm between the first input taps to match the resonator's load |
+| integrator1 | cells/integrator1.sp | inp inn dacp dacn tapp tapn outp outn vcm ibias gcen rst pd vdda vssa | Rin1 = Rdac1 = 104 kOhm, C1 = 2.48 pF as two plates (T1 = 258 ns), reset switches, ota1, three gmc units, the first tap of each Rdac1 string from the DAC end as tapp and tapn, 1.32 MOhm between the first input taps to match the resonator's load, opened in power-down by two of the resonator's switches |
 | integrator2 | cells/integrator2.sp | inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa | R2 = 125 kOhm, Rdac2 = 479 kOhm (c = 0.26), C2 = 1 pF, narrow resistors, reset switches, ota2, one gmc unit |
-| resonator | cells/resonator.sp | inp inn outp outn vssa | 658 kOhm of narrow res_high_po per side from y2 into integrator1's taps, crossed like the first DAC, g = 0.032 (doc/model.md) |
+| resonator | cells/resonator.sp | inp inn outp outn pd vdda vssa | 658 kOhm of narrow res_high_po per side from y2 into integrator1's taps, crossed like the first DAC, g = 0.032 (doc/model.md), each side opened at its y2 end by a transmission gate in power-down |
 | ota1, ota2 | cells/ota1.sp, cells/ota2.sp | inp inn outp outn vcm ibias pd vdda vssa | lvt NMOS pair, lvt PMOS current-source loads, res_high_po common-mode sense with bypass capacitors and power-down switches, 300 uA (ota1) and 100 uA (ota2) tails |
 | gmc | cells/gmc.sp | p n vcm ibias en vdda vssa | cross-coupled lvt pair at the reference density, tail, long PMOS loads, five-transistor common-mode loop |
 | comparator | cells/comparator.sp | inp inn clk pd q qb vdda vssa | clock gated by pd, StrongARM, NAND SR latch, master-slave retiming flip-flop on a 2 ns delayed clock whose master captures one bit, q and qb from the two nodes of its slave |
@@ -46,13 +46,13 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | bias | cells/bias.sp | pd ib1 ib2 vcm vdda vssa | beta multiplier with res_high_po, start-up, power-down, 9.6 uA (ib1) and 4.8 uA (ib2) outputs, switched vcm divider |
 | tonebit_dig | rtl/tonebit_dig.sv | clk enable bitstream pd rst data[19:0] valid | pd synchroniser, 48-cycle reset count, sinc3 by 64 (see doc/logic.md) |
 
-gcen enables every transconductor and is a test mode: with gcen low the integrators run uncompensated. In power-down the bias, OTAs and transconductors carry no current, the comparator's clock is gated at its first gate, both devices of every DAC driver are off, and the integrating capacitors are shorted, so every node joined by resistors rests at the input common mode.
+gcen enables every transconductor and is a test mode: with gcen low the integrators run uncompensated. In power-down the bias, OTAs and transconductors carry no current, the comparator's clock is gated at its first gate, both devices of every DAC driver are off, the integrating capacitors are shorted, and the resonator lines and integrator1's input tap load are opened, so that no resistor path joins the two input pins. Each integrator's power-down short has a PMOS beside its NMOS, so that the side at the higher input is held there too. The power-down current counts VDDA and the IP's vddd pin together.
 
 ## Layout
 
-integrator1 is drawn by layout/integrator1.tcl, a Magic script that places the kit's device generators in one row at explicit coordinates and takes every terminal by a straight metal2 line to its net's metal3 track in a channel above or below the row. ota1's input and load pairs are split into A B B A halves between dummies, and Rin and Rdac are interleaved in one resistor array between dummies. Every inner net's track carries a label with its flat schematic name (xota_tail, xgmc1_tail, sump), so that benches can probe it.
+integrator1 is drawn by layout/integrator1.tcl, a Magic script that places the kit's device generators in one row at explicit coordinates and takes every terminal by a straight metal2 line to its net's metal3 track in a channel above or below the row. ota1's input and load pairs are split into A B B A halves between dummies, and Rin and Rdac are interleaved in one resistor array between dummies. Every inner net's track carries a label with its flat schematic name (xota_tail, xgmc1_tail, sump), so that benches can probe it. The input tap load is drawn as two lines of eight narrow units joined end to end by metal2 straps inside the row, so that only the lines' ends and the nodes of their power-down switches have tracks.
 
-layout/extract.tcl extracts the drawn cell with every capacitance Magic finds, one subcircuit per placed device generator, and tonebit.extraction flattens it into build/layout/integrator1.spice. The parallel fingers of each multi-finger device become one line with nf, their summed width and their summed drain and source areas, as the schematic writes them, so that every net carries the junction area that is drawn and every device draws the mismatch of its whole area. Single-finger devices stay one line each. The coupling that Magic finds between a MIM capacitor's own plates is dropped, because the kit's model already holds it. The lines are sorted, so that two builds of one layout write the same bytes and every CI run of one commit simulates the same matrix (doc/notes/extraction-merged-junction-area.md, doc/notes/extraction-order.md). The configurations simulate this netlist through their extracted key, and signoff matches it against the schematic. The build prints its count: 482 fingers written as 140 device lines. Written finger by finger, the whole modulator took three times as long to simulate.
+layout/extract.tcl extracts the drawn cell with every capacitance Magic finds, one subcircuit per placed device generator, and tonebit.extraction flattens it into build/layout/integrator1.spice. The parallel fingers of each multi-finger device become one line with nf, their summed width and their summed drain and source areas, as the schematic writes them, so that every net carries the junction area that is drawn and every device draws the mismatch of its whole area. Single-finger devices stay one line each. The coupling that Magic finds between a MIM capacitor's own plates is dropped, because the kit's model already holds it. The lines are sorted, so that two builds of one layout write the same bytes and every CI run of one commit simulates the same matrix (doc/notes/extraction-merged-junction-area.md, doc/notes/extraction-order.md). The configurations simulate this netlist through their extracted key, and signoff matches it against the schematic. The build prints its count: 490 fingers written as 148 device lines, and 1294 capacitors. Written finger by finger, the whole modulator took three times as long to simulate.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
@@ -158,12 +158,12 @@ The split load first failed the wake row at ff_hot (4.38 us, hand run), because 
 
 ### Split supplies
 
-Every digital input (pd, rst, clk, gcen) reaches the IP through a level shifter on VDDA (cells/level_shifter.sp), and the clock is held low on the logic side in power-down. The gain benches take pd, rst and gcen through the same shifters. The table gives hand runs on the schematic, with integrator1 extracted in the gain and wake benches. The limits are the specification's: powerdown at most 5 uA, wake at most 2 us, boost at least 10 dB and g_net above 0.
+Every digital input (pd, rst, clk, gcen) reaches the IP through a level shifter on VDDA (cells/level_shifter.sp), and the clock is held low on the logic side in power-down. The gain benches take pd, rst and gcen through the same shifters. The table gives hand runs on the schematic, with integrator1 extracted in the gain and wake benches. The limits are the specification's: powerdown at most 5 uA, wake at most 2 us, boost at least 10 dB and g_net above 0. The design targets of 2.5 uA for VDDA and vddd together and 0.5 uA per input pin are rows of the project's own (powerdown_target_split_supply, powerdown_input_split_supply).
 
-| Corner | VDDA, vddd (V) | powerdown idd (uA) | wake (us) | int1 boost (dB) | int1 g_net (nS) | int2 g_net (nS) | Result |
-|---|---|---|---|---|---|---|---|
-| ff_hot_split_low_logic | 1.98, 1.62 | 3.90 | 0.83 | 15.5 | 64 | 139 | pass |
-| ff_hot_split_high_logic | 1.62, 1.98 | 2.43 | 0.95 | 14.0 | 81 | 153 | pass |
+| Corner | VDDA, vddd (V) | powerdown idd, VDDA and vddd (uA) | powerdown input (uA) | wake (us) | int1 boost (dB) | int1 g_net (nS) | int2 g_net (nS) | Result |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_split_low_logic | 1.98, 1.62 | 1.52 | 0.40 | 0.85 | 15.2 | 92 | 121 | pass |
+| ff_hot_split_high_logic | 1.62, 1.98 | 1.37 | 0.42 | 0.97 | 13.8 | 115 | 136 | pass |
 
 The gain figures come from runs in which gcen also passed a shifter. The gain benches now drive gcen at VDDA level, because between two operating points ngspice settled the shifter on gcen in a false state in one mismatch sample of int2_gain at ss_cold.
 
@@ -171,7 +171,7 @@ Before the shifters, VDDA at 1.98 V with the logic at 1.62 V drew 35 uA in power
 
 ### Bias
 
-The bias figures below come from one hand run of startup and bias at each crossing on the version before the level shifters, with the supply given by --at. The bias in operation is the same now, because the vcm hold switch conducts only in power-down. The limit is the specification's: startup at least 1 uA. The bias bench has no row, and its settle column is the reference current's settling after pd release.
+The bias figures below come from one hand run of startup and bias at each crossing on the version before the level shifters, with the supply given by --at. The bias in operation is the same now, because the vcm hold switch conducts only in power-down, and the divider's longer top switch moved vcm by less than 0.01% at tt, ss_cold and ff_hot (bias bench, hand runs). The limit is the specification's: startup at least 1 uA. The bias bench has no row, and its settle column is the reference current's settling after pd release.
 
 | Crossing | Supply (V) | startup iref (uA) | bias iref (uA) | bias vcm (V) | bias settle (us) | Result |
 |---|---|---|---|---|---|---|
@@ -191,6 +191,20 @@ The bias figures below come from one hand run of startup and bias at each crossi
 | ff, -40 C, rc high | 1.98 | 1.75 | 1.75 | 0.9898 | 0.53 | pass |
 | ff, 125 C, rc high | 1.62 | 2.24 | 2.24 | 0.8101 | 0.69 | pass |
 | ff, 125 C, rc high | 1.98 | 2.33 | 2.33 | 0.9902 | 0.41 | pass |
+
+### Power-down current
+
+The powerdown bench holds the input at +0.75 FS with the clock running. idd_ua is VDDA and the IP's vddd pin together, with the logic and the pin drivers on a source of their own, and input_ua is the larger of the two input-pin currents. The table gives hand runs of this version with integrator1 extracted. The specification's limit is 5 uA on idd_ua. The design targets are rows of the project's own: powerdown_target holds idd_ua to 2.5 uA at ff_hot, and powerdown_input holds input_ua to 0.5 uA at every corner.
+
+| Corner | VDDA (uA) | vddd (uA) | idd_ua (uA) | inp (uA) | inn (uA) |
+|---|---|---|---|---|---|
+| tt | 0.0016 | 0.0018 | 0.0034 | 0.0007 | 0.0002 |
+| ss_cold | 0.0004 | 0.011 | 0.011 | 0.0004 | 0.00002 |
+| ff_hot | 1.29 | 0.39 | 1.68 | 0.19 | 0.40 |
+| ff_hot_split_low_logic | 1.30 | 0.22 | 1.52 | 0.19 | 0.40 |
+| ff_hot_split_high_logic | 0.98 | 0.39 | 1.37 | 0.14 | 0.42 |
+
+At ff_hot what is left is the leakage of devices that are off. The OTA loads leak about 0.5 uA, which leaves through the input pins. The clock-stop gates on vddd (0.35 uA) and the output buffer with its matching inverter on qb (0.46 uA) are still 0.15 um long. The notes on the vcm hold's leakage, the resonator in power-down, the minimum-length PMOS devices and the OTA loads' leakage give the fixes and the figures before them.
 
 ### vcm in power-down
 
@@ -223,7 +237,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | sine | whole modulator, -6 dBFS coherent sine at 78.1 kHz (5 cycles in 2048 periods), 2048 cycles after 256, Hann window, SNDR from the bitstream |
 | dc_transfer | whole modulator from power-down at +0.75, -0.75, +0.375, -0.375 and 0 FS, the error of every valid sinc3 word within 256 cycles of pd release, and the model's gap to those words from its DC block runs at the same corner and sample |
 | model | block runs of both integrators (DC, AC and .noise), the comparator and DAC (edges, levels and offset) and the comparator's input pair (.noise), then the loop model's 65,536-point sine at -6 dBFS (doc/model.md) |
-| power, powerdown | VDDA power while converting, and VDDA and input-source current in power-down with the clock running |
+| power, powerdown | VDDA power while converting, and in power-down with the clock running the IP's whole supply current (VDDA and its vddd pin, the logic on a source of its own) and each input pin's current at +0.75 FS |
 | wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS |
 | int1_gain, int2_gain | balance point with the integrator's DC path closed by a servo on its feedback source, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
 | int1_range | the swing per side of integrator1's output, held by the same servo, at which its DC gain with the transconductors on falls to 30 dB, found by bisection on each side of balance. sine and dc_transfer print y1_peak_v, the largest swing per side from vcm while the loop converts, and rows of the project's own hold both to 0.40 V |

@@ -85,7 +85,7 @@ The transistor-level SNDR is one draw of a chaotic loop over a 2048-point record
 
 ## Power-down and wake-up
 
-Drive enable low to power the IP down. tonebit_dig synchronises enable with two flip-flops and raises pd, which stops every bias current, gates the comparator's clock, turns off both devices of every DAC driver and shorts the integrating capacitors. Every node joined by resistors then rests at the input common mode, so no current flows through the input pins.
+Drive enable low to power the IP down. tonebit_dig synchronises enable with two flip-flops and raises pd, which stops every bias current, gates the comparator's clock, turns off both devices of every DAC driver, shorts the integrating capacitors and opens the resonator lines and the input tap load. No resistor path then joins the two input pins, and each pin carries only leakage, at most 0.5 uA at ff_hot with the input at +0.75 FS. The power-down current is that of VDDA and the vddd pin together.
 
 Drive enable high to convert. Counted in clock edges from the edge at which pd falls, the wake-up runs as follows.
 
