@@ -1,6 +1,7 @@
 Comparator decision, retiming and supply current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/clock_shifter.sp
 .include ../cells/comparator.sp
 .include ../cells/dac.sp
 .param vdd=1.8 vddd=1.8
@@ -85,8 +86,9 @@ Xclk_drv clk_n 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
 Vpd_src pd_src 0 PWL(0 {vddd} 10520n {vddd} 10520.1n 0)
 Xpd_drv pd_src 0 0 vddd vddd pd sky130_fd_sc_hd__inv_2
 
-* Comparator, its DAC and the DAC resistors into held summing nodes
-Xcmp inp inn clk pd q qb vdda_cmp 0 comparator
+* Clock path, comparator, its DAC and the DAC resistors into held summing nodes
+Xclock clk pd cks vddd vdda_cmp 0 clock_shifter
+Xcmp inp inn cks pd q qb vdda_cmp 0 comparator
 Xdac q qb pd d1p d1n d2p d2n vdda_dac 0 dac
 Xr1p d1p cm 0 sky130_fd_pr__res_high_po w=1.41 l=432
 Xr1n d1n cm 0 sky130_fd_pr__res_high_po w=1.41 l=432
@@ -95,7 +97,7 @@ Xr2n d2n cm 0 sky130_fd_pr__res_high_po w=1.41 l=900
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(vdda_cmp) v(clk) v(q) v(qb) v(xcmp.dec) v(xcmp.cks) v(xcmp.ckd) v(xcmp.set_n) v(xcmp.reset_n) i(vcmp) i(vdac)
+save v(inp) v(inn) v(vdda_cmp) v(clk) v(q) v(qb) v(xcmp.dec) v(cks) v(xcmp.ckd) v(xcmp.set_n) v(xcmp.reset_n) i(vcmp) i(vdac)
 tran 0.1n 10937.5n
 let supply = v(vdda_cmp)[0]
 let half = supply/2
@@ -217,7 +219,7 @@ end
 * Check power-down with the clock running
 meas tran idd_pd avg i(vcmp) from=10625n to=10875n
 meas tran dac_pd avg i(vdac) from=10625n to=10875n
-meas tran cks_pd max v(xcmp.cks) from=10625n to=10937.5n
+meas tran cks_pd max v(cks) from=10625n to=10937.5n
 meas tran ckd_pd max v(xcmp.ckd) from=10625n to=10937.5n
 meas tran set_pd min v(xcmp.set_n) from=10625n to=10937.5n
 meas tran reset_pd min v(xcmp.reset_n) from=10625n to=10937.5n

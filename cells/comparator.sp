@@ -5,22 +5,10 @@
 * PMOS that sit off with the full supply across them in power-down use
 * L = 0.2 um or longer. At L = 0.15 um they leak about 1.3 uA at ff_hot.
 
-* Gate the clock with power-down
-Xpdn_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-Xpdn_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long for leakage
-Xgate_na ckn clk gate_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the inverter
-Xgate_nb gate_mid pdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the inverter
-Xgate_pa ckn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the clk pin
-Xgate_pb ckn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the clk branch
-
-* Buffer the sampling clock
-Xbuf_n cks ckn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset edge, drives tail, resets and the delay chain
-Xbuf_p cks ckn vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ sharp sampling edge
-
 * StrongARM input pair and tail
 Xin_p xp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 0.81 V common mode at ss_cold, small for low kickback
 Xin_n xn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 0.81 V common mode at ss_cold, small for low kickback
-Xtail tail cks vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the pair source low
+Xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the pair source low
 
 * StrongARM latch
 Xlat_np set_n reset_n xp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gm against output load
@@ -29,10 +17,10 @@ Xlat_pp set_n reset_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 Xlat_pn reset_n set_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, small for light output load
 
 * Reset the StrongARM while the clock is low
-Xrst_op set_n cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a period
-Xrst_on reset_n cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a period
-Xrst_xp xp cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pair drains, no memory
-Xrst_xn xn cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pair drains, no memory
+Xrst_op set_n clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a period
+Xrst_on reset_n clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a period
+Xrst_xp xp clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pair drains, no memory
+Xrst_xn xn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pair drains, no memory
 
 * Buffer the StrongARM outputs
 * Inverters isolate the latch nodes from the SR latch, whose input load
@@ -57,8 +45,8 @@ Xsr_nc decb dec sr_mn vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 Xsr_nd sr_mn reset_d vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
 
 * Delay the retiming clock
-Xdly1_n dly1 cks vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
-Xdly1_p dly1 cks vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+Xdly1_n dly1 clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+Xdly1_p dly1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
 Xdly2_n dly2 dly1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 Xdly2_p dly2 dly1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
 Xdly3_n dly3 dly2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
@@ -116,7 +104,7 @@ Xout_qbn qb sa vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 Xout_qbp qb sa vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ sharp edges into the DAC gate logic
 
 * Wire loads
-Cw_cks cks vssa 3f $ wire load estimate
+Cw_clk clk vssa 3f $ wire load estimate
 Cw_ckd ckd vssa 2f $ wire load estimate
 Cw_ckdb ckdb vssa 2f $ wire load estimate
 Cw_setn set_n vssa 0.5f $ wire load estimate

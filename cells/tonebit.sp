@@ -9,26 +9,19 @@
 .include ../cells/comparator.sp
 .include ../cells/dac.sp
 .include ../cells/level_shifter.sp
+.include ../cells/clock_shifter.sp
 
 .subckt tonebit inp inn clk_in pd_in rst_in gcen_in dout vdda vddd vssa
 
 * digital inputs, shifted from the logic supply
-xshift_clk clock_gated clk vddd vdda vssa level_shifter
 xshift_pd pd_in pd vddd vdda vssa level_shifter
 xshift_rst rst_in rst vddd vdda vssa level_shifter
 xshift_gcen gcen_in gcen vddd vdda vssa level_shifter
 
-* clock stopped in power-down on the logic supply
-* The clock keeps running in power-down. Switching its shifter and the comparator's clock gate from VDDA drew
-* about 4.6 uA at ff and 125 C, so the clock is held low on the logic side before it crosses.
-xstop_pd_n pd_in_b pd_in vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
-xstop_pd_p pd_in_b pd_in vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, drives two gates
-xstop_nand_na clock_gated_b clk_in stop_mid vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, twice the inverter
-xstop_nand_nb stop_mid pd_in_b vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, twice the inverter
-xstop_nand_pa clock_gated_b clk_in vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the series pair, for equal edges
-xstop_nand_pb clock_gated_b pd_in_b vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the series pair, for equal edges
-xstop_inv_n clock_gated clock_gated_b vssa vssa sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ as the shifter's own input inverter
-xstop_inv_p clock_gated clock_gated_b vddd vddd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the shifter's own input inverter
+* clock, stopped in power-down on the logic supply
+* The clock keeps running in power-down. Switching a level shifter and the comparator's clock gate from VDDA
+* drew 2.7 uA at ff and 125 C, so the clock shifter holds the clock low on the logic side before it crosses.
+xclock clk_in pd_in clk vddd vdda vssa clock_shifter
 
 * bias
 xbias pd ib1 ib2 vcm vdda vssa bias

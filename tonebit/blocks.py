@@ -259,7 +259,8 @@ rusage all
 .end
 """
 
-# The clock edge of the IP is the output of the second inverter, as in the logic's pin drivers.
+# The clock edge of the IP is the output of the second inverter, as in the logic's pin drivers, and the clock
+# reaches the comparator through the clock shifter, so that the DAC edges carry the whole clock path's delay.
 EDGE_DECK = """model block run: comparator and DAC edges, levels and offset
 .include {header}
 .include {netlist}
@@ -286,7 +287,7 @@ cw6 d1n 0 30f
 cw7 d2p 0 30f
 cw8 d2n 0 30f
 
-* clock through two kit inverters
+* clock through two kit inverters and the clock shifter
 vclock clock 0 pulse(0 {{vddd}} 0 50p 50p 15.575n 31.25n)
 xclock1 clock 0 0 vddd vddd clock_b sky130_fd_sc_hd__inv_2
 xclock2 clock_b 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
@@ -297,7 +298,8 @@ ecp cinp_src mid diff 0 0.5
 ecn cinn_src mid diff 0 -0.5
 rcp cinp_src cinp 1k
 rcn cinn_src cinn 1k
-xcomp cinp cinn clk pd q qb vdda 0 comparator
+xclock_path clk pd cks vddd vdda 0 clock_shifter
+xcomp cinp cinn cks pd q qb vdda 0 comparator
 xdac q qb pd d1p d1n d2p d2n vdda 0 dac
 
 * Resolve the edges by truncation-error control, as the modulator benches do
