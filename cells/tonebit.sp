@@ -38,15 +38,17 @@ xcomp y2p y2n clk pd q qb vdda vssa comparator
 xdac q qb pd d1p d1n d2p d2n vdda vssa dac
 
 * output buffer
-xb1n qx q vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb1p qx q vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb2n dout qx vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb2p dout qx vdda vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xb1n qx q vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on q
+xb1p qx q vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, light load on q
+xb2n dout qx vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the dout pin
+xb2p dout qx vdda vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the dout pin
 
 * matching load on qb
-* The DAC switches from q and qb through equal paths, so qb carries the same first inverter as q, unloaded.
-xb1dn qbx qb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb1dp qbx qb vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The DAC switches from q and qb through equal paths, so qb carries the same two inverters as q.
+xb1dn qbx qb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xb1n
+xb1dp qbx qb vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xb1p
+xb2dn dout_dummy qbx vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xb2n, load only
+xb2dp dout_dummy qbx vdda vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as xb2p, load only
 
 * wire load estimate
 cw1 y1p vssa 20f
