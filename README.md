@@ -36,17 +36,18 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 |---|---|---|---|
 | tonebit | cells/tonebit.sp | inp inn clk pd rst gcen dout vdda vddd vssa | the modulator; vddd is the logic supply that drives pd, rst, clk and gcen |
 | level_shifter | cells/level_shifter.sp | in out vddd vdda vssa | input inverter on vddd, cross-coupled shifter and buffer on VDDA, no static current |
+| clock_shifter | cells/clock_shifter.sp | clk_in pd_in clk vddd vdda vssa | clock stop on vddd, shifter on VDDA whose pull-down carries the stop and whose load is switched by the output, and the sampling-clock driver, no static current |
 | integrator1 | cells/integrator1.sp | inp inn dacp dacn tapp tapn outp outn vcm ibias gcen rst pd vdda vssa | Rin1 = Rdac1 = 104 kOhm, C1 = 2.48 pF as two plates (T1 = 258 ns), reset switches, ota1, three gmc units, the first tap of each Rdac1 string from the DAC end as tapp and tapn, 1.32 MOhm between the first input taps to match the resonator's load |
 | integrator2 | cells/integrator2.sp | inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa | R2 = 125 kOhm, Rdac2 = 479 kOhm (c = 0.26), C2 = 1 pF, narrow resistors, reset switches, ota2, one gmc unit |
 | resonator | cells/resonator.sp | inp inn outp outn vssa | 658 kOhm of narrow res_high_po per side from y2 into integrator1's taps, crossed like the first DAC, g = 0.032 (doc/model.md) |
 | ota1, ota2 | cells/ota1.sp, cells/ota2.sp | inp inn outp outn vcm ibias pd vdda vssa | lvt NMOS pair, lvt PMOS current-source loads, res_high_po common-mode sense with bypass capacitors and power-down switches, 300 uA (ota1) and 100 uA (ota2) tails |
 | gmc | cells/gmc.sp | p n vcm ibias en vdda vssa | cross-coupled lvt pair at the reference density, tail, long PMOS loads, five-transistor common-mode loop |
-| comparator | cells/comparator.sp | inp inn clk pd q qb vdda vssa | clock gated by pd, StrongARM, NAND SR latch, master-slave retiming flip-flop on a 2 ns delayed clock whose master captures one bit, q and qb from the two nodes of its slave |
+| comparator | cells/comparator.sp | inp inn clk pd q qb vdda vssa | StrongARM clocked by clk from the clock shifter and reset while it is low, NAND SR latch, master-slave retiming flip-flop on a 2 ns delayed clock whose master captures one bit, q and qb from the two nodes of its slave |
 | dac | cells/dac.sp | q qb pd d1p d1n d2p d2n vdda vssa | inverter drivers with separately driven gates, high impedance in pd |
 | bias | cells/bias.sp | pd ib1 ib2 vcm vdda vssa | beta multiplier with res_high_po, start-up, power-down, 9.6 uA (ib1) and 4.8 uA (ib2) outputs, switched vcm divider |
 | tonebit_dig | rtl/tonebit_dig.sv | clk enable bitstream pd rst data[19:0] valid | pd synchroniser, 48-cycle reset count, sinc3 by 64 (see doc/logic.md) |
 
-gcen enables every transconductor and is a test mode: with gcen low the integrators run uncompensated. In power-down the bias, OTAs and transconductors carry no current, the comparator's clock is gated at its first gate, both devices of every DAC driver are off, and the integrating capacitors are shorted, so every node joined by resistors rests at the input common mode.
+gcen enables every transconductor and is a test mode: with gcen low the integrators run uncompensated. In power-down the bias, OTAs and transconductors carry no current, the clock shifter holds the comparator's clock low on the logic side, both devices of every DAC driver are off, and the integrating capacitors are shorted, so every node joined by resistors rests at the input common mode.
 
 ## Layout
 
@@ -98,7 +99,7 @@ The decimator and flow rows hold at tt alone, because no SPICE corner bears on t
 
 The transistor sine is one draw of a chaotic loop, and the model's 65,536-point figure is the stable one (doc/notes/sine-record-2048.md). The extraction is sorted, so one commit draws the same sine in every build. The datasheet (doc/datasheet.md) gives the IP's characteristics, curves and limits.
 
-Other figures, each from one hand run of its bench on the schematic at tt on an earlier version whose comparator and DAC are the same as now: the comparator decides 1 mV in 0.58 ns and retimes its output 1.94 ns after the clock (comparator bench), and the DAC's on-resistance is at most 143 Ohm on the first outputs (dac bench).
+Other figures, each from one hand run of its bench on the schematic at tt: the comparator decides 1 mV in 0.53 ns and retimes its output 1.88 ns after the edge at the clk pin, with the clock through the clock shifter (comparator bench), the sampling clock rises 0.10 ns after that edge and the DAC edge follows 2.04 ns after it (clock bench), and the DAC's on-resistance is at most 143 Ohm on the first outputs (dac bench).
 
 ## Simulation cost
 
@@ -158,7 +159,7 @@ The split load first failed the wake row at ff_hot (4.38 us, hand run), because 
 
 ### Split supplies
 
-Every digital input (pd, rst, clk, gcen) reaches the IP through a level shifter on VDDA (cells/level_shifter.sp), and the clock is held low on the logic side in power-down. The gain benches take pd, rst and gcen through the same shifters. The table gives hand runs on the schematic, with integrator1 extracted in the gain and wake benches. The limits are the specification's: powerdown at most 5 uA, wake at most 2 us, boost at least 10 dB and g_net above 0.
+Every digital input reaches the IP through a shifter into the VDDA domain: pd, rst and gcen through a level shifter (cells/level_shifter.sp), and clk through the clock shifter (cells/clock_shifter.sp), which holds it low on the logic side in power-down. The gain benches take pd, rst and gcen through the same shifters. The table gives hand runs on the schematic, with integrator1 extracted in the gain and wake benches. The limits are the specification's: powerdown at most 5 uA, wake at most 2 us, boost at least 10 dB and g_net above 0.
 
 | Corner | VDDA, vddd (V) | powerdown idd (uA) | wake (us) | int1 boost (dB) | int1 g_net (nS) | int2 g_net (nS) | Result |
 |---|---|---|---|---|---|---|---|
@@ -230,6 +231,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | stability | Tian-probe loop gain of each integrator's differential loop and of each OTA's and transconductor's common-mode loop, on a probed copy of the netlist |
 | startup | bias alone after a 100 us supply ramp |
 | comparator, dac, bias, logic_check | block benches that no locked row judges |
+| clock | the delay from the clk pin to the comparator's sampling clock and to the DAC edge, and the clock path's current between edges and in power-down, with no row |
 | decimator | tonebit_dig against its reference model in Icarus, cycle by cycle, and a reset test from power-up (tests/decimator/, described in doc/logic.md) |
 | flow | tonebit_dig through the stock OpenROAD flow on sky130hd, with its route violations and its worst slack at the slow and fast corners (doc/flow.md) |
 

@@ -37,7 +37,7 @@ A parameter file holds one `name = value` line per parameter, in SI units. A lin
 | int2_pole_hz | Hz | second pole of the loaded second integrator | filter: excess phase from y1 to y2 at 16 MHz |
 | int2_offset_v | V | offset of the second integrator, referred to y1 | filter: the second DAC input that balances y2 |
 | comparator_offset_v | V | comparator offset, referred to y2 | edges: a ramp of +-100 mV over 40 periods |
-| dac_rise_s | s | delay from the clock edge to the mid-swing crossing of a rising DAC edge | edges: 16 alternating decisions of +-200 mV |
+| dac_rise_s | s | delay from the clock edge at the clk pin to the mid-swing crossing of a rising DAC edge | edges: 16 alternating decisions of +-200 mV |
 | dac_fall_s | s | the same for a falling edge | edges |
 | dac_high_fs | FS | DAC high level, with its pulse-area error | edges |
 | dac_low_fs | FS | DAC low level, with its pulse-area error | edges |
@@ -77,7 +77,7 @@ tonebit/blocks.py measures every parameter at one corner and sample, through the
 | Run | Circuit | Gives |
 |---|---|---|
 | filter | both integrators, integrator1 loaded by integrator2, 100 Ohm sources on the input and both DAC inputs | DC transfer functions, AC from each source from 1 Hz to 1 GHz, .noise of integrator1 |
-| edges | comparator and DAC with the clock through two kit inverters, both integrators in reset as the DAC's load | DAC edge delays and levels, comparator offset |
+| edges | clock shifter, comparator and DAC with the clock through two kit inverters, both integrators in reset as the DAC's load | DAC edge delays from the clk pin and levels, comparator offset |
 | int2_noise | integrator2 from a 100 Ohm source | .noise of integrator2 referred to its input |
 | comparator_noise | the comparator's input pair and tail, as the netlist gives them, at the start of evaluation | the pair's white input density |
 
