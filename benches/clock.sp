@@ -69,11 +69,18 @@ let loop_sum = 0
 let fall_sum = 0
 let high_sum = 0
 let low_sum = 0
+let missed = 0
 let k = 1
 while k le 32
+  let rise = 1
+  let fall = 1
+  let loop = 1
   meas tran rise trig v(clk) val=$&logic_half rise=$&k td=1.49u targ v(cks) val=$&half rise=$&k td=1.49u
   meas tran fall trig v(clk) val=$&logic_half fall=$&k td=1.49u targ v(cks) val=$&half fall=$&k td=1.49u
   meas tran loop trig v(clk) val=$&logic_half rise=$&k td=1.49u targ dac val=0 cross=$&k td=1.49u
+  if (rise gt 31.25n) or (fall gt 31.25n) or (loop gt 31.25n)
+    let missed = missed + 1
+  end
   let rise_sum = rise_sum + rise
   let fall_sum = fall_sum + fall
   let loop_sum = loop_sum + loop
@@ -88,6 +95,11 @@ while k le 32
   let low_sum = low_sum + low
   let k = k + 1
 end
+if missed gt 0
+  echo "Error: $&missed periods lack a clock or DAC edge"
+  let fails = fails + 1
+end
+let q_toggles = 1
 meas tran q_toggles when v(q)=$&half cross=16 td=1.49u
 if q_toggles gt 2.5u
   echo "Error: q did not follow the input"

@@ -95,7 +95,7 @@ The table gives each locked row of the specification, and the project's own rows
 | int1_swing_sine, sine.y1_peak_v (own row) | at most 0.40 V | 0.297 | 0.240 | 0.383 | transistors |
 | int1_swing_dc, dc_transfer.y1_peak_v (own row) | at most 0.40 V | 0.278 | 0.241 | 0.357 | transistors |
 
-The decimator and flow rows hold at tt alone, because no SPICE corner bears on them; the flow runs its own slow and fast corners. The model's noise figures are estimates from .noise (doc/model.md). The model's stretch row is met at every corner, and wake's is not (1.63 us at ss_cold against 1 us). Over 30 mismatch samples at ss_cold the model reads 68.6 to 70.9 dB (mean 69.9) with DAC edge differences of 0.03 to 14.5 ps (model bench, hand run of commit cd729a3).
+The decimator and flow rows hold at tt alone, because no SPICE corner bears on them; the flow runs its own slow and fast corners. The model's noise figures are estimates from .noise (doc/model.md). The model's stretch row is met at every corner, and wake's is not (1.63 us at ss_cold against 1 us). Over 30 mismatch samples at ss_cold the model reads 68.6 to 70.9 dB (mean 69.9) with DAC edge differences of 0.03 to 14.5 ps (model bench, hand run of commit cd729a3). With the clock shifter the same run reads 68.9 to 70.6 dB (mean 69.8) and 0.02 to 12.7 ps, and the nominal model 71.1, 70.2 and 69.6 dB at tt, ss_cold and ff_hot (hand runs).
 
 The transistor sine is one draw of a chaotic loop, and the model's 65,536-point figure is the stable one (doc/notes/sine-record-2048.md). The extraction is sorted, so one commit draws the same sine in every build. The datasheet (doc/datasheet.md) gives the IP's characteristics, curves and limits.
 
@@ -118,6 +118,8 @@ The figures below are ngspice's total analysis time of each run, which .ci/run p
 | power | one run | 157 |
 | int1_range | one run | 18 to 53 |
 | int1_gain, int2_gain | one mismatch sample | 1 to 3 |
+
+In one window of 128 periods of the sine deck at tt, run side by side with commit 60ae26f, a clock period costs 1.40 times the process CPU of 60ae26f, against 1.72 before the clock shifter, and 1.14 with the clk pin wired straight to the comparator (doc/notes/clock-path-cost.md).
 
 The analysis times add up to 23440 s over 217 runs. The whole CI run took 80.0 minutes and 399.3 CPU-minutes (user and system time of .ci/run and its children), against 87.3 minutes and 424.4 CPU-minutes for commit d79d2de, and not within 30 minutes. A machine with 2 cores would need about 200 minutes, past CI's 120-minute limit. signoff/pending lists the cost.
 
