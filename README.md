@@ -119,7 +119,7 @@ The figures below are ngspice's total analysis time of each run, which .ci/run p
 | int1_range | one run | 18 to 53 |
 | int1_gain, int2_gain | one mismatch sample | 1 to 3 |
 
-In one window of 128 periods of the sine deck at tt, run side by side with commit 60ae26f, a clock period costs 1.40 times the process CPU of 60ae26f, against 1.72 before the clock shifter, and 1.14 with the clk pin wired straight to the comparator (doc/notes/clock-path-cost.md).
+In one window of 128 periods of the sine deck at tt, run side by side with commit 60ae26f, a clock period costs 1.40 times the process CPU of 60ae26f, against 1.72 before the clock shifter, and 1.14 with the clk pin wired straight to the comparator (design note Clock path stages and the cost per clock period).
 
 The analysis times add up to 23440 s over 217 runs. The whole CI run took 80.0 minutes and 399.3 CPU-minutes (user and system time of .ci/run and its children), against 87.3 minutes and 424.4 CPU-minutes for commit d79d2de, and not within 30 minutes. A machine with 2 cores would need about 200 minutes, past CI's 120-minute limit. signoff/pending lists the cost.
 

@@ -43,7 +43,7 @@ The timepoints from 0.5 to 1.5 ns after the rising edge fell from 27.3 to 17.0 p
 
 Other forms of the shifter cost more or the same. With a full cross-coupled pair, whose second pull-down took clock_gated_b, and an output NOR of 4 um PMOS at L = 0.18 um, a period took 820 iterations (sampling clock 0.15 ns after the pin at tt). With the shifter as built and that NOR it took 785 (0.14 ns), and a load twice as wide or a 4 um PMOS on the shifted node alone left it at 781 and 782.
 
-The architecture's budget, a cost per period at or below that of 60ae26f, is not met, and the clock path alone cannot meet it. Even with the pin wired straight to the comparator, which no shifter can beat, a period costs 1.14 times as much, although it takes fewer iterations than 60ae26f. Each iteration costs more because the netlist is larger: 326 transistors against 272 in the modulator (30 in the pd, rst and gcen shifters, 12 in the clock shifter, 12 more in integrator1's extraction, and the split second OTA load and the dummy load on qb, less 10 in the comparator), 2142 equations against 1767, and 1545 capacitors against 1129, most of them the extraction's coupling between the tap load's inner nodes. Device evaluation is two thirds of the analysis time, and it grows with the transistor count.
+The CPU budget of the architecture (section Budgets), a cost per period at or below that of 60ae26f, is not met, and the clock path alone cannot meet it. Even with the pin wired straight to the comparator, which no shifter can beat, a period costs 1.14 times as much, although it takes fewer iterations than 60ae26f. Each iteration costs more because the netlist is larger: 326 transistors against 272 in the modulator (30 in the pd, rst and gcen shifters, 12 in the clock shifter, 12 more in integrator1's extraction, and the split second OTA load and the dummy load on qb, less 10 in the comparator), 2142 equations against 1767, and 1545 capacitors against 1129, most of them the extraction's coupling between the tap load's inner nodes. Device evaluation is two thirds of the analysis time, and it grows with the transistor count.
 
 ## DAC edges and the model
 
