@@ -1,6 +1,6 @@
 # Clock path stages and the cost per clock period
 
-With a level shifter on every digital input, each clock edge crossed nine switching nodes between the clk pin and the comparator's sampling clock: the stop NAND and the stop inverter on vddd, the level shifter's own input inverter (a second inversion after the stop inverter), its cross-coupled pair and its two buffers, then the comparator's power-down NAND and its clock buffer. The clock was gated by pd twice, once on each side. The sampling clock rose 0.49 ns after the pin's edge at tt, against about 0.10 ns before the level shifters, so the StrongARM's decision and reset no longer fell inside the timepoints that the pin's own edge already costs. In one window of the sine deck at tt, the whole modulator took 1.72 times the process CPU per clock period of commit 60ae26f, with 186 accepted and 69 rejected timepoints per period against 139 and 45.
+With a level shifter on every digital input, each clock edge crossed nine switching nodes between the clk pin and the comparator's sampling clock: the stop NAND and the stop inverter on vddd, the level shifter's own input inverter (a second inversion after the stop inverter), its cross-coupled pair and its two buffers, then the comparator's power-down NAND and its clock buffer. The clock was gated by pd twice, once on each side. The sampling clock rose 0.49 ns after the pin's edge at tt, against 0.12 ns at commit 60ae26f, whose comparator took the pin directly, so the StrongARM's decision and reset no longer fell inside the timepoints that the pin's own edge already costs. In one window of the sine deck at tt, the whole modulator took 1.72 times the process CPU per clock period of commit 60ae26f, with 186 accepted and 69 rejected timepoints per period against 139 and 45.
 
 ## Fix
 
@@ -21,7 +21,7 @@ The figures below are hand runs of benches/clock.sp on the schematic (clock shif
 | ff_hot_split_high_logic | 1.62, 1.98 | 0.466, 0.381 | 0.096, 0.078 | 2.770 | 2.398 | 372 | 8.3 |
 | ss, -40 C | 1.98, 1.62 | 0.556, 0.506 | 0.133, 0.147 | 2.171 | 1.745 | 0.36 | 0.49 |
 
-The excess loop delay therefore falls by 0.41 ns at tt (from 0.079 to 0.065 of a period), 0.62 ns at ss_cold and 0.29 ns at ff_hot. The model's edges run now takes the clock through the clock shifter, and reads a DAC edge 2.038 ns after the pin at tt against 2.060 ns before, because it used to drive the comparator's clk pin directly and left out the stop gate and the level shifter.
+At 60ae26f the same deck, with its comparator and DAC driven from the pin, reads 0.120 and 0.126 ns for the sampling clock and 2.207 ns for the DAC edge at tt. The excess loop delay therefore falls by 0.41 ns at tt (from 0.079 to 0.065 of a period), 0.62 ns at ss_cold and 0.29 ns at ff_hot. The model's edges run now takes the clock through the clock shifter, and reads a DAC edge 2.038 ns after the pin at tt against 2.060 ns before, because it used to drive the comparator's clk pin directly and left out the stop gate and the level shifter.
 
 Between edges the clock shifter draws leakage only. At ff_hot that is 568 nA with the clock high and 72 nA with it low, most of it in the stop NAND's PMOS while the clock is high. The powerdown bench reads the same VDDA current as before the fix (4.036 against 4.033 uA at ff_hot, 4.051 against 4.033 uA at ff_hot_split_low_logic and 2.493 against 2.507 uA at ff_hot_split_high_logic, schematic with integrator1 extracted), and the clock-stop gates no longer draw 0.35 uA from vddd at ff_hot.
 
