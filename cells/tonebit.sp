@@ -9,26 +9,19 @@
 .include ../cells/comparator.sp
 .include ../cells/dac.sp
 .include ../cells/level_shifter.sp
+.include ../cells/clock_shifter.sp
 
 .subckt tonebit inp inn clk_in pd_in rst_in gcen_in dout vdda vddd vssa
 
 * digital inputs, shifted from the logic supply
-xshift_clk clock_gated clk vddd vdda vssa level_shifter
 xshift_pd pd_in pd vddd vdda vssa level_shifter
 xshift_rst rst_in rst vddd vdda vssa level_shifter
 xshift_gcen gcen_in gcen vddd vdda vssa level_shifter
 
-* clock stopped in power-down on the logic supply
-* The clock keeps running in power-down. Switching its shifter and the comparator's clock gate from VDDA drew
-* about 4.6 uA at ff and 125 C, so the clock is held low on the logic side before it crosses.
-xstop_pd_n pd_in_b pd_in vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
-xstop_pd_p pd_in_b pd_in vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, drives two gates
-xstop_nand_na clock_gated_b clk_in stop_mid vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, twice the inverter
-xstop_nand_nb stop_mid pd_in_b vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, twice the inverter
-xstop_nand_pa clock_gated_b clk_in vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the series pair, for equal edges
-xstop_nand_pb clock_gated_b pd_in_b vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the series pair, for equal edges
-xstop_inv_n clock_gated clock_gated_b vssa vssa sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ as the shifter's own input inverter
-xstop_inv_p clock_gated clock_gated_b vddd vddd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the shifter's own input inverter
+* clock, stopped in power-down on the logic supply
+* The clock keeps running in power-down. Switching a level shifter and the comparator's clock gate from VDDA
+* drew 2.7 uA at ff and 125 C, so the clock shifter holds the clock low on the logic side before it crosses.
+xclock clk_in pd_in clk vddd vdda vssa clock_shifter
 
 * bias
 xbias pd ib1 ib2 vcm vdda vssa bias
@@ -45,15 +38,17 @@ xcomp y2p y2n clk pd q qb vdda vssa comparator
 xdac q qb pd d1p d1n d2p d2n vdda vssa dac
 
 * output buffer
-xb1n qx q vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb1p qx q vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb2n dout qx vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb2p dout qx vdda vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xb1n qx q vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on q
+xb1p qx q vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, light load on q
+xb2n dout qx vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the dout pin
+xb2p dout qx vdda vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the dout pin
 
 * matching load on qb
-* The DAC switches from q and qb through equal paths, so qb carries the same first inverter as q, unloaded.
-xb1dn qbx qb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb1dp qbx qb vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The DAC switches from q and qb through equal paths, so qb carries the same two inverters as q.
+xb1dn qbx qb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xb1n
+xb1dp qbx qb vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xb1p
+xb2dn dout_dummy qbx vssa vssa sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xb2n, load only
+xb2dp dout_dummy qbx vdda vdda sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as xb2p, load only
 
 * wire load estimate
 cw1 y1p vssa 20f
