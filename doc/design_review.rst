@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. A review of the landed design by short runs of its benches at single corners and by reading its netlists and layout script, and a reading of the plan for the margin, extraction and current-sense work, added R22 to R36. Short runs of the powerdown bench on the landed margin work added R37 to R39. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. A review of the landed design by short runs of its benches at single corners and by reading its netlists and layout script, and a reading of the plan for the margin, extraction and current-sense work, added R22 to R36, and a review of the margin work's landing added R37 to R40. Short runs of the powerdown bench on the landed margin work added R37 to R39. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,9 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - powerdown.idd_ua is VDDA and the IP's vddd pin together, with the logic on a source of its own. The level shifters' input inverters and the bias, OTA and gmc inverters whose PMOS is off in power-down are 0.18 um long.
      - powerdown at ff_hot and both splits, rows powerdown_target and powerdown_target_split_supply at 2.5 uA.
      - met: 1.68 uA at ff_hot (1.29 from VDDA, 0.39 from vddd), 1.52 and 1.37 uA with the supplies split (hand runs, integrator1 extracted). Of the vddd current 0.35 uA is the clock-stop gates, still at 0.15 um.
+   * - R40
+     - The whole modulator costs 1.72 to 1.83 times as much per clock period as 60ae26f. The clock crossed nine switching nodes between the pin and the sampling clock, with a double inversion and a second pd gate in the comparator, so the StrongARM's events no longer fell on the pin edge's timepoints, and 578 coupling capacitors hung on the tap load's inner nodes, each on its own channel track.
+     - high
+     - The clock shifter gates the clock once on the logic side and drives the sampling clock itself (doc/notes/clock-path-cost.md), the comparator's pd gate and clock buffer are gone, and the tap load is drawn as two lines joined end to end without inner tracks. Every clock-path node carries a wire-load estimate, and the dummy inverter on qb drives a copy of the output buffer's second inverter.
+     - one 128-period window of the sine deck at tt, old and new side by side by process CPU; benches/clock.sp for the delay from the pin; the CI's CPU report.
+     - open: 1.32 times the CPU per period of 60ae26f (781 against 737 iterations per period, hand runs side by side, integrator1 extracted), against at most 1.0. The sampling clock follows the pin by 0.10, 0.16 and 0.09 ns at tt, ss_cold and ff_hot, against 0.49, 0.76 and 0.37 ns before (benches/clock.sp, hand runs). The rest of the cost is the larger netlist's cost per iteration, and the CPU budget stays in signoff/pending.

@@ -38,12 +38,16 @@ Each version ran one window of 128 periods at tt after 4 us of settling, in a va
 | 2 | clock shifter | 0.793 | 1.40 | 152.5, 48.6 | 783 |
 | 2 | the same with the pin wired to the comparator | 0.645 | 1.14 | 134.5, 45.1 | 706 |
 | 2 | 60ae26f | 0.566 | 1 | 138.7, 44.8 | 737 |
+| 3 | clock shifter, with the tap load drawn end to end and the power-down switches | 0.760 | 1.32 | 152.2, 48.3 | 781 |
+| 3 | 60ae26f | 0.576 | 1 | 138.7, 44.8 | 737 |
 
 The timepoints from 0.5 to 1.5 ns after the rising edge fell from 27.3 to 17.0 per period (13.1 at 60ae26f), and those from 15.75 to 16.5 ns, at the falling edge, from 37.6 to 24.0 (20.2).
 
 Other forms of the shifter cost more or the same. With a full cross-coupled pair, whose second pull-down took clock_gated_b, and an output NOR of 4 um PMOS at L = 0.18 um, a period took 820 iterations (sampling clock 0.15 ns after the pin at tt). With the shifter as built and that NOR it took 785 (0.14 ns), and a load twice as wide or a 4 um PMOS on the shifted node alone left it at 781 and 782.
 
 The CPU budget of the architecture (section Budgets), a cost per period at or below that of 60ae26f, is not met, and the clock path alone cannot meet it. Even with the pin wired straight to the comparator, which no shifter can beat, a period costs 1.14 times as much, although it takes fewer iterations than 60ae26f. Each iteration costs more because the netlist is larger: 326 transistors against 272 in the modulator (30 in the pd, rst and gcen shifters, 12 in the clock shifter, 12 more in integrator1's extraction, and the split second OTA load and the dummy load on qb, less 10 in the comparator), 2142 equations against 1767, and 1545 capacitors against 1129, most of them the extraction's coupling between the tap load's inner nodes. Device evaluation is two thirds of the analysis time, and it grows with the transistor count.
+
+Batch 3 ran the modulator with the tap load drawn as two lines joined end to end, so that its inner nodes have no channel tracks, and with the switches that open the resonator and the tap load and hold the shorted integrators in power-down. The extraction then holds 1294 capacitors instead of 1493, and the modulator 344 transistors and 1346 capacitors. Per iteration the load time was 1.26 times and the factor time 1.31 times that of 60ae26f (ngspice's `rusage all` over the whole run), so the cost per period stays 1.32 times as high. The three attempts (the clock shifter with a full cross-coupled pair, the clock shifter as built, and the resistor lines drawn end to end) leave the cost per period above that of 60ae26f, and it stays an open item of the CPU budget.
 
 ## DAC edges and the model
 
