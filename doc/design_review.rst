@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. A review of the landed design by short runs of its benches at single corners and by reading its netlists and layout script, and a reading of the plan for the margin, extraction and current-sense work, added R22 to R36, and a review of the margin work's landing added R37 to R40. Short runs of the powerdown bench on the landed margin work added R37 to R39. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. A review of the landed design by short runs of its benches at single corners and by reading its netlists and layout script, and a reading of the plan for the margin, extraction and current-sense work, added R22 to R36, and a review of the margin work's landing added R37 to R40. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
 
 .. list-table::
    :header-rows: 1
