@@ -3,7 +3,8 @@
 
 * eight 82.3 kOhm units per side, 658 kOhm against Rdac1's 20.8 kOhm unit for g = 0.032. With T1 = 258 ns this
 * puts the noise-transfer zero where g = 0.023 put it at T1 = 187.5 ns, near fB/sqrt(3) at tt
-* 0.35 um wide, so that the line's substrate capacitance adds no delay to the path
+* 0.35 um wide for little substrate capacitance. The line still lags at 16 MHz, and the model's filter run
+* prints that lag as resonator_path_lag_deg
 xra1 line_a ra1 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xra2 ra1 ra2 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
 xra3 ra2 ra3 vssa sky130_fd_pr__res_high_po w=0.35 l=81.8
