@@ -150,6 +150,11 @@ end
 rusage all
 .endc
 
+* Solve with KLU
+* With the sparse solver, the operating point of a latched second integrator (three gmc units) failed to converge
+* in two mismatch samples at ss_cold, so the bench gave no value where it must read a negative g_net.
+.options klu
+
 * Report ngspice's analysis time for the CI summary
 .options acct
 .end

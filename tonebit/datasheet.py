@@ -22,6 +22,7 @@ ROWS = (
     ("int2_net_conductance", "net output conductance of integrator2, 10 samples", "transistors, integrator1 extracted"),
     ("power", "analog supply power while converting", "transistors, integrator1 extracted"),
     ("powerdown", "supply current in power-down, VDDA and vddd", "transistors, integrator1 extracted"),
+    ("powerdown_input", "current through each input pin in power-down", "transistors, integrator1 extracted"),
     ("wake", "bias and output common modes within 1% after pd falls", "transistors, integrator1 extracted"),
     ("int1_phase_margin", "phase margin, integrator1", "transistors, integrator1 extracted"),
     ("int1_cm_phase_margin", "phase margin, ota1 common mode", "transistors, integrator1 extracted"),

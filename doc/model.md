@@ -81,7 +81,7 @@ tonebit/blocks.py measures every parameter at one corner and sample, through the
 | int2_noise | integrator2 from a 100 Ohm source | .noise of integrator2 referred to its input |
 | comparator_noise | the comparator's input pair and tail, as the netlist gives them, at the start of evaluation | the pair's white input density |
 
-In the filter run the resonator that feeds integrator1's taps is driven from its own test source, crossed as in the modulator, and a second resonator loads y2 into the mid-supply source. Driven from y2 itself, the resonator would close a DC path from y2 around integrator1 once the input servo opens, and every fit of integrator2 would fail (doc/notes/resonator-dc-path-in-benches.md). A servo on the input balances integrator1 and is then opened with that input held, so that OTA1's output resistance stays in series with R2 at DC, and a servo on the second DAC input keeps integrator2 balanced. Each transfer into y2 is divided by that servo's sensitivity, as int2_gain does. Each integrator's signal path is fitted to K / (s + p) times one pole: K from 1 MHz, p from K over the DC gain, and the pole from the excess phase at 16 MHz. Each DAC path, and the resonator's path into integrator1, is fitted with its integrator's pole, and the lag that it adds beyond that pole at 16 MHz is printed (dac1_path_lag_deg, dac2_path_lag_deg, resonator_path_lag_deg), because a long resistor adds its own distributed delay. The resonator's g is printed as resonator_ratio. Its lag of 28 to 36 deg at 16 MHz is not modelled, because the path carries only 2% of the first DAC's weight and matters in band, where its lag is below 0.6 deg. The comparator's rms noise is the pair's density over a bandwidth of 1 / (2 t), where t is the earlier of the two DAC edge delays, by which every decision has been made. That is an estimate.
+In the filter run the resonator that feeds integrator1's taps is driven from its own test source, crossed as in the modulator, and a second resonator loads y2 into the mid-supply source. Driven from y2 itself, the resonator would close a DC path from y2 around integrator1 once the input servo opens, and every fit of integrator2 would fail (doc/notes/resonator-dc-path-in-benches.md). A servo on the input balances integrator1 and is then opened with that input held, so that OTA1's output resistance stays in series with R2 at DC, and a servo on the second DAC input keeps integrator2 balanced. Each transfer into y2 is divided by that servo's sensitivity, as int2_gain does. Each integrator's signal path is fitted to K / (s + p) times one pole: K from 1 MHz, p from K over the DC gain, and the pole from the excess phase at 16 MHz. Each DAC path, and the resonator's path into integrator1, is fitted with its integrator's pole, and the lag that it adds beyond that pole at 16 MHz is printed (dac1_path_lag_deg, dac2_path_lag_deg, resonator_path_lag_deg), because a long resistor adds its own distributed delay. The resonator's g is printed as resonator_ratio. Its lag of 12.1, 16.4 and 8.4 deg at 16 MHz at tt, ss_cold and ff_hot (model bench, CI run of ad4d162) is not modelled, because the path carries only 3% of the first DAC's weight and matters in band, where its lag is below 0.3 deg. The comparator's rms noise is the pair's density over a bandwidth of 1 / (2 t), where t is the earlier of the two DAC edge delays, by which every decision has been made. That is an estimate.
 
 A failed run, a balance point more than 50 mV from zero, an output common mode more than 0.1 V from vcm, a DAC that does not follow the decisions or a fit that does not hold stops the bench with a message, and no parameter is ever filled in.
 
