@@ -222,7 +222,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - pd, rst, clk and gcen are shifted into the VDDA domain by cross-coupled level shifters that draw no static current, through a vddd pin of tonebit, and the clock is stopped on the logic side in power-down (doc/notes/logic-supply-split-powerdown.md).
      - powerdown, wake and the gain benches with the supplies split both ways at ff and 125 C, rows in signoff/crossings.toml.
-     - met: powerdown 4.03 and 2.51 uA, wake 0.84 and 0.95 us, int1 boost 15.2 and 13.8 dB with the logic at 1.62 V and VDDA at 1.98 V and the reverse, at ff and 125 C (rows in signoff/crossings.toml, CI run of cd729a3). The gain benches drive gcen at the VDDA level, because a shifter on gcen once settled in a false state between the benches' DC operating points.
+     - met: powerdown 1.34 and 1.01 uA (VDDA and vddd together), wake 0.85 and 0.97 us, int1 boost 15.2 and 13.8 dB with the logic at 1.62 V and VDDA at 1.98 V and the reverse, at ff and 125 C (rows in signoff/crossings.toml, CI run of 897e7b0). The gain benches drive gcen at the VDDA level, because a shifter on gcen once settled in a false state between the benches' DC operating points.
    * - R36
      - The current-sense mode needs at most 8 uV rms at the sense inputs at 1.62 V, and a resonator drawn as a T network with Rin1-sized arms would add about 9.4 uS at the summing node and take the boost to 7.3 dB.
      - medium
@@ -234,19 +234,19 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - The top switch is 27/0.25 um, which leaks 0.3 nA with 1.98 V across it at ff and 125 C and keeps its on-resistance equal to the bottom switch's.
      - powerdown at ff_hot and both supply splits against the 2.5 uA design target; bias, wake and wake_vcm.
-     - met: bias block 0.012 uA in power-down at ff_hot, vcm 0.90000, 0.80974 and 0.99029 V at tt, ss_cold and ff_hot (bias bench). wake_vcm at ss_cold 1.63 us (hand runs).
+     - met: powerdown 1.34 uA at ff_hot and 1.34 and 1.01 uA with the supplies split (VDDA and vddd, CI run of 897e7b0), wake_vcm at ss_cold 1.64 us (same run). Bias block 0.012 uA in power-down at ff_hot, vcm 0.90000, 0.80974 and 0.99029 V at tt, ss_cold and ff_hot (bias bench, hand runs).
    * - R38
      - With both integrators shorted in power-down, each crossed resonator line and the input tap load join the inp and inn sides: 3.06 uA out of inp and 3.65 uA into inn at ff_hot.
      - high
      - Each resonator line opens at its y2 end through a transmission gate, and the tap load through two of the same in series, so that both loads stay equal in conversion. A PMOS beside each power-down short holds the higher side at its input, so that the OTA loads' leakage does not cross to the other pin.
      - powerdown prints inp_ua, inn_ua and input_ua, and the rows powerdown_input and powerdown_input_split_supply hold input_ua to 0.5 uA.
-     - met: input_ua 0.0007, 0.0004 and 0.40 uA at tt, ss_cold and ff_hot, 0.40 and 0.42 uA with the supplies split (hand runs, integrator1 extracted). The model at tt reads a resonator ratio of 0.03176 against 0.03178 before, and an SNDR of 70.55 dB.
+     - met: input_ua 0.0007, 0.0004 and 0.40 uA at tt, ss_cold and ff_hot, 0.40 and 0.42 uA with the supplies split (CI run of 897e7b0, integrator1 extracted). The model at tt reads a resonator ratio of 0.03176 against 0.03178 before (hand run).
    * - R39
      - The IP's vddd pin draws 0.97 uA in power-down at ff_hot, which the bench fed from the logic's source, so VDDA and vddd together read 5.00 uA against 5 uA.
      - high
      - powerdown.idd_ua is VDDA and the IP's vddd pin together, with the logic on a source of its own. The level shifters' input inverters and the bias, OTA and gmc inverters whose PMOS is off in power-down are 0.18 um long.
      - powerdown at ff_hot and both splits, rows powerdown_target and powerdown_target_split_supply at 2.5 uA.
-     - met: 1.68 uA at ff_hot (1.29 from VDDA, 0.39 from vddd), 1.52 and 1.37 uA with the supplies split (hand runs, integrator1 extracted). Of the vddd current 0.35 uA is the clock-stop gates, still at 0.15 um.
+     - met: 1.34 uA at ff_hot (1.30 from VDDA, 0.039 from vddd), 1.34 and 1.01 uA with the supplies split (CI run of 897e7b0, integrator1 extracted). The clock shifter took the clock-stop gates' 0.35 uA off vddd.
    * - R40
      - The whole modulator costs 1.72 to 1.83 times as much per clock period as 60ae26f. The clock crossed nine switching nodes between the pin and the sampling clock, with a double inversion and a second pd gate in the comparator, so the StrongARM's events no longer fell on the pin edge's timepoints, and 578 coupling capacitors hung on the tap load's inner nodes, each on its own channel track.
      - high

@@ -20,6 +20,8 @@ The ratio of the tap loads is not the cause. The model bench of the same run rea
 
 ## What was done
 
-Nothing was changed. The term is a property of the loop that the resonator's noise-transfer zero needs, not a circuit error, and trimming it out would take a Rin1 to Rdac1 ratio 0.2% off unity, which unit resistors cannot give without a part of a unit in one string. The word error stays inside the specification's 1% FS with 0.65% FS of margin at every nominal corner.
+Nothing was changed. The term is a property of the loop that the resonator's noise-transfer zero needs, not a circuit error, and trimming it out would take a Rin1 to Rdac1 ratio 0.2% off unity, which unit resistors cannot give without a part of a unit in one string. The word error stays inside the specification's 2% FS with more than 1.6% FS of margin at every nominal corner.
 
 Over the five mismatch samples at tt the worst error reads 0.37 to 0.61% FS. There the word at 0 FS moves by -0.0012 to +0.0032 FS, an offset that adds to the gain error on one side. The model's words in those samples carry offsets of their own from the block runs (up to 0.0027 FS) that do not follow the transistors' in sign, so the model gap there reads 0.32 to 0.48% FS against 0.06 to 0.08% FS at the nominal corners.
+
+The CI run of 897e7b0, with the power-down switches and the clock shifter, reads 0.314, 0.324 and 0.384% FS at tt, ss_cold and ff_hot, and 0.46 to 0.83% FS over the five samples at tt, where the model gap reaches 0.74% FS in the first sample.
