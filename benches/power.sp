@@ -1,12 +1,14 @@
-power: analog supply power while converting
+power: the IP's power while converting, every pin counted
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/tonebit.sp
 .include logic.inc
 .param vdd=1.8 vddd=1.8
 
 * supplies
+* The logic and the pin drivers sit on a source of their own, so that vddd carries only the IP's own pin.
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+vlogic logic_supply 0 {vddd}
 
 * clock and enable
 vclock clock 0 pulse(0 {vddd} 0 50p 50p 15.575n 31.25n)
@@ -14,8 +16,8 @@ venable enable_source 0 pwl(0 0 100n {vddd})
 renable enable_source enable 100
 
 * logic and pin drivers
-xlogic clock enable dout pd rst clk valid vddd 0 tonebit_logic
-xgcen 0 0 0 vddd vddd gcen sky130_fd_sc_hd__inv_2
+xlogic clock enable dout pd rst clk valid logic_supply 0 tonebit_logic
+xgcen 0 0 0 logic_supply logic_supply gcen sky130_fd_sc_hd__inv_2
 
 * input at mid-scale, 100 Ohm per side
 vinp sp 0 {vdd/2}
@@ -28,12 +30,20 @@ xdut inp inn clk pd rst gcen dout vdda vddd 0 tonebit
 cdout dout 0 10f
 
 .options xtrtol=7 klu
-.save v(pd) i(vdda)
+.save v(pd) i(vdda) i(vddd) i(vinp) i(vinn)
 .tran 0.5n 8u 0 1n
 
 * 128 clock periods after reset has ended
 .meas tran idd avg i(vdda) from=4u to=8u
-.meas tran analog_mw param='-idd*vdd*1e3'
+.meas tran iddd avg i(vddd) from=4u to=8u
+.meas tran iinp avg i(vinp) from=4u to=8u
+.meas tran iinn avg i(vinn) from=4u to=8u
+
+* power of each pin, and of all of them
+.meas tran vdda_mw param='-idd*vdd*1e3'
+.meas tran vddd_mw param='-iddd*vddd*1e3'
+.meas tran input_mw param='-(iinp+iinn)*vdd/2*1e3'
+.meas tran analog_mw param='vdda_mw+vddd_mw+input_mw'
 
 * Report ngspice's analysis time for the CI summary
 .options acct

@@ -97,7 +97,7 @@ The table gives each locked row of the specification, and the project's own rows
 | int1_swing_sine, sine.y1_peak_v (own row) | at most 0.40 V | 0.303 | 0.238 | 0.379 | transistors |
 | int1_swing_dc, dc_transfer.y1_peak_v (own row) | at most 0.40 V | 0.302 | 0.244 | 0.365 | transistors |
 
-The decimator and flow rows hold at tt alone, because no SPICE corner bears on them; the flow runs its own slow and fast corners. The model's noise figures are estimates from .noise (doc/model.md). The model's stretch row is met at every corner, and wake's is not (1.63 us at ss_cold against 1 us). The model's 4.37 ps of DAC edge difference at ss_cold is the edges run's timestep: with reltol 1e-4 the same run reads 1.8 ps (doc/notes/clock-path-cost.md). Over 30 mismatch samples at ss_cold the model reads 68.9 to 70.6 dB (mean 69.8) with DAC edge differences of 0.02 to 12.7 ps (model bench, hand run with the clock shifter), against 68.6 to 70.9 dB and 0.03 to 14.5 ps before it.
+The power row of that run counts VDDA alone, with the IP's vddd pin on the logic's source. The power bench now counts every pin, with the logic on a source of its own: at tt it reads 0.993 mW from VDDA, 0.0019 mW from the vddd pin and under 0.01 uW from the input pins, 0.995 mW in all (signoff sim power at tt, hand run, integrator1 extracted). The CI run's 1.004 mW from VDDA differs by 1%, because the split source changes the timestep sequence and with it the chaotic bitstream at mid-scale. The decimator and flow rows hold at tt alone, because no SPICE corner bears on them; the flow runs its own slow and fast corners. The model's noise figures are estimates from .noise (doc/model.md). The model's stretch row is met at every corner, and wake's is not (1.63 us at ss_cold against 1 us). The model's 4.37 ps of DAC edge difference at ss_cold is the edges run's timestep: with reltol 1e-4 the same run reads 1.8 ps (doc/notes/clock-path-cost.md). Over 30 mismatch samples at ss_cold the model reads 68.9 to 70.6 dB (mean 69.8) with DAC edge differences of 0.02 to 12.7 ps (model bench, hand run with the clock shifter), against 68.6 to 70.9 dB and 0.03 to 14.5 ps before it.
 
 The transistor sine is one draw of a chaotic loop, and the model's 65,536-point figure is the stable one (doc/notes/sine-record-2048.md). The CI run of cd729a3 read 69.9, 68.2 and 70.4 dB on the circuit before the power-down switches and the clock shifter. This run's 65.0 dB at ss_cold is 3.2 dB lower, about 1.5 times the model's rms scatter of a 2048-point draw, and the model at ss_cold moved by +0.1 dB between the two runs. The extraction is sorted, so one commit draws the same sine in every build. The datasheet (doc/datasheet.md) gives the IP's characteristics, curves and limits.
 
