@@ -159,8 +159,9 @@ let value = load_pd*1e9
 echo "pd_load_na = $&value"
 echo "check_failures = $&fails"
 
-* print the analysis time for the CI summary
+* print the analysis time and the process CPU for the CI summary
 rusage all
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = int(s[3]) if s[1] in ('(sh)', '(dash)', '(bash)') else p; s = open('/proc/%d/stat' % p).read().split(); print('process CPU time (seconds)', '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 

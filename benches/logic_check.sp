@@ -25,7 +25,6 @@ cpd pd 0 10f
 crst rst 0 10f
 cclk clk 0 20f
 
-.tran 0.2n 22.5u
 
 * pd release to rst release, and to the first valid word, in clock cycles
 .meas tran pd_fall when v(pd)={vddd/2} fall=1
@@ -40,6 +39,13 @@ cclk clk 0 20f
 .meas tran first_valid_cycles2 param='(valid_rise2 - pd_fall2)/31.25n'
 
 
-* Report ngspice's analysis time for the CI summary
-.options acct
+* Run, then print the analysis time and the process CPU for the CI summary
+.control
+tran 0.2n 22.5u
+rusage all
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = int(s[3]) if s[1] in ('(sh)', '(dash)', '(bash)') else p; s = open('/proc/%d/stat' % p).read().split(); print('process CPU time (seconds)', '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
+
+* Leave here, because batch mode would measure the .meas lines again and fail those with param=
+quit
+.endc
 .end

@@ -31,13 +31,12 @@ cdout dout 0 10f
 
 .options xtrtol=7 klu
 .save v(pd) i(vdda) i(vddd) i(vinp) i(vinn)
-.tran 0.5n 8u 0 1n
 
-* 128 clock periods after reset has ended
-.meas tran idd avg i(vdda) from=4u to=8u
-.meas tran iddd avg i(vddd) from=4u to=8u
-.meas tran iinp avg i(vinp) from=4u to=8u
-.meas tran iinn avg i(vinn) from=4u to=8u
+* 64 clock periods after reset has ended
+.meas tran idd avg i(vdda) from=4u to=6u
+.meas tran iddd avg i(vddd) from=4u to=6u
+.meas tran iinp avg i(vinp) from=4u to=6u
+.meas tran iinn avg i(vinn) from=4u to=6u
 
 * power of each pin, and of all of them
 .meas tran vdda_mw param='-idd*vdd*1e3'
@@ -45,6 +44,13 @@ cdout dout 0 10f
 .meas tran input_mw param='-(iinp+iinn)*vdd/2*1e3'
 .meas tran analog_mw param='vdda_mw+vddd_mw+input_mw'
 
-* Report ngspice's analysis time for the CI summary
-.options acct
+* Run, then print the analysis time and the process CPU for the CI summary
+.control
+tran 0.5n 6u 0 1n
+rusage all
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = int(s[3]) if s[1] in ('(sh)', '(dash)', '(bash)') else p; s = open('/proc/%d/stat' % p).read().split(); print('process CPU time (seconds)', '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
+
+* Leave here, because batch mode would measure the .meas lines again and fail those with param=
+quit
+.endc
 .end

@@ -31,7 +31,6 @@ cdout dout 0 10f
 
 .options xtrtol=7 klu
 .save v(pd) i(vdda) i(vddd) i(vinp) i(vinn)
-.tran 0.5n 3u 0 1n
 
 * 64 clock periods, after the start-up transient
 .meas tran idda avg i(vdda) from=1u to=3u
@@ -47,6 +46,13 @@ cdout dout 0 10f
 .meas tran inn_ua param='abs(iinn)*1e6'
 .meas tran input_ua param='max(abs(iinp), abs(iinn))*1e6'
 
-* Report ngspice's analysis time for the CI summary
-.options acct
+* Run, then print the analysis time and the process CPU for the CI summary
+.control
+tran 0.5n 3u 0 1n
+rusage all
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = int(s[3]) if s[1] in ('(sh)', '(dash)', '(bash)') else p; s = open('/proc/%d/stat' % p).read().split(); print('process CPU time (seconds)', '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
+
+* Leave here, because batch mode would measure the .meas lines again and fail those with param=
+quit
+.endc
 .end

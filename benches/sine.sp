@@ -33,12 +33,18 @@ cdout dout 0 10f
 * Resolve every DAC edge by truncation-error control (doc/notes/dac-edge-truncation-error.md)
 .options xtrtol=1 klu
 .save v(dout) v(pd) v(y1p_swing) v(y1n_swing)
-.tran 0.5n 72.5u 0 4n
 .meas tran pd_release when v(pd)={vdd/2} fall=1
 
 * first integrator's swing
 .include y1_swing.inc
 
-* Report ngspice's analysis time for the CI summary
-.options acct
+* Run, then print the analysis time and the process CPU for the CI summary
+.control
+tran 0.5n 72.5u 0 4n
+rusage all
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = int(s[3]) if s[1] in ('(sh)', '(dash)', '(bash)') else p; s = open('/proc/%d/stat' % p).read().split(); print('process CPU time (seconds)', '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
+
+* Leave here, because batch mode would measure the .meas lines again and fail those with param=
+quit
+.endc
 .end

@@ -47,8 +47,9 @@ echo "iref_ua = $&iref"
 echo "r_kohm = $&r_kohm"
 echo "vdd_v = $&vdd_end"
 
-* print the analysis time for the CI summary
+* print the analysis time and the process CPU for the CI summary
 rusage all
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = int(s[3]) if s[1] in ('(sh)', '(dash)', '(bash)') else p; s = open('/proc/%d/stat' % p).read().split(); print('process CPU time (seconds)', '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

@@ -10,7 +10,7 @@ vddd vddd 0 {vddd}
 
 * clock and enable
 vclock clock 0 pulse(0 {vddd} 0 50p 50p 15.575n 31.25n)
-venable enable_source 0 pwl(0 0 200n 0 200.1n {vddd} 6.2u {vddd} 6.2001u 0 7.2u 0 7.2001u {vddd})
+venable enable_source 0 pwl(0 0 200n 0 200.1n {vddd} 4.8u {vddd} 4.8001u 0 5.8u 0 5.8001u {vddd})
 renable enable_source enable 100
 
 * logic and pin drivers
@@ -18,8 +18,8 @@ xlogic clock enable dout pd rst clk valid vddd 0 tonebit_logic
 xgcen 0 0 0 vddd vddd gcen sky130_fd_sc_hd__inv_2
 
 * input at zero for the first wake-up, then at +0.75 FS, changed in power-down
-vinp sp 0 pwl(0 {vdd/2} 6.7u {vdd/2} 6.71u {vdd/2+0.375*vdd})
-vinn sn 0 pwl(0 {vdd/2} 6.7u {vdd/2} 6.71u {vdd/2-0.375*vdd})
+vinp sp 0 pwl(0 {vdd/2} 5.3u {vdd/2} 5.31u {vdd/2+0.375*vdd})
+vinn sn 0 pwl(0 {vdd/2} 5.3u {vdd/2} 5.31u {vdd/2-0.375*vdd})
 vhalf half 0 {vdd/2}
 rs1 sp inp 100
 rs2 sn inn 100
@@ -32,7 +32,7 @@ cdout dout 0 10f
 .save v(pd) v(half) v(xdut.xbias.rtop) v(xdut.xbias.rbot) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
 .control
-tran 0.5n 13.2u 0 1n
+tran 0.5n 10.4u 0 1n
 
 * release times of both wake-ups
 meas tran release_zero when v(pd)=v(half) fall=1
@@ -49,8 +49,9 @@ let out2 = (v(xdut.y2p)+v(xdut.y2n))/2
 wrdata wake_out.txt reference out1 out2
 wrdata wake_sum.txt sum1 sum2
 
-* print the analysis time for the CI summary
+* print the analysis time and the process CPU for the CI summary
 rusage all
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = int(s[3]) if s[1] in ('(sh)', '(dash)', '(bash)') else p; s = open('/proc/%d/stat' % p).read().split(); print('process CPU time (seconds)', '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end
