@@ -164,57 +164,166 @@ def probe_cells(netlist):
     return loops
 
 
-def deck(header, cells, loops):
+SOURCES = """* supplies and bias
+vdda vdda 0 {{vdd}}
+vpd pd 0 0
+vrst rst 0 0
+vgc gcen 0 {{vdd}}
+xbias pd ib1 ib2 vcm vdda 0 bias
+
+* input and feedback sources, 100 Ohm per side
+vin vin 0 {vin}
+vdac vdac 0 {vdac}
+vmid mid 0 {{vdd/2}}
+ein1 sp mid vin 0 0.5
+ein2 sn mid vin 0 -0.5
+edac1 dsp mid vdac 0 0.5
+edac2 dsn mid vdac 0 -0.5
+rs1 sp inp 100
+rs2 sn inn 100
+rd1 mid dp 100
+rd2 mid dn 100
+rd3 dsp dq 100
+rd4 dsn dr 100
+
+* first integrator, loaded by the second, with its taps open
+xint1 inp inn dp dn tp tn y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
+xint2 y1p y1n dq dr y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
+"""
+
+# Nodes that a source of the deck holds, which take no nodeset
+HELD = ("vdda", "pd", "rst", "gcen", "vin", "vdac", "mid")
+
+# Each integrator is balanced by its own source over the span of the former DC sweeps
+BALANCES = (("offset1", "vin", "y1", 0.05), ("offset2", "vdac", "y2", 0.2))
+TOLERANCE = 1e-10
+SECANT_WINDOW = 0.05
+STEPS = 40
+BALANCE_VECTORS = ("lower", "upper", "lower_error", "present", "present_error", "previous", "previous_error",
+                   "guess", "secant", "error", "steps", "offset1", "offset2")
+OPERATING_POINT_MATCH = 1e-6
+
+
+def balance_steps(name, source, output, span):
+    """Control lines that find the source value at which an integrator's outputs are equal.
+
+    Each step is a full operating point, so the search bisects the bracket while the outputs are limited and
+    takes secant steps once two points lie within the window, where the outputs are nearly linear.
+    """
+    error = f"v({output}p)-v({output}n)"
+    return [
+        f"* balance {output} with {source}",
+        f"let lower = {-span}",
+        f"let upper = {span}",
+        "let steps = 0",
+        f"alter {source} dc = lower",
+        "op",
+        f"let previous_error = {error}",
+        "let previous = lower",
+        "let lower_error = previous_error",
+        f"alter {source} dc = upper",
+        "op",
+        f"let present_error = {error}",
+        "let present = upper",
+        "if lower_error * present_error gt 0",
+        f'  echo "error: {output}p and {output}n do not cross for {source} from {-span} to {span} V"',
+        f"  let steps = {STEPS}",
+        "end",
+        f"while steps lt {STEPS}",
+        "  let guess = (lower + upper) / 2",
+        f"  if abs(present_error) lt {SECANT_WINDOW} and abs(previous_error) lt {SECANT_WINDOW} and present_error ne previous_error",
+        "    let secant = present - present_error * (present - previous) / (present_error - previous_error)",
+        "    if secant gt lower and secant lt upper",
+        "      let guess = secant",
+        "    end",
+        "  end",
+        f"  alter {source} dc = guess",
+        "  op",
+        f"  let error = {error}",
+        "  let steps = steps + 1",
+        "  let previous = present",
+        "  let previous_error = present_error",
+        "  let present = guess",
+        "  let present_error = error",
+        "  if error * lower_error gt 0",
+        "    let lower = guess",
+        "    let lower_error = error",
+        "  else",
+        "    let upper = guess",
+        "  end",
+        f"  if abs(error) le {TOLERANCE}",
+        "    break",
+        "  end",
+        "end",
+        f"if abs(error) gt {TOLERANCE}",
+        f'  echo "error: {output} is not balanced after {STEPS} operating points"',
+        "end",
+        f"let {name} = guess",
+        f"alter {source} dc = {name}",
+    ]
+
+
+def balance_deck(header, cells):
+    """Deck that balances both integrators and prints every node voltage of the balanced operating point."""
+    lines = [
+        "stability: balance of both integrators",
+        f".include {header}",
+        f".include {cells}",
+        ".options klu",
+        "",
+        SOURCES.format(vin=0, vdac=0),
+        ".control",
+        "",
+        "* keep the search in the constants plot, which every operating point sees",
+        "setplot const",
+        *(f"let {name} = 0" for name in BALANCE_VECTORS),
+    ]
+    for name, source, output, span in BALANCES:
+        lines += [""] + balance_steps(name, source, output, span)
+    lines += [
+        "",
+        "* the last operating point is the balanced one",
+        "set numdgt=15",
+        "print all > balance_nodes.txt",
+        "let cm1 = (v(y1p)+v(y1n))/2",
+        "let cm2 = (v(y2p)+v(y2n))/2",
+        "let out1 = v(y1p)-v(y1n)",
+        "let out2 = v(y2p)-v(y2n)",
+        "print offset1 offset2 cm1 cm2 out1 out2",
+        "",
+        'echo "finished"',
+        "",
+        "* print the analysis time for the CI summary",
+        "rusage all",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(header, cells, loops, offsets, nodesets):
+    """Deck that measures every loop at the balanced operating point, which the nodesets give to each AC run."""
     lines = [
         "stability: loop gain of both integrators",
         f".include {header}",
         f".include {cells}",
+        f".include {nodesets}",
+        ".options klu",
         "",
-        "* supplies and bias",
-        "vdda vdda 0 {vdd}",
-        "vpd pd 0 0",
-        "vrst rst 0 0",
-        "vgc gcen 0 {vdd}",
-        "xbias pd ib1 ib2 vcm vdda 0 bias",
-        "",
-        "* input and feedback sources, 100 Ohm per side",
-        "vin vin 0 0",
-        "vdac vdac 0 0",
-        "vmid mid 0 {vdd/2}",
-        "ein1 sp mid vin 0 0.5",
-        "ein2 sn mid vin 0 -0.5",
-        "edac1 dsp mid vdac 0 0.5",
-        "edac2 dsn mid vdac 0 -0.5",
-        "rs1 sp inp 100",
-        "rs2 sn inn 100",
-        "rd1 mid dp 100",
-        "rd2 mid dn 100",
-        "rd3 dsp dq 100",
-        "rd4 dsn dr 100",
-        "",
-        "* first integrator, loaded by the second, with its taps open",
-        "xint1 inp inn dp dn tp tn y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1",
-        "xint2 y1p y1n dq dr y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2",
-        "",
+        SOURCES.format(vin=repr(offsets["offset1"]), vdac=repr(offsets["offset2"])),
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
         "",
-        "* balance the first integrator, then the second",
-        "dc vin -0.05 0.05 0.0002",
-        "meas dc offset1 when v(y1p)=v(y1n)",
-        "set offset1 = $&offset1",
-        "alter vin dc = offset1",
-        "dc vdac -0.2 0.2 0.0005",
-        "meas dc offset2 when v(y2p)=v(y2n)",
-        "set offset2 = $&offset2",
-        "alter vdac dc = offset2",
+        "* operating point of the AC runs",
         "op",
         "let cm1 = (v(y1p)+v(y1n))/2",
         "let cm2 = (v(y2p)+v(y2n))/2",
         "let out1 = v(y1p)-v(y1n)",
         "let out2 = v(y2p)-v(y2n)",
-        'echo "balance $offset1 $offset2 $&cm1 $&cm2 $&out1 $&out2"',
+        "set numdgt=15",
+        "print cm1 cm2 out1 out2",
     ]
     for name, probes in loops.items():
         lines += ["", f"* inject the voltage, then the current of loop {name}"]
@@ -226,29 +335,97 @@ def deck(header, cells, loops):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, loops):
-    """Run the deck and return the balance point."""
-    for name in loops:
-        for kind, _, _ in RUNS:
-            (folder / f"{name}_{kind}.txt").unlink(missing_ok=True)
+def printed_values(text, names):
+    """Values of the vectors that a control block printed as name = value, by name.
+
+    A print of several vectors names each with its plot, such as const.offset1 or op6.cm1.
+    """
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            continue
+        name = words[0].lower().rsplit(".", 1)[-1]
+        if name in names:
+            try:
+                values[name] = float(words[2])
+            except ValueError:
+                raise RecordError(f"garbled value of {words[0]}: {words[2]}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RecordError(f"no value printed for {', '.join(missing)}")
+    return values
+
+
+def node_voltages(path):
+    """Node voltages of an operating point that ngspice printed with print all, without branches and device nodes."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    voltages = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 3 or words[1] != "=":
+            raise RecordError(f"{path}: garbled line {line.strip()!r}")
+        if "#" in words[0]:
+            continue
+        try:
+            voltages[words[0].lower()] = float(words[2])
+        except ValueError:
+            raise RecordError(f"{path}: garbled voltage of {words[0]}: {words[2]}") from None
+    if not voltages:
+        raise RecordError(f"{path}: no node voltages")
+    return voltages
+
+
+def nodeset_lines(voltages, held=HELD):
+    """A .nodeset line for every node but those a source holds.
+
+    KLU stops with "out of memory" at a nodeset on a node that only sources touch, such as vin, so those
+    nodes are left to their sources.
+    """
+    return [f".nodeset v({node})={value!r}" for node, value in sorted(voltages.items()) if node not in held]
+
+
+def simulate(folder, deck, log):
+    """Run one deck in the run folder and return its log."""
     (folder / ".spiceinit").write_text(SPICEINIT.read_text())
-    log = folder / "stability.log"
+    log = folder / log
     with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     lines = [line.strip() for line in text.splitlines() if not line.strip().lower().startswith("warning")]
     errors = [line for line in lines if "error" in line.lower() or "failed" in line.lower()]
     if result.returncode != 0 or errors or "finished" not in text.split():
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise RuntimeError(f"ngspice failed ({detail}), see {log}")
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["balance"]:
-            try:
-                return [float(word) for word in words[1:]]
-            except ValueError:
-                break
-    raise RuntimeError(f"the balance point was not found, see {log}")
+    return text
+
+
+def run(folder, header, cells, loops):
+    """Balance both integrators, measure every loop there, and return the balance point."""
+    for name in loops:
+        for kind, _, _ in RUNS:
+            (folder / f"{name}_{kind}.txt").unlink(missing_ok=True)
+    (folder / "balance_nodes.txt").unlink(missing_ok=True)
+
+    # Balance and keep every node voltage
+    (folder / "balance.sp").write_text(balance_deck(header, cells))
+    text = simulate(folder, "balance.sp", "stability_balance.log")
+    balance = printed_values(text, ("offset1", "offset2", "cm1", "cm2", "out1", "out2"))
+    nodesets = folder / "balance_nodesets.spice"
+    nodesets.write_text("\n".join(nodeset_lines(node_voltages(folder / "balance_nodes.txt"))) + "\n")
+
+    # Measure every loop from the balanced operating point
+    (folder / "stability.sp").write_text(loop_deck(header, cells, loops, balance, nodesets))
+    text = simulate(folder, "stability.sp", "stability.log")
+    start = printed_values(text, ("cm1", "cm2", "out1", "out2"))
+    moved = max(abs(start[name] - balance[name]) for name in start)
+    if moved > OPERATING_POINT_MATCH:
+        raise RuntimeError(f"the AC runs' operating point is {moved:.3g} V off the balance, see {folder / 'stability.log'}")
+    return balance
 
 
 def judge(folder, name, probes):
@@ -276,16 +453,18 @@ def main():
         sys.exit(f"error: {netlist_path}: {error}")
     cells = folder / "probed_cells.spice"
     cells.write_text(netlist.text())
-    (folder / "stability.sp").write_text(deck(header, cells, loops))
     print(f"probed {len(loops)} loops in {cells}", flush=True)
 
     # Simulate
     try:
-        offset1, offset2, cm1, cm2, out1, out2 = run(folder, loops)
-    except (RuntimeError, ValueError) as error:
+        balance = run(folder, header, cells, loops)
+    except (RuntimeError, RecordError) as error:
         sys.exit(f"error: {error}")
-    print(f"first integrator balanced at {offset1 * 1e3:.3f} mV input, outputs {out1 * 1e3:.2f} mV apart at {cm1:.3f} V", flush=True)
-    print(f"second integrator balanced at {offset2 * 1e3:.3f} mV feedback, outputs {out2 * 1e3:.2f} mV apart at {cm2:.3f} V", flush=True)
+    print(f"first integrator balanced at {balance['offset1'] * 1e3:.3f} mV input, outputs {balance['out1'] * 1e3:.2f} mV apart "
+          f"at {balance['cm1']:.3f} V", flush=True)
+    print(f"second integrator balanced at {balance['offset2'] * 1e3:.3f} mV feedback, outputs {balance['out2'] * 1e3:.2f} mV apart "
+          f"at {balance['cm2']:.3f} V", flush=True)
+    print(f"balance residuals {balance['out1']:.3g} V and {balance['out2']:.3g} V", flush=True)
 
     # Judge each loop
     figures, failures = [], []

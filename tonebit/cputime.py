@@ -7,7 +7,7 @@ from pathlib import Path
 
 from tonebit.records import RecordError
 
-LOG_NAMES = ("run.log", "stability.log", "block_*.log")
+LOG_NAMES = ("run.log", "stability.log", "stability_*.log", "block_*.log")
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
 
