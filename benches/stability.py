@@ -194,21 +194,30 @@ xint2 y1p y1n dq dr y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
 # Nodes that a source of the deck holds, which take no nodeset
 HELD = ("vdda", "pd", "rst", "gcen", "vin", "vdac", "mid")
 
-# Each integrator is balanced by its own source over the span of the former DC sweeps
+# Balancing source and searched span of each integrator
 BALANCES = (("offset1", "vin", "y1", 0.05), ("offset2", "vdac", "y2", 0.2))
+
+# Balance search
 TOLERANCE = 1e-10
+RESOLUTION = 1e-12
 SECANT_WINDOW = 0.05
 STEPS = 40
+LIMIT = 1e-6
 BALANCE_VECTORS = ("lower", "upper", "lower_error", "present", "present_error", "previous", "previous_error",
                    "guess", "secant", "error", "steps", "offset1", "offset2")
-OPERATING_POINT_MATCH = 1e-6
+
+# The AC runs' operating point differs from the balance by up to 0.2 uV of Newton tolerance in a mismatch
+# sample, and a false state by tenths of a volt, so the check sits between them.
+OPERATING_POINT_MATCH = 1e-4
 
 
 def balance_steps(name, source, output, span):
     """Control lines that find the source value at which an integrator's outputs are equal.
 
     Each step is a full operating point, so the search bisects the bracket while the outputs are limited and
-    takes secant steps once two points lie within the window, where the outputs are nearly linear.
+    takes secant steps once two points lie within the window, where the outputs are nearly linear. The
+    solver's rounding leaves some 1e-11 V between the outputs, so the search also ends when the bracket is
+    narrower than the resolution.
     """
     error = f"v({output}p)-v({output}n)"
     return [
@@ -251,12 +260,12 @@ def balance_steps(name, source, output, span):
         "  else",
         "    let upper = guess",
         "  end",
-        f"  if abs(error) le {TOLERANCE}",
+        f"  if abs(error) le {TOLERANCE} or upper - lower le {RESOLUTION}",
         "    break",
         "  end",
         "end",
-        f"if abs(error) gt {TOLERANCE}",
-        f'  echo "error: {output} is not balanced after {STEPS} operating points"',
+        f"if abs(error) gt {LIMIT}",
+        f'  echo "error: {output}p and {output}n are still $&error V apart after {STEPS} operating points"',
         "end",
         f"let {name} = guess",
         f"alter {source} dc = {name}",

@@ -65,3 +65,15 @@ def test_block_runs_count(tmp_path, capsys):
     assert "analysis_time_s = 31.5" in out
     assert "runs = 3" in out
     assert "model/blocks/block_edges: 20.0 s" in out
+
+
+def test_stability_balance_runs_count(tmp_path, capsys):
+    folder = tmp_path / "spec" / "stability" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "stability.log").write_text("Total analysis time (seconds) = 4.5\n")
+    (folder / "stability_balance.log").write_text("Total analysis time (seconds) = 0.75\n")
+    cputime.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "analysis_time_s = 5.2" in out
+    assert "runs = 2" in out
+    assert "spec/stability/tt/stability_balance: 0.8 s" in out

@@ -121,13 +121,15 @@ The figures below are ngspice's total analysis time of each run, which .ci/run p
 | powerdown | one run | 20 to 30 |
 | int1_gain, int2_gain | one mismatch sample | 1 to 6 |
 
+The stability bench has since stopped sweeping its balance points and now takes 5.2 to 7.2 s of analysis time per run at every corner of both configurations, 72 s for the 12 runs against 3203 s in that CI run, with the same phase margins and unity-gain frequencies (hand runs of `signoff sim`, integrator1 extracted, note "The stability bench spent its time finding operating points").
+
 In one window of 128 periods of the sine deck at tt, run side by side with commit 60ae26f, a clock period costs 1.32 times the process CPU of 60ae26f, against 1.72 before the clock shifter, 1.40 with the clock shifter before the tap load was drawn end to end, and 1.14 with the clk pin wired straight to the comparator (doc/notes/clock-path-cost.md). The rest is the cost of each iteration in a netlist of 344 transistors against 272.
 
 The analysis times add up to 20089 s over 217 runs. The whole CI run took 71.0 minutes and 344.0 CPU-minutes (user and system time of .ci/run and its children), against 80.0 minutes and 399.3 CPU-minutes for commit cd729a3 and 87.3 minutes and 424.4 CPU-minutes for commit d79d2de, and not within 30 minutes. A machine with 2 cores would need about 172 minutes, past CI's 120-minute limit. signoff/pending lists the cost.
 
 ## Crossings
 
-The three locked corners pair slow process with cold and low supply, and fast process with hot and high supply. signoff/crossings.toml holds the other crossings that the specification's ranges allow: ss and ff at -40 C and 125 C with their own passives and with the passives against the transistors (ss with res and cap low, ff with res and cap high), each at 1.62 V (ss_cold, ff_hot_rchigh) and at 1.98 V (ss_cold_1v98, ff_hot_rchigh_1v98), with the logic supply vddd equal to VDDA. Two more corners split the supplies at ff and 125 C with res and cap low: ff_hot_split_low_logic (VDDA 1.98 V, vddd 1.62 V) and ff_hot_split_high_logic (VDDA 1.62 V, vddd 1.98 V). Its rows judge only the crossings where a loop or a figure once fell short, because a stability run costs 90 to 160 s. You can run any bench at any of its corners by hand:
+The three locked corners pair slow process with cold and low supply, and fast process with hot and high supply. signoff/crossings.toml holds the other crossings that the specification's ranges allow: ss and ff at -40 C and 125 C with their own passives and with the passives against the transistors (ss with res and cap low, ff with res and cap high), each at 1.62 V (ss_cold, ff_hot_rchigh) and at 1.98 V (ss_cold_1v98, ff_hot_rchigh_1v98), with the logic supply vddd equal to VDDA. Two more corners split the supplies at ff and 125 C with res and cap low: ff_hot_split_low_logic (VDDA 1.98 V, vddd 1.62 V) and ff_hot_split_high_logic (VDDA 1.62 V, vddd 1.98 V). Its rows judge only the crossings where a loop or a figure once fell short. You can run any bench at any of its corners by hand:
 
 ```
 signoff sim signoff/crossings.toml stability --corner ff_cold_rchigh_1v98 -j 2
@@ -246,7 +248,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS |
 | int1_gain, int2_gain | balance point with the integrator's DC path closed by a servo on its feedback source, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
 | int1_range | the swing per side of integrator1's output, held by the same servo, at which its DC gain with the transconductors on falls to 30 dB, found by bisection on each side of balance. sine and dc_transfer print y1_peak_v, the largest swing per side from vcm while the loop converts, and rows of the project's own hold both to 0.40 V |
-| stability | Tian-probe loop gain of each integrator's differential loop and of each OTA's and transconductor's common-mode loop, on a probed copy of the netlist |
+| stability | Tian-probe loop gain of each integrator's differential loop and of each OTA's and transconductor's common-mode loop, on a probed copy of the netlist, at the point where each integrator's outputs are equal, found by operating points on vin and then on vdac |
 | startup | bias alone after a 100 us supply ramp |
 | comparator, dac, bias, logic_check | block benches that no locked row judges |
 | clock | the delay from the clk pin to the comparator's sampling clock and to the DAC edge, and the clock path's current between edges and in power-down, with no row |
@@ -257,7 +259,7 @@ A bench prints its figures as `name = value`, and the measurement code in tonebi
 
 The sine bench resolves the DAC edges by ngspice's tight truncation-error control (trtol 1, which ngspice chooses itself for decks with XSPICE devices), with KLU (`.options xtrtol=1 klu`). dc_transfer runs at trtol 2, because its sinc3 words average out the wider edge spread that this leaves (doc/notes/dc-transfer-trtol.md). In the first 5 us of the sine deck the DAC edge then moves by 0.8 to 1.2 ps rms from cycle to cycle against the clock at tt, 1.5 to 1.7 ps at ff_hot and 4.0 to 4.9 ps at ss_cold, for rising and falling edges (hand runs, schematic, and at tt also extracted). At trtol 7 the edges land up to 0.1 ns off at random, the simulated SNDR falls by more than 20 dB and single sinc3 words scatter by 1 to 2% FS, which is an artefact of the simulator, not of the circuit (doc/notes/dac-edge-truncation-error.md).
 
-Every deck runs in the kit's HSPICE compatibility mode (ngbehavior=hsa): signoff sets it for its runs, the stability command writes it for its own deck, and benches/.spiceinit sets it for decks run by hand in benches/.
+Every deck runs in the kit's HSPICE compatibility mode (ngbehavior=hsa): signoff sets it for its runs, the stability command writes it for its own decks, and benches/.spiceinit sets it for decks run by hand in benches/.
 
 Note that ngspice's devices are silent in transient, so no transistor figure here contains thermal noise. The model (doc/model.md) adds noise as estimates from .noise at each corner, and the comparator's figure is an estimate from .noise of its input pair at its evaluation bias.
 
