@@ -35,7 +35,7 @@ The figures are ngspice's total analysis time of each run, the balance deck and 
 | crossings | ss_cold_rclow | 236.9 | 5.6 | 10 pV | 0.4 pV |
 | crossings | ss_hot_1v98 | 128.2 | 6.4 | 16.2 nV | 38 pV |
 
-The 12 runs took 3203 s before and 72 s after. Of each run, the balance takes 0.4 to 1.7 s and the loop deck 4.3 to 6.1 s, most of it the AC analyses themselves. Every phase margin and unity-gain frequency is the same to the six digits that the bench prints, except at ff_cold_1v98, where they differ by at most 0.0003 deg and 0.0008%.
+The 12 runs took 3203 s before and 72 s after. At ff_cold_rchigh_1v98 the balance deck now needs 2,132 iterations and 1.3 s, and the loop deck 91 iterations and 5.8 s, of which the AC analyses take 5.2 s (a later hand run, side by side with tt). Of each run, the balance takes 0.4 to 1.7 s and the loop deck 4.3 to 6.1 s, most of it the AC analyses themselves. Every phase margin and unity-gain frequency is the same to the six digits that the bench prints, except at ff_cold_1v98, where they differ by at most 0.0003 deg and 0.0008%.
 
 At ss_cold_1v98 and ff_cold_1v98 the old sweep's crossing happened to leave a smaller difference than the new search does. Both are at the floor of ngspice's rounding, which leaves up to some 50 pV between the outputs of the symmetric circuit. A search with a 0.1 pV tolerance does not get below it. At ff_cold_1v98 it ended 13 and 7 pV apart after 21 and 16 steps, when the bracket closed, and 44 pV apart after 40 steps without the bracket rule (hand runs of the balance deck).
 
