@@ -12,7 +12,7 @@ The bench now runs two decks, both with KLU.
 
 The balance deck finds each balance with operating points alone. Each search keeps the same span as the old sweep and checks that the outputs cross there. It bisects while the outputs are limited and takes secant steps once the last two points lie within 50 mV of balance. A search ends when the outputs are within 0.1 nV of each other, or when the bracket is narrower than 1 pV. At nominal values the first midpoint, 0 V, is already balanced, so each balance costs three operating points. The deck then prints every node voltage of the balanced point.
 
-The loop deck sets vin and vdac to the balanced values and starts every operating point from a `.nodeset` of each node, so each of its 13 operating points converges in 7 iterations. Nodes held by the deck's own sources (vdda, pd, rst, gcen, vin, vdac and mid) take no nodeset. With KLU, ngspice stops with "doAnalyses: out of memory" at a nodeset on vin or vdac, because only sources touch those nodes. The AC sweep (`dec 100 10 10g`), the probes and the loops are the same as before.
+The loop deck sets vin and vdac to the balanced values and starts every operating point from a `.nodeset` of each node, so each of its 13 operating points converges in 7 iterations. Nodes held by the deck's own sources (vdda, pd, rst, gcen, vin, vdac and mid) take no nodeset. With KLU, ngspice stops with "doAnalyses: out of memory" at a nodeset on vin or vdac, the two nodes that only sources touch, and runs with the sparse solver. The AC sweep (`dec 100 10 10g`), the probes and the loops are the same as before.
 
 Both logs print their analysis time. The bench writes the balance run's log as stability_balance.log, and the CI's time report counts it beside stability.log.
 
