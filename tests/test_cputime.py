@@ -109,3 +109,21 @@ def test_bench_of_a_single_configuration(tmp_path, capsys):
     write_log(tmp_path, "spec/power/tt", "process CPU time (seconds) 90\n")
     cputime.main([str(tmp_path)])
     assert "power: 1 runs, 1.5 CPU-min" in capsys.readouterr().out
+
+
+
+def test_stability_balance_runs_count(tmp_path, capsys):
+    folder = tmp_path / "spec" / "stability" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "stability.log").write_text("Total analysis time (seconds) = 4.5\n")
+    (folder / "stability_balance.log").write_text("Total analysis time (seconds) = 0.75\n")
+    cputime.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "analysis_time_s = 5.2" in out
+    assert "runs = 2" in out
+    assert "spec/stability/tt/stability_balance: 0.8 s analysis" in out
+
+
+def test_process_cpu_after_progress_output(tmp_path):
+    text = " Reference value :  1.58489e+01 Reference value :  6.30957e+06process CPU time (seconds) 6.31\n"
+    assert cputime.process_seconds(write_log(tmp_path, "a", text)) == pytest.approx(6.31)

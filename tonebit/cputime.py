@@ -7,9 +7,9 @@ from pathlib import Path
 
 from tonebit.records import RecordError
 
-LOG_NAMES = ("run.log", "stability.log", "block_*.log")
+LOG_NAMES = ("run.log", "stability.log", "stability_*.log", "block_*.log")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([^\s]+)\s*$", re.M)
-PROCESS = re.compile(r"^process CPU time \(seconds\) ([^\s]+)\s*$", re.M)
+PROCESS = re.compile(r"process CPU time \(seconds\) ([^\s]+)\s*$", re.M)
 
 
 def _last_value(path, pattern, what):
