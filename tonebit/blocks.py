@@ -12,7 +12,8 @@ import numpy as np
 
 from .records import RecordError, read_rows
 
-SPICEINIT = Path(__file__).resolve().parents[1] / "benches" / ".spiceinit"
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+SPICEINIT = BENCHES / ".spiceinit"
 CLOCK_S = 31.25e-9
 BAND_HZ = 250e3
 NOISE_START_HZ = 500.0
@@ -22,299 +23,53 @@ MID_HZ = 1e6
 POLE_HZ = 16e6
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
 
 
 class BlockError(RuntimeError):
     """A block run that failed or gave no usable figure."""
 
 
-# Decks
+# Decks and includes
 
-FILTER_DECK = """model block run: both integrators, DC and AC
-.include {header}
-.include {netlist}
+def block_deck(name):
+    """The text of benches/block_NAME.sp, the plain deck of one block run."""
+    path = BENCHES / f"block_{name}.sp"
+    if not path.is_file():
+        raise BlockError(f"block {name}: no deck {path}")
+    return path.read_text()
 
-* supplies and bias
-vdda vdda 0 {{vdd}}
-vpd pd 0 0
-vrst rst 0 0
-vgc gcen 0 {gcen}
-xbias pd ib1 ib2 vcm vdda 0 bias
 
-* input and DAC sources, 100 Ohm per side
-vin vin 0 0
-vdac1 vdac1 0 0
-vdac2 vdac2 0 0
-vres vres 0 0
-vmid mid 0 {{vdd/2}}
-ein1 sp mid infb 0 0.5
-ein2 sn mid infb 0 -0.5
-edac1 d1sp mid vdac1 0 0.5
-edac2 d1sn mid vdac1 0 -0.5
-edac3 d2sp mid fb 0 0.5
-edac4 d2sn mid fb 0 -0.5
-rs1 sp inp 100
-rs2 sn inn 100
-rd1 d1sp d1p 100
-rd2 d1sn d1n 100
-rd3 d2sp d2p 100
-rd4 d2sn d2n 100
+def write_include(folder, name, *lines):
+    """Write block_NAME.inc into a run folder, one of the files that the block decks include by name."""
+    (Path(folder) / f"block_{name}.inc").write_text("\n".join(lines) + "\n")
 
-* balance servos
-* The first servo finds the input that balances integrator1 and is then opened with that input held, so that
-* OTA1's output resistance stays in series with R2 at DC. The second stays closed through the second DAC, and
-* every transfer into y2 is divided by the loop's sensitivity v(fb)/vdac2.
-eservo1 infb vin y1n y1p 1e4
-eservo2 fb vdac2 y2n y2p 1e4
 
-* both integrators with the top level's wire loads
-xint1 inp inn d1p d1n t1p t1n y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
-xint2 y1p y1n d2p d2n y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
+def missing_includes(folder, text):
+    """The files that a deck, or an include of the block runs below it, names but its folder lacks."""
+    missing = []
+    for name in INCLUDE.findall(text):
+        path = Path(folder) / name
+        if not path.is_file():
+            missing.append(name)
+        elif path.suffix == ".inc":
+            missing += missing_includes(path.parent, path.read_text(errors="replace"))
+    return missing
 
-* The resonator into the taps is driven from a test source, crossed as in the modulator, and a second one loads
-* y2. Driven from y2 itself, it would close a DC path from y2 around integrator1 once the first servo opens.
-eres1 rsp mid vres 0 0.5
-eres2 rsn mid vres 0 -0.5
-xres rsn rsp t1p t1n pd vdda 0 resonator
-xload y2n y2p mid mid pd vdda 0 resonator
-cw1 y1p 0 20f
-cw2 y1n 0 20f
-cw3 y2p 0 20f
-cw4 y2n 0 20f
 
-.control
-set wr_singlescale
-set wr_vecnames
+def corner_includes(folder, header, netlist):
+    """The corner header and the cells, as block_corner.inc and block_cells.inc."""
+    write_include(folder, "corner", "* models, temperature and supplies of this corner", f".include {header}")
+    write_include(folder, "cells", "* the cells as signoff netlists them", f".include {netlist}")
 
-* balance point
-op
-let input = v(infb)
-set input = $&input
-let balance2 = v(fb)
-set balance2 = $&balance2
-let residue1 = abs(v(y1p)-v(y1n))
-let residue2 = abs(v(y2p)-v(y2n))
-let cm1 = (v(y1p)+v(y1n))/2 - v(vcm)
-let cm2 = (v(y2p)+v(y2n))/2 - v(vcm)
-echo "input_balance_v = $input"
-echo "dac2_balance_v = $balance2"
-echo "residue1_v = $&residue1"
-echo "residue2_v = $&residue2"
-echo "cm1_shift_v = $&cm1"
-echo "cm2_shift_v = $&cm2"
 
-* open the first servo at its balance
-alter vin dc = $input
-alter eservo1 gain = 0
+def gcen_lines(gcen):
+    """block_gcen.inc, with the level that drives gcen in the integrator runs."""
+    state = "held off" if gcen == "0" else "on"
+    return [f"* transconductors {state}", f".param gcen_level={gcen}"]
 
-* DC transfer of each path
-tf v(fb) vdac2
-let t = transfer_function
-set loop = $&t
-echo "dc_loop2 = $loop"
-tf v(y1p,y1n) vin
-let t = transfer_function
-echo "dc_in1 = $&t"
-tf v(y1p,y1n) vdac1
-let t = transfer_function
-echo "dc_dac1 = $&t"
-tf v(y1p,y1n) vres
-let t = transfer_function
-echo "dc_res1 = $&t"
-tf v(y2p,y2n) vdac2
-let t = transfer_function/($loop)
-echo "dc_dac2 = $&t"
-tf v(y2p,y2n) vin
-let t = transfer_function/($loop)
-echo "dc_in2 = $&t"
-{ac}
-echo "finished"
-rusage all
-.endc
-.end
-"""
 
-FILTER_AC_POINTS = """
-* AC from each source from the mid-band fit frequency to the pole's, in 1 MHz steps
-alter vin ac = 1
-ac lin 16 {mid} {pole}
-wrdata ac_in.txt v(y1p,y1n) v(y2p,y2n) v(fb)
-alter vin ac = 0
-alter vdac1 ac = 1
-ac lin 16 {mid} {pole}
-wrdata ac_dac1.txt v(y1p,y1n) v(y2p,y2n) v(fb)
-alter vdac1 ac = 0
-alter vdac2 ac = 1
-ac lin 16 {mid} {pole}
-wrdata ac_dac2.txt v(y1p,y1n) v(y2p,y2n) v(fb)
-alter vdac2 ac = 0
-alter vres ac = 1
-ac lin 16 {mid} {pole}
-wrdata ac_res.txt v(y1p,y1n)
-alter vres ac = 0
-"""
-
-FILTER_AC_FULL = """
-* AC from each source
-alter vin ac = 1
-ac dec 20 1 1g
-wrdata ac_in.txt v(y1p,y1n) v(y2p,y2n) v(fb)
-alter vin ac = 0
-alter vdac1 ac = 1
-ac dec 20 1 1g
-wrdata ac_dac1.txt v(y1p,y1n) v(y2p,y2n) v(fb)
-alter vdac1 ac = 0
-alter vdac2 ac = 1
-ac dec 20 1 1g
-wrdata ac_dac2.txt v(y1p,y1n) v(y2p,y2n) v(fb)
-alter vdac2 ac = 0
-alter vres ac = 1
-ac dec 20 1 1g
-wrdata ac_res.txt v(y1p,y1n)
-alter vres ac = 0
-
-* noise of integrator1 referred to the input, over the band
-noise v(y1p,y1n) vin lin 500 {start} {stop}
-setplot previous
-wrdata noise1.txt inoise_spectrum
-"""
-
-INT2_NOISE_DECK = """model block run: noise of integrator2 referred to its input
-.include {header}
-.include {netlist}
-
-* supplies and bias
-vdda vdda 0 {{vdd}}
-vpd pd 0 0
-vrst rst 0 0
-vgc gcen 0 {gcen}
-xbias pd ib1 ib2 vcm vdda 0 bias
-
-* input and DAC sources, 100 Ohm per side
-vin vin 0 0 ac 1
-vdac vdac 0 0
-vmid mid 0 {{vdd/2}}
-ein1 sp mid vin 0 0.5
-ein2 sn mid vin 0 -0.5
-edac1 dsp mid fb 0 0.5
-edac2 dsn mid fb 0 -0.5
-rs1 sp y1p 100
-rs2 sn y1n 100
-rd1 dsp d2p 100
-rd2 dsn d2n 100
-
-* balance servo on the DAC
-eservo fb vdac y2n y2p 1e4
-
-xint2 y1p y1n d2p d2n y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
-cw1 y2p 0 20f
-cw2 y2n 0 20f
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let residue = abs(v(y2p)-v(y2n))
-echo "residue2_v = $&residue"
-noise v(y2p,y2n) vin lin 500 {start} {stop}
-setplot previous
-wrdata noise2.txt inoise_spectrum
-echo "finished"
-rusage all
-.endc
-.end
-"""
-
-COMPARATOR_NOISE_DECK = """model block run: comparator input pair at its evaluation bias
-.include {header}
-
-* supplies
-vdda vdda 0 {{vdd}}
-vmid mid 0 {{vdd/2}}
-vin vin 0 0 ac 1
-
-* input pair at the start of evaluation, drains at the precharged supply and the tail on
-ep gp mid vin 0 0.5
-en gn mid vin 0 -0.5
-vsp vdda dp 0
-vsn vdda dn 0
-{pair_p}
-{pair_n}
-{tail}
-
-* drain current difference as a voltage
-hp op 0 vsp 1e4
-hn on 0 vsn 1e4
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-noise v(op,on) vin lin 100 1e6 1e9
-setplot previous
-wrdata noise3.txt inoise_spectrum
-echo "finished"
-rusage all
-.endc
-.end
-"""
-
-# The clock edge of the IP is the output of the second inverter, as in the logic's pin drivers, and the clock
-# reaches the comparator through the clock shifter, so that the DAC edges carry the whole clock path's delay.
-EDGE_DECK = """model block run: comparator and DAC edges, levels and offset
-.include {header}
-.include {netlist}
-.include {cells}
-
-* supplies and bias
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-vpd pd 0 0
-vgc gcen 0 {{vdd}}
-vmid mid 0 {{vdd/2}}
-xbias pd ib1 ib2 vcm vdda 0 bias
-
-* Hold both integrators in reset, so that their OTAs keep the summing nodes at vcm and the DACs drive their real
-* resistors into them, as in conversion.
-vrst rst 0 {{vdd}}
-rs1 mid inp 100
-rs2 mid inn 100
-xint1 inp inn d1n d1p t1p t1n y1p y1n vcm ib1 gcen rst pd vdda 0 integrator1
-xint2 y1p y1n d2n d2p y2p y2n vcm ib2 gcen rst pd vdda 0 integrator2
-xres y2n y2p t1p t1n pd vdda 0 resonator
-cw5 d1p 0 30f
-cw6 d1n 0 30f
-cw7 d2p 0 30f
-cw8 d2n 0 30f
-
-* clock through two kit inverters and the clock shifter
-vclock clock 0 pulse(0 {{vddd}} 0 50p 50p 15.575n 31.25n)
-xclock1 clock 0 0 vddd vddd clock_b sky130_fd_sc_hd__inv_2
-xclock2 clock_b 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
-
-* comparator input: {toggles} periods of +-{toggle_mv} mV alternating, then a ramp of +-{ramp_mv} mV over {ramp} periods
-vdiff diff 0 pwl({pwl})
-ecp cinp_src mid diff 0 0.5
-ecn cinn_src mid diff 0 -0.5
-rcp cinp_src cinp 1k
-rcn cinn_src cinn 1k
-xclock_path clk pd cks vddd vdda 0 clock_shifter
-xcomp cinp cinn cks pd q qb vdda 0 comparator
-xdac q qb pd d1p d1n d2p d2n vdda 0 dac
-
-* Resolve the edges by truncation-error control, as the modulator benches do
-.options trtol=1 klu
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk) v(d1p) v(d1n) v(diff)
-tran 10p {stop}n 0 0.25n
-wrdata edges.txt v(clk) v(d1p,d1n) v(diff)
-echo "finished"
-rusage all
-.endc
-.end
-"""
+# Edge stimulus
 
 TOGGLES = 16
 # The comparator's offset reached more than 23 mV in mismatch samples at ss_cold, so both reach well beyond it.
@@ -338,6 +93,21 @@ def edge_stimulus():
     return text, ramp_start + RAMP_PERIODS * period + period
 
 
+def edge_stimulus_lines():
+    """block_edge_stimulus.inc, with the comparator's input source and the length of the run.
+
+    The length reaches the control section as a string, because a number there is rounded to six digits.
+    """
+    pwl, stop = edge_stimulus()
+    return [
+        f"* {TOGGLES} periods of +-{TOGGLE_MV:g} mV alternating, then a ramp from -{RAMP_MV:g} to +{RAMP_MV:g} mV over {RAMP_PERIODS} periods",
+        f"vdiff diff 0 pwl({pwl})",
+        ".control",
+        f'set edge_stop = "{stop:.3f}n"',
+        ".endc",
+    ]
+
+
 # Running
 
 def run_deck(folder, name, text):
@@ -345,6 +115,9 @@ def run_deck(folder, name, text):
     folder = Path(folder)
     deck = folder / f"block_{name}.sp"
     log = folder / f"block_{name}.log"
+    missing = missing_includes(folder, text)
+    if missing:
+        raise BlockError(f"block {name}: {', '.join(missing)} not found in {folder}")
     deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT.read_text())
     print(f"running block {name}", flush=True)
@@ -623,11 +396,13 @@ def header_of_run(run_deck):
 
 def filter_runs(folder, header, netlist, supply, full, gcen):
     """Gains, leaks, OTA poles and offsets of both integrators, with integrator1's noise where full is set."""
+    corner_includes(folder, header, netlist)
+    write_include(folder, "gcen", *gcen_lines(gcen))
     if full:
-        ac = FILTER_AC_FULL.format(start=NOISE_START_HZ, stop=BAND_HZ)
+        write_include(folder, "ac", "* AC from 1 Hz to 1 GHz, and integrator1's noise over the band", ".csparam ac_full=1")
     else:
-        ac = FILTER_AC_POINTS.format(mid=MID_HZ, pole=POLE_HZ)
-    figures = run_deck(folder, "filter", FILTER_DECK.format(header=header, netlist=netlist, ac=ac, gcen=gcen))
+        write_include(folder, "ac", "* AC at the fit frequencies only", ".csparam ac_full=0")
+    figures = run_deck(folder, "filter", block_deck("filter"))
     source = "block filter"
     for name in ("residue1_v", "residue2_v"):
         if need(figures, name, source) > 0.05:
@@ -694,24 +469,26 @@ def filter_runs(folder, header, netlist, supply, full, gcen):
 
 def edge_runs(folder, header, netlist, cells, supply):
     """DAC edges and levels, and the comparator's offset, from a short transient."""
-    pwl, stop = edge_stimulus()
-    text = EDGE_DECK.format(header=header, netlist=netlist, cells=cells, toggles=TOGGLES, toggle_mv=TOGGLE_MV, ramp=RAMP_PERIODS,
-                            ramp_mv=RAMP_MV, pwl=pwl, stop=f"{stop:.3f}")
-    run_deck(folder, "edges", text)
+    corner_includes(folder, header, netlist)
+    write_include(folder, "kit_cells", "* the kit's standard cells", f".include {cells}")
+    write_include(folder, "edge_stimulus", *edge_stimulus_lines())
+    run_deck(folder, "edges", block_deck("edges"))
     time, columns = read_real(Path(folder) / "edges.txt", ["v(clk)", "v(d1p,d1n)", "v(diff)"])
     return edge_figures(time, columns["v(clk)"], columns["v(d1p,d1n)"], columns["v(diff)"], supply)
 
 
 def noise_runs(folder, header, netlist, supply, dac_delay, gcen):
     """Integrator2's input-referred density and an estimate of the comparator's rms noise per decision."""
-    run_deck(folder, "int2_noise", INT2_NOISE_DECK.format(header=header, netlist=netlist, start=NOISE_START_HZ, stop=BAND_HZ, gcen=gcen))
+    corner_includes(folder, header, netlist)
+    write_include(folder, "gcen", *gcen_lines(gcen))
+    run_deck(folder, "int2_noise", block_deck("int2_noise"))
     frequency, noise = read_real(Path(folder) / "noise2.txt", ["inoise_spectrum"])
     int2 = band_density(frequency, noise["inoise_spectrum"])
 
     # The pair's white density over a bandwidth of 1/(2 t), where t is the time from sampling to the DAC edge,
     # by which every decision has been made
-    pair_p, pair_n, tail = pair_devices(netlist)
-    run_deck(folder, "comparator_noise", COMPARATOR_NOISE_DECK.format(header=header, pair_p=pair_p, pair_n=pair_n, tail=tail))
+    write_include(folder, "comparator_pair", "* the comparator's input pair and tail, renamed for the evaluation bias", *pair_devices(netlist))
+    run_deck(folder, "comparator_noise", block_deck("comparator_noise"))
     frequency, noise = read_real(Path(folder) / "noise3.txt", ["inoise_spectrum"])
     density = float(np.median(noise["inoise_spectrum"]))
     if not density > 0:

@@ -1,0 +1,2 @@
+* the cells from their schematics
+.include ../cells/tonebit.sp

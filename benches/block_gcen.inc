@@ -1,0 +1,2 @@
+* transconductors on
+.param gcen_level={vdd}
