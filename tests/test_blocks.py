@@ -1,6 +1,7 @@
 """Tests of the block-run measurements behind the loop model."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,8 @@ from tonebit import blocks
 from tonebit.blocks import BlockError
 
 CLOCK = blocks.CLOCK_S
+BENCHES = blocks.BENCHES
+CELLS = Path(__file__).resolve().parents[1] / "cells"
 
 # Half the ramp's change over one period, the resolution of the offset
 STEP = blocks.RAMP_MV * 1e-3 / blocks.RAMP_PERIODS
@@ -197,6 +200,77 @@ def test_filter_run_without_the_resonator_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run_deck", lambda folder, name, text: figures)
     with pytest.raises(BlockError, match="dc_res1"):
         blocks.filter_runs(tmp_path, "header.spice", "cells.spice", 1.8, False, "{vdd}")
+
+
+class Stop(Exception):
+    pass
+
+
+def test_each_block_deck_is_found_and_filled(tmp_path, monkeypatch):
+    header, netlist, kit = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text((CELLS / "comparator.sp").read_text())
+    kit.write_text("* kit cells\n")
+    folder = tmp_path / "blocks"
+    folder.mkdir()
+
+    # Record what each deck lacks in its folder, and stop each run after its deck
+    lacking = {}
+
+    def run(folder, name, text):
+        lacking[name] = blocks.missing_includes(folder, text)
+        return {}
+
+    def read(path, names):
+        if path.name == "edges.txt":
+            raise Stop
+        return np.linspace(500, 250e3, 500), {"inoise_spectrum": np.full(500, 1e-8)}
+
+    monkeypatch.setattr(blocks, "run_deck", run)
+    monkeypatch.setattr(blocks, "read_real", read)
+    for full, gcen in ((True, "{vdd}"), (False, "0")):
+        with pytest.raises(BlockError, match="residue1_v"):
+            blocks.filter_runs(folder, header, netlist, 1.8, full, gcen)
+        assert lacking.pop("filter") == []
+    with pytest.raises(Stop):
+        blocks.edge_runs(folder, header, netlist, kit, 1.8)
+    assert lacking.pop("edges") == []
+    blocks.noise_runs(folder, header, netlist, 1.8, 2e-9, "{vdd}")
+    assert lacking == {"int2_noise": [], "comparator_noise": []}
+    assert sorted(path.name for path in BENCHES.glob("block_*.sp")) == sorted(
+        f"block_{name}.sp" for name in ("filter", "edges", "int2_noise", "comparator_noise"))
+
+    # Each include names the folder's files, not the benches' own
+    assert (folder / "block_corner.inc").read_text().splitlines()[-1] == f".include {header}"
+    assert (folder / "block_cells.inc").read_text().splitlines()[-1] == f".include {netlist}"
+    assert (folder / "block_gcen.inc").read_text().splitlines()[-1] == ".param gcen_level={vdd}"
+
+
+def test_a_block_deck_that_is_missing_or_unfilled_fails(tmp_path):
+    with pytest.raises(BlockError, match="no deck"):
+        blocks.block_deck("none")
+    with pytest.raises(BlockError, match="block_corner.inc"):
+        blocks.run_deck(tmp_path, "filter", blocks.block_deck("filter"))
+    (tmp_path / "block_corner.inc").write_text(".include header.spice\n")
+    with pytest.raises(BlockError, match="header.spice"):
+        blocks.run_deck(tmp_path, "comparator_noise", blocks.block_deck("comparator_noise"))
+    assert not (tmp_path / "block_comparator_noise.sp").exists()
+
+
+def test_the_benches_hold_the_includes_for_runs_by_hand():
+    for deck in BENCHES.glob("block_*.sp"):
+        assert blocks.missing_includes(BENCHES, deck.read_text()) == [], deck.name
+    assert (BENCHES / "block_gcen.inc").read_text().splitlines() == blocks.gcen_lines("{vdd}")
+    assert (BENCHES / "block_edge_stimulus.inc").read_text().splitlines() == blocks.edge_stimulus_lines()
+    pair = (BENCHES / "block_comparator_pair.inc").read_text().splitlines()
+    assert [line for line in pair if not line.startswith("*")] == blocks.pair_devices(CELLS / "comparator.sp")
+
+
+def test_edge_stimulus_include_keeps_the_run_length_exact():
+    lines = blocks.edge_stimulus_lines()
+    _, stop = blocks.edge_stimulus()
+    assert f'set edge_stop = "{stop:.3f}n"' in lines
+    assert stop == pytest.approx((blocks.TOGGLES + blocks.RAMP_PERIODS + 1.5) * CLOCK * 1e9)
 
 
 def test_netlist_source(tmp_path):

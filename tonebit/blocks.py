@@ -46,12 +46,12 @@ def write_include(folder, name, *lines):
 
 
 def missing_includes(folder, text):
-    """The files that a deck, or an include of the block runs below it, names but its folder lacks."""
+    """The included files of a deck, and of the block includes that it names, which do not exist."""
     missing = []
     for name in INCLUDE.findall(text):
         path = Path(folder) / name
         if not path.is_file():
-            missing.append(name)
+            missing.append(str(path))
         elif path.suffix == ".inc":
             missing += missing_includes(path.parent, path.read_text(errors="replace"))
     return missing
@@ -117,7 +117,7 @@ def run_deck(folder, name, text):
     log = folder / f"block_{name}.log"
     missing = missing_includes(folder, text)
     if missing:
-        raise BlockError(f"block {name}: {', '.join(missing)} not found in {folder}")
+        raise BlockError(f"block {name}: the deck includes {', '.join(missing)}, which does not exist")
     deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT.read_text())
     print(f"running block {name}", flush=True)

@@ -241,7 +241,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 |---|---|
 | sine | whole modulator, -6 dBFS coherent sine at 78.1 kHz (5 cycles in 2048 periods), 2048 cycles after 256, Hann window, SNDR from the bitstream |
 | dc_transfer | whole modulator from power-down at +0.75, -0.75, +0.375, -0.375 and 0 FS, the error of every valid sinc3 word within 256 cycles of pd release, and the model's gap to those words from its DC block runs at the same corner and sample |
-| model | block runs of both integrators (DC, AC and .noise), the comparator and DAC (edges, levels and offset) and the comparator's input pair (.noise), then the loop model's 65,536-point sine at -6 dBFS (doc/model.md) |
+| model | block runs of both integrators (DC, AC and .noise), the comparator and DAC (edges, levels and offset) and the comparator's input pair (.noise), each a deck benches/block_*.sp, then the loop model's 65,536-point sine at -6 dBFS (doc/model.md) |
 | power, powerdown | VDDA power while converting, and in power-down with the clock running the IP's whole supply current (VDDA and its vddd pin, the logic on a source of its own) and each input pin's current at +0.75 FS |
 | wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS |
 | int1_gain, int2_gain | balance point with the integrator's DC path closed by a servo on its feedback source, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |

@@ -72,14 +72,28 @@ With C1 = 2.48 pF, c = 0.26, g = 0.032 and the matched DAC edges, the model benc
 
 ## Block runs
 
-tonebit/blocks.py measures every parameter at one corner and sample, through the corner header and netlist that signoff supplies, so that integrator1 is its extracted layout. The model bench (`signoff sim signoff/tonebit.toml model --corner tt`) runs it and then the model's sine. Its runs are plain ngspice decks, each with its log in the run's blocks folder:
+tonebit/blocks.py measures every parameter at one corner and sample, through the corner header and netlist that signoff supplies, so that integrator1 is its extracted layout. The model bench (`signoff sim signoff/tonebit.toml model --corner tt`) runs it and then the model's sine. Each run is a plain ngspice deck in benches/, which blocks.py copies into the run's blocks folder and runs there, with its log beside it:
 
-| Run | Circuit | Gives |
+| Run | Deck | Circuit | Gives |
+|---|---|---|---|
+| filter | benches/block_filter.sp | both integrators, integrator1 loaded by integrator2, 100 Ohm sources on the input and both DAC inputs | DC transfer functions, AC from each source from 1 Hz to 1 GHz, .noise of integrator1 |
+| edges | benches/block_edges.sp | clock shifter, comparator and DAC with the clock through two kit inverters, both integrators in reset as the DAC's load | DAC edge delays from the clk pin and levels, comparator offset |
+| int2_noise | benches/block_int2_noise.sp | integrator2 from a 100 Ohm source | .noise of integrator2 referred to its input |
+| comparator_noise | benches/block_comparator_noise.sp | the comparator's input pair and tail, as the netlist gives them, at the start of evaluation | the pair's white input density |
+
+What changes from one run to the next reaches the decks through includes of fixed names, which blocks.py writes into the blocks folder before each run. The decks themselves are never edited. benches/ holds a version of each include for the schematic at tt, so that you can run a deck by hand there, for example `ngspice -b block_filter.sp` in benches/.
+
+| Include | Holds | Decks |
 |---|---|---|
-| filter | both integrators, integrator1 loaded by integrator2, 100 Ohm sources on the input and both DAC inputs | DC transfer functions, AC from each source from 1 Hz to 1 GHz, .noise of integrator1 |
-| edges | clock shifter, comparator and DAC with the clock through two kit inverters, both integrators in reset as the DAC's load | DAC edge delays from the clk pin and levels, comparator offset |
-| int2_noise | integrator2 from a 100 Ohm source | .noise of integrator2 referred to its input |
-| comparator_noise | the comparator's input pair and tail, as the netlist gives them, at the start of evaluation | the pair's white input density |
+| block_corner.inc | the corner header, with the models, temperature, vdd and vddd | all |
+| block_cells.inc | the netlist of the cells | filter, edges, int2_noise |
+| block_kit_cells.inc | the kit's standard cells from $PDK_ROOT | edges |
+| block_gcen.inc | gcen_level, the level on gcen, which is vdd, or 0 with --gmc-off | filter, int2_noise |
+| block_ac.inc | ac_full, 1 for AC from 1 Hz to 1 GHz and the .noise of integrator1, 0 for AC at 1 to 16 MHz in 1 MHz steps (--dc) | filter |
+| block_edge_stimulus.inc | the comparator's input source vdiff and the run's length edge_stop | edges |
+| block_comparator_pair.inc | the comparator's input pair and tail from the netlist, renamed for the evaluation bias | comparator_noise |
+
+edge_stop is set as a string in a control section of its include, because ngspice substitutes a numeric control variable with six digits, which would lengthen the run by 5 ps. A deck or include that is missing stops the bench with a message that names the file, before ngspice starts.
 
 In the filter run the resonator that feeds integrator1's taps is driven from its own test source, crossed as in the modulator, and a second resonator loads y2 into the mid-supply source. Driven from y2 itself, the resonator would close a DC path from y2 around integrator1 once the input servo opens, and every fit of integrator2 would fail (doc/notes/resonator-dc-path-in-benches.md). A servo on the input balances integrator1 and is then opened with that input held, so that OTA1's output resistance stays in series with R2 at DC, and a servo on the second DAC input keeps integrator2 balanced. Each transfer into y2 is divided by that servo's sensitivity, as int2_gain does. Each integrator's signal path is fitted to K / (s + p) times one pole: K from 1 MHz, p from K over the DC gain, and the pole from the excess phase at 16 MHz. Each DAC path, and the resonator's path into integrator1, is fitted with its integrator's pole, and the lag that it adds beyond that pole at 16 MHz is printed (dac1_path_lag_deg, dac2_path_lag_deg, resonator_path_lag_deg), because a long resistor adds its own distributed delay. The resonator's g is printed as resonator_ratio. Its lag of 12.1, 16.4 and 8.4 deg at 16 MHz at tt, ss_cold and ff_hot (model bench, CI run of ad4d162) is not modelled, because the path carries only 3% of the first DAC's weight and matters in band, where its lag is below 0.3 deg. The comparator's rms noise is the pair's density over a bandwidth of 1 / (2 t), where t is the earlier of the two DAC edge delays, by which every decision has been made. That is an estimate.
 
