@@ -100,7 +100,7 @@ def edge_stimulus_lines():
     """
     pwl, stop = edge_stimulus()
     return [
-        f"* {TOGGLES} periods of +-{TOGGLE_MV:g} mV alternating, then a ramp from -{RAMP_MV:g} to +{RAMP_MV:g} mV over {RAMP_PERIODS} periods",
+        f"* {TOGGLES} periods of +-{TOGGLE_MV:g} mV alternating, then a ramp of +-{RAMP_MV:g} mV over {RAMP_PERIODS} periods",
         f"vdiff diff 0 pwl({pwl})",
         ".control",
         f'set edge_stop = "{stop:.3f}n"',
@@ -117,7 +117,7 @@ def run_deck(folder, name, text):
     log = folder / f"block_{name}.log"
     missing = missing_includes(folder, text)
     if missing:
-        raise BlockError(f"block {name}: the deck includes {', '.join(missing)}, which does not exist")
+        raise BlockError(f"block {name}: no {', '.join(missing)}, which the deck includes")
     deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT.read_text())
     print(f"running block {name}", flush=True)
@@ -396,6 +396,8 @@ def header_of_run(run_deck):
 
 def filter_runs(folder, header, netlist, supply, full, gcen):
     """Gains, leaks, OTA poles and offsets of both integrators, with integrator1's noise where full is set."""
+
+    # Fill the deck's includes and run it
     corner_includes(folder, header, netlist)
     write_include(folder, "gcen", *gcen_lines(gcen))
     if full:
@@ -403,6 +405,8 @@ def filter_runs(folder, header, netlist, supply, full, gcen):
     else:
         write_include(folder, "ac", "* AC at the fit frequencies only", ".csparam ac_full=0")
     figures = run_deck(folder, "filter", block_deck("filter"))
+
+    # Check the balance point and take the DC transfers
     source = "block filter"
     for name in ("residue1_v", "residue2_v"):
         if need(figures, name, source) > 0.05:
@@ -487,7 +491,8 @@ def noise_runs(folder, header, netlist, supply, dac_delay, gcen):
 
     # The pair's white density over a bandwidth of 1/(2 t), where t is the time from sampling to the DAC edge,
     # by which every decision has been made
-    write_include(folder, "comparator_pair", "* the comparator's input pair and tail, renamed for the evaluation bias", *pair_devices(netlist))
+    write_include(folder, "comparator_pair", "* the comparator's input pair and tail, renamed for the evaluation bias",
+                  *pair_devices(netlist))
     run_deck(folder, "comparator_noise", block_deck("comparator_noise"))
     frequency, noise = read_real(Path(folder) / "noise3.txt", ["inoise_spectrum"])
     density = float(np.median(noise["inoise_spectrum"]))
