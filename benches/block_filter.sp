@@ -98,6 +98,8 @@ tf v(y2p,y2n) vin
 let t = transfer_function/($loop)
 echo "dc_in2 = $&t"
 
+* AC set of the include
+echo "ac_full = $&ac_full"
 if ac_full
 
   * AC from each source

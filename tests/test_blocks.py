@@ -195,11 +195,15 @@ def test_resonator_gain_needs_the_fit_frequencies_and_a_dc_gain():
 
 
 def test_filter_run_without_the_resonator_figure_fails(tmp_path, monkeypatch):
-    figures = {"residue1_v": 0.0, "residue2_v": 0.0, "cm1_shift_v": 0.0, "cm2_shift_v": 0.0,
+    figures = {"ac_full": 0.0, "residue1_v": 0.0, "residue2_v": 0.0, "cm1_shift_v": 0.0, "cm2_shift_v": 0.0,
                "dc_in1": 200.0, "dc_dac1": 200.0, "dc_dac2": 60.0, "dc_in2": 1e4}
     monkeypatch.setattr(blocks, "run_deck", lambda folder, name, text: figures)
     with pytest.raises(BlockError, match="dc_res1"):
         blocks.filter_runs(tmp_path, "header.spice", "cells.spice", 1.8, False, "{vdd}")
+
+    # A run whose AC set is not the one asked for
+    with pytest.raises(BlockError, match="ac_full = 0, not 1"):
+        blocks.filter_runs(tmp_path, "header.spice", "cells.spice", 1.8, True, "{vdd}")
 
 
 class Stop(Exception):
@@ -229,7 +233,7 @@ def test_each_block_deck_is_found_and_filled(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run_deck", run)
     monkeypatch.setattr(blocks, "read_real", read)
     for full, gcen in ((True, "{vdd}"), (False, "0")):
-        with pytest.raises(BlockError, match="residue1_v"):
+        with pytest.raises(BlockError, match="ac_full"):
             blocks.filter_runs(folder, header, netlist, 1.8, full, gcen)
         assert lacking.pop("filter") == []
     with pytest.raises(Stop):

@@ -125,7 +125,7 @@ def run_deck(folder, name, text):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     content = log.read_text(errors="replace")
     lines = [line.strip() for line in content.splitlines() if not line.strip().lower().startswith("warning")]
-    errors = [line for line in lines if "error" in line.lower() or "failed" in line.lower()]
+    errors = [line for line in lines if any(word in line.lower() for word in ("error", "failed", "undefined"))]
     if result.returncode != 0 or errors or "finished" not in content.split():
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise BlockError(f"block {name}: ngspice failed ({detail}), see {log}")
@@ -408,6 +408,9 @@ def filter_runs(folder, header, netlist, supply, full, gcen):
 
     # Check the balance point and take the DC transfers
     source = "block filter"
+    expected = 1 if full else 0
+    if need(figures, "ac_full", source) != expected:
+        raise BlockError(f"{source}: ran with ac_full = {figures['ac_full']:g}, not {expected}")
     for name in ("residue1_v", "residue2_v"):
         if need(figures, name, source) > 0.05:
             raise BlockError(f"{source}: no balance point, {name} is {figures[name]:.3g} V")
