@@ -218,7 +218,7 @@ def test_each_block_deck_is_found_and_filled(tmp_path, monkeypatch):
     folder = tmp_path / "blocks"
     folder.mkdir()
 
-    # Record what each deck lacks in its folder, and stop each run after its deck
+    # Record what each deck lacks in its folder, in place of running ngspice
     lacking = {}
 
     def run(folder, name, text):
