@@ -51,5 +51,6 @@ tran 10p $edge_stop 0 0.25n
 wrdata edges.txt v(clk) v(d1p,d1n) v(diff)
 echo "finished"
 rusage all
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = int(s[3]) if s[1] in ('(sh)', '(dash)', '(bash)') else p; s = open('/proc/%d/stat' % p).read().split(); print('process CPU time (seconds)', '%.2f' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end
