@@ -208,3 +208,110 @@ def test_netlist_source(tmp_path):
     netlist.write_text(".subckt other a\n.ends\n")
     with pytest.raises(BlockError):
         blocks.netlist_source(netlist)
+
+
+# Retiming jitter
+
+def test_stage_jitter_of_a_flat_density():
+    frequency = np.linspace(1e6, 10e9, 2001)
+    slope, supply = 2e9, 1.8
+    low = 1 / (2 * math.pi ** 2 * supply / slope)
+    expected = 1e-8 * math.sqrt(10e9 - low) / slope
+    assert blocks.stage_jitter(frequency, np.full(2001, 1e-8), slope, supply) == pytest.approx(expected, rel=1e-6)
+
+
+def test_stage_jitter_of_a_capacitive_density():
+    # A noise current on a load capacitance gives a density c/f, whose power above the bound is c^2 (1/low - 1/top)
+    frequency = np.logspace(3, 11, 1601)
+    slope, supply, scale = -3e9, 1.8, 20.0
+    low = 1 / (2 * math.pi ** 2 * supply / abs(slope))
+    expected = scale * math.sqrt(1 / low - 1 / frequency[-1]) / abs(slope)
+    assert blocks.stage_jitter(frequency, scale / frequency, slope, supply) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(0.66e-12, rel=0.05)
+
+
+def test_stage_jitter_sums_in_power():
+    frequency = np.linspace(1e5, 10e9, 2001)
+    flat = np.full(2001, 1e-8)
+    stages = [(frequency, flat, 2e9), (frequency, 2 * flat, 2e9)]
+    single = [blocks.stage_jitter(*stage, 1.8) for stage in stages]
+    for order in (stages, stages[::-1]):
+        parameters, report = blocks.jitter_figures(order, 1.8)
+        assert parameters["dac_jitter_s"] == pytest.approx(math.hypot(*single), rel=1e-9)
+        assert report["jitter_largest_stage_s"] == pytest.approx(max(single))
+        assert report["dac_jitter_static_s"] > parameters["dac_jitter_s"]
+    assert blocks.jitter_figures(stages, 1.8)[1]["jitter_largest_stage"] == 2
+    assert blocks.jitter_figures(stages[::-1], 1.8)[1]["jitter_largest_stage"] == 1
+
+
+@pytest.mark.parametrize("frequency, density, slope", [
+    (np.linspace(1e6, 10e9, 11), np.full(11, 1e-8), 0.0),
+    (np.linspace(1e6, 10e9, 11), np.full(11, 1e-8), math.nan),
+    (np.linspace(10e9, 1e6, 11), np.full(11, 1e-8), 2e9),
+    (np.linspace(1e6, 10e9, 11), np.full(11, -1e-8), 2e9),
+    (np.linspace(1e6, 10e9, 11), np.full(10, 1e-8), 2e9),
+    (np.linspace(1e3, 1e6, 11), np.full(11, 1e-8), 2e9),
+])
+def test_stage_jitter_rejects_garbled_input(frequency, density, slope):
+    with pytest.raises(BlockError):
+        blocks.stage_jitter(frequency, density, slope, 1.8)
+
+
+def test_jitter_needs_a_stage():
+    with pytest.raises(BlockError):
+        blocks.jitter_figures([], 1.8)
+
+
+# Comparator kickback
+
+KICKBACK = {"kickback_decided": 1, "kickback_area_v_s": -6e-15, "kickback_max_v": 1.4e-4, "kickback_min_v": -1.7e-4,
+            "kickback_next_edge_v": -6e-8, "kickback_before_reset_v": -4e-7}
+
+
+@pytest.mark.parametrize("highest, lowest, expected", [(1.4e-4, -1.7e-4, -1.7e-4), (1.7e-4, -1.4e-4, 1.7e-4),
+                                                       (2e-4, -2e-4, 2e-4)])
+def test_signed_peak_in_either_order(highest, lowest, expected):
+    assert blocks.signed_peak(highest, lowest) == expected
+
+
+def test_kickback_step_carries_the_area():
+    pole_hz = 50e6
+    parameters, report = blocks.kickback_figures(KICKBACK, pole_hz)
+    step = parameters["comparator_kickback_v"]
+
+    # A step decaying at the pole has the area step / omega
+    assert step / (2 * math.pi * pole_hz) == pytest.approx(-6e-15)
+    assert step < 0
+    assert report["kickback_peak_v"] == -1.7e-4
+
+
+@pytest.mark.parametrize("changes", [{"kickback_decided": 0}, {"kickback_area_v_s": None}, {"kickback_max_v": None}])
+def test_kickback_rejects_a_failed_run(changes):
+    figures = {name: value for name, value in (KICKBACK | changes).items() if value is not None}
+    with pytest.raises(BlockError):
+        blocks.kickback_figures(figures, 50e6)
+
+
+def test_kickback_needs_a_pole():
+    with pytest.raises(BlockError):
+        blocks.kickback_figures(KICKBACK, 0.0)
+
+
+# Plain decks
+
+@pytest.mark.parametrize("name", ["jitter", "kickback"])
+def test_retiming_decks_include_the_corner_file(name):
+    text = (blocks.BENCHES / f"block_{name}.sp").read_text()
+    assert ".include block_corner.spice" in text
+    assert "finished" in text and "rusage all" in text
+
+
+def test_corner_include_names_each_file(tmp_path):
+    blocks.corner_include(tmp_path, "/h/header.spice", "/n/cells.spice", "/c/sky130_fd_sc_hd.spice")
+    lines = (tmp_path / "block_corner.spice").read_text().splitlines()
+    assert lines == [".include /h/header.spice", ".include /n/cells.spice", ".include /c/sky130_fd_sc_hd.spice"]
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(BlockError, match="no such deck"):
+        blocks.run_bench_deck(tmp_path, "absent")

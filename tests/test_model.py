@@ -364,10 +364,88 @@ def test_missing_parameter_file_fails(tmp_path):
         model.read_parameters(tmp_path / "absent.txt")
 
 
-def test_parameters_have_no_defaults():
+def test_parameters_have_no_defaults_but_the_later_ones():
     with pytest.raises(TypeError):
         model.Parameters()
-    assert all(field.default is dataclasses.MISSING for field in dataclasses.fields(model.Parameters))
+    for field in dataclasses.fields(model.Parameters):
+        assert field.default == (0.0 if field.name in model.LATER_FIELDS else dataclasses.MISSING)
+
+
+def test_old_file_reads_the_later_parameters_as_zero(capsys):
+    parameters = model.read_parameters(CASES / "model_tt.txt")
+    assert parameters.dac_jitter_s == 0.0 and parameters.comparator_kickback_v == 0.0
+    assert "gives no dac_jitter_s, which is read as 0" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("dac_jitter_s = 1ps\n", "not a number"),
+    ("dac_jitter_s = -1e-12\n", "cannot be negative"),
+    ("dac_jitter_s = 1e-9\n", "not below"),
+    ("comparator_kickback_v = 2.0\n", "beyond the supply"),
+    ("comparator_kickback_v = nan\n", "not a finite number"),
+])
+def test_bad_retiming_parameters_fail(tmp_path, extra, message):
+    path = tmp_path / "parameters.txt"
+    path.write_text((CASES / "model_tt.txt").read_text() + extra)
+    with pytest.raises(model.ModelError, match=message):
+        model.read_parameters(path)
+
+
+# DAC edge jitter and comparator kickback
+
+def test_jitter_sets_its_noise_floor():
+    # 200 ps rms per edge puts the jitter's noise 20 dB above the ideal loop's quantization noise. One seed's
+    # in-band density scatters by about 10%, so four are averaged, and 20% still tells a factor of 2.
+    jitter = 200e-12
+    points = 16384
+    tone = model.tone_bin(points)
+    ratios = []
+    for seed in range(3, 7):
+        bits = model.simulate(ideal(dac_jitter_s=jitter), model.sine_input(0.5, tone, points), seed)[model.SETTLE_PERIODS:]
+
+        # Each edge dt late adds (high - low) dt / Ts to the first DAC's mean over the period, as an input error would
+        transitions = np.mean(bits[1:] != bits[:-1])
+        expected = 2 * CLOCK_S * transitions * (2 * jitter / CLOCK_S) ** 2
+        ratios.append(band_density(bits, tone) / expected)
+    assert np.mean(ratios) == pytest.approx(1.0, rel=0.2)
+
+
+def test_jitter_leaves_the_other_noise_as_it_was():
+    parameters = nominal(dac_jitter_s=1e-12)
+    first = model.noise_sequences(parameters, 500, 7)
+    assert np.all(model.jitter_sequence(parameters, 500, 7) != 0)
+    assert all(np.array_equal(a, b) for a, b in zip(first, model.noise_sequences(nominal(), 500, 7)))
+
+
+def test_no_jitter_without_noise():
+    inputs = model.sine_input(0.5, 5, 2048, 256)
+    quiet = model.simulate(nominal(dac_jitter_s=100e-12), inputs, 1, noise=False)
+    assert np.array_equal(quiet, model.simulate(nominal(), inputs, 1, noise=False))
+
+
+@pytest.mark.parametrize("level, sign", [("high", 1), ("low", -1)])
+def test_kickback_steps_y2_with_the_decision(level, sign):
+    # Weaken y1 into x2, so that the kick's way back through the resonator and both integrators drops out
+    kick, pole_hz, resonator = 2e-3, 20e6, 1e5
+    parameters = ideal(comparator_kickback_v=kick, int2_pole_hz=pole_hz, int1_resonator_per_s=resonator,
+                       int2_input_per_s=1.0)
+    change = (model.respond(parameters, [0.0], [level])[0]
+              - model.respond(dataclasses.replace(parameters, comparator_kickback_v=0.0), [0.0], [level])[0])
+
+    # y2 loses the kick at its pole, x2 never sees it, and the resonator takes its area from x1
+    omega = 2 * math.pi * pole_hz
+    decay = math.exp(-omega * CLOCK_S)
+    assert change[3] == pytest.approx(sign * kick * decay, rel=1e-6)
+    assert change[2] == pytest.approx(0.0, abs=1e-9 * kick)
+    assert change[0] == pytest.approx(-sign * resonator * kick * (1 - decay) / omega, rel=1e-6)
+
+
+def test_kickback_moves_the_next_decision():
+    # A kick of 1 V against the decision, with a slow second pole, turns every decision over on a zero input
+    parameters = ideal(comparator_kickback_v=-1.0, int2_pole_hz=1e3, int2_dac_per_s=1.0, int1_dac_per_s=1.0,
+                       int1_input_per_s=1.0, int2_input_per_s=1.0)
+    bits = model.simulate(parameters, np.zeros(6), 1, noise=False, first_level="high")
+    assert list(bits) == [1, -1, 1, -1, 1, -1]
 
 
 @pytest.mark.parametrize("inputs", [[], [0.1, math.nan], [[0.1, 0.2]]])
@@ -400,6 +478,7 @@ def test_command_prints_sine_figures(capsys):
     assert float(values["input_dbfs"]) == pytest.approx(-6.02, abs=0.01)
     assert int(values["tone_bin"]) == model.tone_bin(8192)
     assert {"sqnr_db", "noise_snr_db"} <= set(values)
+    assert values["sndr_no_jitter_kickback_db"] == values["sndr_db"]
     assert "estimate" in printed.out and ".noise" in printed.out
     assert "sine of 8192 points" in printed.err
 

@@ -719,6 +719,122 @@ def noise_runs(folder, header, netlist, supply, dac_delay, gcen):
     return {"int2_noise_v_rthz": int2, "comparator_noise_v": density * math.sqrt(1 / (2 * dac_delay))}
 
 
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+RETIMING_STAGES = 6
+JITTER_TOP_HZ = 100e9
+
+
+def corner_include(folder, header, netlist, cells):
+    """The include file through which the plain block decks reach the corner, the netlist and the standard cells."""
+    text = "".join(f".include {path}\n" for path in (header, netlist, cells))
+    (Path(folder) / "block_corner.spice").write_text(text)
+
+
+def run_bench_deck(folder, name):
+    """Run a plain deck from benches/ in the block folder, and return the figures that it echoed."""
+    deck = BENCHES / f"block_{name}.sp"
+    if not deck.is_file():
+        raise BlockError(f"{deck}: no such deck")
+    return run_deck(folder, name, deck.read_text())
+
+
+def stage_jitter(frequency, density, slope, supply, start=None):
+    """rms timing noise (s) of one stage's edge from its output noise density (V/sqrt(Hz)) at its threshold.
+
+    A stage that crosses its threshold at slope S takes t = supply / |S| over its edge, and gathers its noise current
+    on its load for that time only. That is the output density integrated from 1 / (2 pi^2 t) upward, where the
+    density falls as 1/f. start overrides that lower bound.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not slope or not math.isfinite(slope):
+        raise BlockError(f"edge slope {slope} V/s cannot time a stage")
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise BlockError("the stage noise spectrum is not one density per frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise BlockError("the stage noise spectrum's frequencies do not rise")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise BlockError("the stage noise spectrum has a negative or garbled density")
+    low = 1 / (2 * math.pi ** 2 * supply / abs(slope)) if start is None else start
+    if not frequency[0] <= low < frequency[-1]:
+        raise BlockError(f"the stage noise spectrum from {frequency[0]:g} to {frequency[-1]:g} Hz misses {low:g} Hz")
+
+    # Integrate the power from the lower bound
+    inside = frequency > low
+    band = np.concatenate([[low], frequency[inside]])
+    squared = np.concatenate([[np.interp(low, frequency, density) ** 2], density[inside] ** 2])
+    power = float(np.sum((squared[1:] + squared[:-1]) / 2 * np.diff(band)))
+    return math.sqrt(power) / abs(slope)
+
+
+def jitter_figures(stages, supply):
+    """DAC edge jitter per edge from the retiming stages in power, with the static bound and the largest stage.
+
+    stages holds (frequency, density, slope) per stage. The static bound integrates each stage's density over the
+    whole band above BAND_HZ, as though the stage sat at its threshold.
+    """
+    if not stages:
+        raise BlockError("no retiming stage to time")
+    edge = [stage_jitter(*stage, supply) for stage in stages]
+    static = [stage_jitter(*stage, supply, start=BAND_HZ) for stage in stages]
+    largest = int(np.argmax(edge))
+    return {"dac_jitter_s": math.sqrt(sum(value ** 2 for value in edge))}, {
+        "dac_jitter_static_s": math.sqrt(sum(value ** 2 for value in static)),
+        "jitter_largest_stage": largest + 1,
+        "jitter_largest_stage_s": edge[largest],
+    }
+
+
+def jitter_runs(folder, supply):
+    """Estimate the rms jitter of each DAC edge from .noise of the retiming delay chain at each stage's threshold."""
+    source = "block jitter"
+    figures = run_bench_deck(folder, "jitter")
+    stages = []
+    for stage in range(1, RETIMING_STAGES + 1):
+        threshold = need(figures, f"stage{stage}_threshold_v", source)
+        if not 0.2 * supply < threshold < 0.8 * supply:
+            raise BlockError(f"{source}: stage {stage} switches at {threshold:.3f} V, far from mid-supply")
+        if abs(need(figures, f"stage{stage}_bias_offset_v", source)) > 1e-3:
+            raise BlockError(f"{source}: stage {stage} is not held at its threshold for its noise")
+        slope = need(figures, f"stage{stage}_slope_v_per_s", source)
+        frequency, noise = read_real(Path(folder) / f"jitter_noise{stage}.txt", ["onoise_spectrum"])
+        stages.append((frequency, noise["onoise_spectrum"], slope))
+    return jitter_figures(stages, supply)
+
+
+def signed_peak(highest, lowest):
+    """The larger excursion of a disturbance with its sign. A tie goes to the positive one."""
+    return highest if abs(highest) >= abs(lowest) else lowest
+
+
+def kickback_figures(figures, pole_hz, source="block kickback"):
+    """The y2 step per decision that, carried off by the second integrator's pole, has the kickback's area."""
+    if need(figures, "kickback_decided", source) != 1:
+        raise BlockError(f"{source}: the comparators did not decide high and low on their held inputs")
+    if not pole_hz > 0:
+        raise BlockError(f"the second integrator's pole {pole_hz} Hz is not positive")
+    area = need(figures, "kickback_area_v_s", source)
+    peak = signed_peak(need(figures, "kickback_max_v", source), need(figures, "kickback_min_v", source))
+    return {"comparator_kickback_v": 2 * math.pi * pole_hz * area}, {
+        "kickback_peak_v": peak,
+        "kickback_next_edge_v": need(figures, "kickback_next_edge_v", source),
+        "kickback_before_reset_v": need(figures, "kickback_before_reset_v", source),
+    }
+
+
+def kickback_runs(folder, pole_hz):
+    """The comparator's kickback on y2, driven by integrator2 as in the modulator."""
+    return kickback_figures(run_bench_deck(folder, "kickback"), pole_hz)
+
+
+def retiming_runs(folder, header, netlist, cells, supply, pole_hz):
+    """DAC edge jitter and comparator kickback, from the plain decks block_jitter.sp and block_kickback.sp."""
+    corner_include(folder, header, netlist, cells)
+    parameters, report = jitter_runs(folder, supply)
+    kick_parameters, kick_report = kickback_runs(folder, pole_hz)
+    return parameters | kick_parameters, report | kick_report
+
+
 def measure(folder, header, netlist, cells, supply, full, compensated=True):
     """The loop model's parameters at this corner: every one where full is set, else those of a DC transfer.
 
@@ -731,6 +847,9 @@ def measure(folder, header, netlist, cells, supply, full, compensated=True):
     if full:
         delay = min(parameters["dac_rise_s"], parameters["dac_fall_s"])
         parameters |= noise_runs(folder, header, netlist, supply, delay, gcen)
+        retiming, retiming_report = retiming_runs(folder, header, netlist, cells, supply, parameters["int2_pole_hz"])
+        parameters |= retiming
+        report |= retiming_report
     return parameters, report
 
 

@@ -47,7 +47,15 @@ UNITS = {
     "int1_noise_fs_rthz": "FS/sqrt(Hz)",
     "int2_noise_v_rthz": "V/sqrt(Hz)",
     "comparator_noise_v": "V rms",
+    "dac_jitter_s": "s rms",
+    "comparator_kickback_v": "V",
 }
+
+# Added after the first parameter files were written, so a file without them reads them as 0
+LATER_FIELDS = ("dac_jitter_s", "comparator_kickback_v")
+
+# The edge jitter enters to first order in its size, which holds far below the clock period
+JITTER_LIMIT = 0.01
 
 
 class ModelError(ValueError):
@@ -79,6 +87,8 @@ class Parameters:
     int1_noise_fs_rthz: float
     int2_noise_v_rthz: float
     comparator_noise_v: float
+    dac_jitter_s: float = 0.0
+    comparator_kickback_v: float = 0.0
 
     def __post_init__(self):
         for name in FIELDS:
@@ -92,9 +102,13 @@ class Parameters:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} is {getattr(self, name):g}, but must be positive")
-        for name in ("int1_noise_fs_rthz", "int2_noise_v_rthz", "comparator_noise_v"):
+        for name in ("int1_noise_fs_rthz", "int2_noise_v_rthz", "comparator_noise_v", "dac_jitter_s"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} is {getattr(self, name):g}, but a noise figure cannot be negative")
+        if self.dac_jitter_s >= JITTER_LIMIT * self.clock_s:
+            raise ModelError(f"dac_jitter_s is {self.dac_jitter_s:g} s, not below {JITTER_LIMIT:g} of the clock period")
+        if abs(self.comparator_kickback_v) >= self.supply_v:
+            raise ModelError(f"comparator_kickback_v is {self.comparator_kickback_v:g} V, beyond the supply")
         for name in ("dac_rise_s", "dac_fall_s"):
             if not 0 <= getattr(self, name) < self.clock_s:
                 raise ModelError(f"{name} is {getattr(self, name):g} s, outside the clock period of {self.clock_s:g} s")
@@ -133,6 +147,10 @@ def read_parameters(path):
             raise ModelError(f"{path}:{number}: {name} is not a finite number: {value!r}")
         lines[name] = number
 
+    for name in LATER_FIELDS:
+        if name not in values:
+            print(f"model: {path} gives no {name}, which is read as 0", file=sys.stderr)
+            values[name] = 0.0
     missing = [name for name in FIELDS if name not in values]
     if missing:
         raise ModelError(f"{path}: missing parameter{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
@@ -210,11 +228,16 @@ HELD_LOW, HELD_HIGH, RISING, FALLING = range(4)
 
 @dataclasses.dataclass(frozen=True)
 class Period:
-    """One clock period: x' = transition x + drive (u, e2) + feedback[pattern]."""
+    """One clock period: x' = transition x + drive (u, e2) + feedback[pattern] + late[pattern] dt + kick b.
+
+    dt is the DAC edge's jitter and b the decision, +1 or -1.
+    """
 
     transition: np.ndarray
     drive: np.ndarray
     feedback: np.ndarray
+    late: np.ndarray
+    kick: np.ndarray
 
 
 def discretise(parameters):
@@ -228,13 +251,24 @@ def discretise(parameters):
         late_transition, late = segment(state, inputs, p.clock_s - delay)
         return late_transition @ early[:, 2] * before + late[:, 2] * after
 
+    # An edge dt late holds the old level dt longer, which the rest of the period carries on
+    def lateness(delay, before, after):
+        late_transition, _ = segment(state, inputs, p.clock_s - delay)
+        return late_transition @ inputs[:, 2] * (before - after)
+
     feedback = np.array([
         held[:, 2] * p.dac_low_fs,
         held[:, 2] * p.dac_high_fs,
         edge(p.dac_rise_s, p.dac_low_fs, p.dac_high_fs),
         edge(p.dac_fall_s, p.dac_high_fs, p.dac_low_fs),
     ])
-    return Period(transition, held[:, :2], feedback)
+    late = np.array([
+        np.zeros(4),
+        np.zeros(4),
+        lateness(p.dac_rise_s, p.dac_low_fs, p.dac_high_fs),
+        lateness(p.dac_fall_s, p.dac_high_fs, p.dac_low_fs),
+    ])
+    return Period(transition, held[:, :2], feedback, late, transition[:, 3] * p.comparator_kickback_v)
 
 
 def noise_sequences(parameters, count, seed):
@@ -249,6 +283,13 @@ def noise_sequences(parameters, count, seed):
     second = generator.standard_normal(count) * p.int2_noise_v_rthz / math.sqrt(2 * p.clock_s)
     comparator = generator.standard_normal(count) * p.comparator_noise_v
     return first, second, comparator
+
+
+def jitter_sequence(parameters, count, seed):
+    """Per-period DAC edge jitter (s), drawn after the other noise of the seed, which it leaves as it was."""
+    generator = np.random.default_rng(seed)
+    generator.standard_normal(3 * count)
+    return generator.standard_normal(count) * parameters.dac_jitter_s
 
 
 def _inputs(inputs):
@@ -287,8 +328,9 @@ def simulate(parameters, inputs, seed, noise=True, state=None, first_level=None)
     # Draw the noise, or none
     if noise:
         first, second, comparator = noise_sequences(p, count, seed)
+        jitter = jitter_sequence(p, count, seed)
     else:
-        first = second = comparator = np.zeros(count)
+        first = second = comparator = jitter = np.zeros(count)
     drive = np.column_stack([values + p.int1_offset_fs + first, p.int2_offset_v + second]) @ period.drive.T
     threshold = comparator + p.comparator_offset_v
 
@@ -303,13 +345,14 @@ def simulate(parameters, inputs, seed, noise=True, state=None, first_level=None)
     # Run the loop
     bits = np.empty(count)
     transition, feedback, supply = period.transition, period.feedback, p.supply_v
+    late, kick = period.late, period.kick
     for n in range(count):
         high = bool(x[3] + threshold[n] >= 0)
         if high == was_high:
             pattern = HELD_HIGH if high else HELD_LOW
         else:
             pattern = RISING if high else FALLING
-        x = transition @ x + drive[n] + feedback[pattern]
+        x = transition @ x + drive[n] + feedback[pattern] + late[pattern] * jitter[n] + (kick if high else -kick)
         if x.max() > supply or x.min() < -supply:
             np.clip(x, -supply, supply, out=x)
         bits[n] = 1.0 if high else -1.0
@@ -322,7 +365,9 @@ def respond(parameters, inputs, levels, state=None, second_inputs=None):
 
     levels holds "high" or "low" (or True and False) per period, and the DAC moves to each
     at its edge delay into the period, starting from levels[0]. second_inputs is e2 in V per
-    period (offset and noise at the second integrator), zero by default. No clipping applies.
+    period (offset and noise at the second integrator), zero by default. Each level is the
+    decision at the start of its period, which kicks y2 back by comparator_kickback_v. No
+    jitter and no clipping apply.
     """
     p = parameters
     values = _inputs(inputs)
@@ -344,7 +389,7 @@ def respond(parameters, inputs, levels, state=None, second_inputs=None):
             pattern = HELD_HIGH if now_high else HELD_LOW
         else:
             pattern = RISING if now_high else FALLING
-        x = period.transition @ x + drive[n] + period.feedback[pattern]
+        x = period.transition @ x + drive[n] + period.feedback[pattern] + (period.kick if now_high else -period.kick)
         states[n] = x
         was_high = now_high
     return states
@@ -427,6 +472,18 @@ def measure_sine(parameters, seed, amplitude=SINE_AMPLITUDE, points=SINE_POINTS,
     else:
         noise_snr_db, resolved = quiet.sndr_db, False
     return Sine(noisy.sndr_db, quiet.sndr_db, noise_snr_db, resolved, noisy.signal_dbfs, amplitude, tone, points)
+
+
+def sine_sndr(parameters, seed, points=SINE_POINTS, tone=None, settle=SETTLE_PERIODS, amplitude=SINE_AMPLITUDE):
+    """SNDR with noise of a coherent sine, the run alone that the specification's row judges."""
+    tone = tone_bin(points) if tone is None else int(tone)
+    inputs = sine_input(amplitude, tone, points, settle)
+    return band(simulate(parameters, inputs, seed, noise=True)[settle:], tone).sndr_db
+
+
+def without_retiming_terms(parameters):
+    """The same parameters without DAC edge jitter and comparator kickback."""
+    return dataclasses.replace(parameters, dac_jitter_s=0.0, comparator_kickback_v=0.0)
 
 
 def logic_bits(bits, first_level):
@@ -514,6 +571,7 @@ def main(argv=None):
                   file=sys.stderr)
             start = time.perf_counter()
             result = measure_sine(parameters, arguments.seed, points=arguments.points)
+            bare_db = sine_sndr(without_retiming_terms(parameters), arguments.seed, points=arguments.points)
             print(f"model: sine took {time.perf_counter() - start:.1f} s", file=sys.stderr)
             if not result.noise_resolved:
                 print("model: the noise is not resolved against the quantization noise, so noise_snr_db is sqnr_db "
@@ -529,6 +587,10 @@ def main(argv=None):
                 ("sndr_db", f"{result.sndr_db:.3f}"),
                 ("noise_snr_db", f"{result.noise_snr_db:.3f}"),
                 ("noise_resolved", f"{int(result.noise_resolved)}"),
+                ("#", f"the same seed without DAC edge jitter ({parameters.dac_jitter_s:.3g} s rms) "
+                      f"and comparator kickback ({parameters.comparator_kickback_v:.3g} V), both estimates"),
+                ("sndr_no_jitter_kickback_db", f"{bare_db:.3f}"),
+                ("jitter_kickback_cost_db", f"{bare_db - result.sndr_db:.3f}"),
             ]
 
         # Measure the DC words

@@ -74,12 +74,6 @@ def check_record(points, tone, settle):
         raise model.ModelError(f"the settling time is {settle} periods, not zero or more")
 
 
-def draw(parameters, seed, points=POINTS, tone=TONE_BIN, settle=SETTLE, amplitude=model.SINE_AMPLITUDE):
-    """SNDR with noise of one seed's -6 dBFS sine."""
-    inputs = model.sine_input(amplitude, tone, points, settle)
-    return model.band(model.simulate(parameters, inputs, seed, noise=True)[settle:], tone).sndr_db
-
-
 def scatter(parameters, seeds, points=POINTS, tone=TONE_BIN, settle=SETTLE, limit=LIMIT_DB):
     """The scatter of the sine's SNDR over the given seeds."""
     seeds = list(seeds)
@@ -88,7 +82,7 @@ def scatter(parameters, seeds, points=POINTS, tone=TONE_BIN, settle=SETTLE, limi
     if len(set(seeds)) != len(seeds):
         raise model.ModelError("a seed is given twice")
     check_record(points, tone, settle)
-    values = [draw(parameters, seed, points, tone, settle) for seed in seeds]
+    values = [model.sine_sndr(parameters, seed, points, tone, settle) for seed in seeds]
     return summarise(values, seeds, limit)
 
 
