@@ -514,3 +514,11 @@ def test_command_fails_on_garbled_file(tmp_path, capsys):
     with pytest.raises(SystemExit) as exit:
         model.main([str(path), "--sine"])
     assert "expected `name = value`" in str(exit.value.code)
+
+
+def test_jitter_snr_of_a_known_jitter():
+    # 0.5 transitions per period of 2 FS, 200 ps late at 31.25 ns: 8.19e-5 FS^2 per period, 1/64 of it in band
+    parameters = ideal(dac_jitter_s=200e-12)
+    assert model.jitter_snr_db(parameters, 20 * math.log10(0.5), 0.5) == pytest.approx(49.90, abs=0.01)
+    assert model.jitter_snr_db(parameters, 20 * math.log10(0.5), 0.25) == pytest.approx(52.91, abs=0.01)
+    assert model.jitter_snr_db(ideal(), -6.0, 0.5) == math.inf

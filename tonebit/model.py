@@ -440,6 +440,7 @@ class Sine:
     amplitude_fs: float
     tone_bin: int
     points: int
+    transitions: float
 
 
 def measure_sine(parameters, seed, amplitude=SINE_AMPLITUDE, points=SINE_POINTS, tone=None, settle=SETTLE_PERIODS):
@@ -462,7 +463,8 @@ def measure_sine(parameters, seed, amplitude=SINE_AMPLITUDE, points=SINE_POINTS,
     inputs = sine_input(amplitude, tone, points, settle)
 
     # Run with and without noise
-    noisy = band(simulate(parameters, inputs, seed, noise=True)[settle:], tone)
+    noisy_bits = simulate(parameters, inputs, seed, noise=True)[settle:]
+    noisy = band(noisy_bits, tone)
     quiet = band(simulate(parameters, inputs, seed, noise=False)[settle:], tone)
 
     # Separate the noise from the quantization noise
@@ -471,7 +473,23 @@ def measure_sine(parameters, seed, amplitude=SINE_AMPLITUDE, points=SINE_POINTS,
         noise_snr_db, resolved = float(10 * np.log10(noisy.signal / excess)), True
     else:
         noise_snr_db, resolved = quiet.sndr_db, False
-    return Sine(noisy.sndr_db, quiet.sndr_db, noise_snr_db, resolved, noisy.signal_dbfs, amplitude, tone, points)
+    transitions = float(np.mean(noisy_bits[1:] != noisy_bits[:-1]))
+    return Sine(noisy.sndr_db, quiet.sndr_db, noise_snr_db, resolved, noisy.signal_dbfs, amplitude, tone, points,
+                transitions)
+
+
+def jitter_snr_db(parameters, signal_dbfs, transitions):
+    """The tone over the in-band noise that the DAC edge jitter alone adds, from its size and the edges' rate.
+
+    An edge dt late adds (high - low) dt / Ts to the first DAC's mean over its period, which the loop passes to
+    the bitstream as an input error would. The error is white, so its in-band share is 2 Ts times the band.
+    """
+    p = parameters
+    if p.dac_jitter_s == 0 or transitions == 0:
+        return math.inf
+    variance = transitions * ((p.dac_high_fs - p.dac_low_fs) * p.dac_jitter_s / p.clock_s) ** 2
+    noise = variance * 2 * p.clock_s * spectrum.BAND_HZ
+    return 10 * math.log10(0.5 * 10 ** (signal_dbfs / 10) / noise)
 
 
 def sine_sndr(parameters, seed, points=SINE_POINTS, tone=None, settle=SETTLE_PERIODS, amplitude=SINE_AMPLITUDE):
@@ -591,7 +609,11 @@ def main(argv=None):
                       f"and comparator kickback ({parameters.comparator_kickback_v:.3g} V), both estimates"),
                 ("sndr_no_jitter_kickback_db", f"{bare_db:.3f}"),
                 ("jitter_kickback_cost_db", f"{bare_db - result.sndr_db:.3f}"),
+                ("dac_transitions", f"{result.transitions:.4f}"),
             ]
+            jitter_db = jitter_snr_db(parameters, result.signal_dbfs, result.transitions)
+            if math.isfinite(jitter_db):
+                figures.append(("jitter_snr_db", f"{jitter_db:.2f}"))
 
         # Measure the DC words
         if arguments.levels:
