@@ -241,7 +241,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 |---|---|
 | sine | whole modulator, -6 dBFS coherent sine at 78.1 kHz (5 cycles in 2048 periods), 2048 cycles after 256, Hann window, SNDR from the bitstream |
 | dc_transfer | whole modulator from power-down at +0.75, -0.75, +0.375, -0.375 and 0 FS, the error of every valid sinc3 word within 256 cycles of pd release, and the model's gap to those words from its DC block runs at the same corner and sample |
-| model | block runs of both integrators (DC, AC and .noise), the comparator and DAC (edges, levels and offset) and the comparator's input pair (.noise), then the loop model's 65,536-point sine at -6 dBFS (doc/model.md) |
+| model | block runs of both integrators (DC, AC and .noise), the comparator and DAC (edges, levels and offset), the comparator's input pair (.noise), the retiming delay chain (.noise at each stage's threshold, for the DAC edge jitter) and the comparator's kickback on integrator2's output, then the loop model's 65,536-point sine at -6 dBFS with and without the jitter and the kickback, and the scatter of the sine bench's 2048-point record over 200 seeds with the chance of a draw under 62 dB (doc/model.md) |
 | power, powerdown | VDDA power while converting, and in power-down with the clock running the IP's whole supply current (VDDA and its vddd pin, the logic on a source of its own) and each input pin's current at +0.75 FS |
 | wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS |
 | int1_gain, int2_gain | balance point with the integrator's DC path closed by a servo on its feedback source, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
@@ -259,7 +259,7 @@ The sine bench resolves the DAC edges by ngspice's tight truncation-error contro
 
 Every deck runs in the kit's HSPICE compatibility mode (ngbehavior=hsa): signoff sets it for its runs, the stability command writes it for its own deck, and benches/.spiceinit sets it for decks run by hand in benches/.
 
-Note that ngspice's devices are silent in transient, so no transistor figure here contains thermal noise. The model (doc/model.md) adds noise as estimates from .noise at each corner, and the comparator's figure is an estimate from .noise of its input pair at its evaluation bias.
+Note that ngspice's devices are silent in transient, so no transistor figure here contains thermal noise. The model (doc/model.md) adds noise as estimates from .noise at each corner. The comparator's figure is an estimate from .noise of its input pair at its evaluation bias, and the DAC edge jitter one from .noise of the retiming delay chain with each stage held at its switching threshold.
 
 ## Open items
 

@@ -11,15 +11,15 @@ dx1/dt = a_in (u + offset1 + n1) - a_dac v - r y2 - p1 x1        dy1/dt = w1 (x1
 dx2/dt = b_y (y1 + offset2 + n2) - b_dac v - p2 x2               dy2/dt = w2 (x2 - y2)
 ```
 
-w1 and w2 are 2 pi times the poles in hertz. A negative p is a latched integrator. r is the resonator, which feeds y2 back into the first integrator with the DAC's sign. With a positive r, the two integrators form a local loop of negative feedback that rings at f0 = sqrt(r b_y) / (2 pi), and the loop's noise transfer has its zero pair there instead of at DC. A negative r is a resonator wired the wrong way round, and the local loop then has a pole pair in the right half-plane. The resonator's strength is given as g = r VFS / a_dac, the ratio of its gain into the first integrator to the first DAC's, both per volt. The comparator decides sign(y2 + comparator offset + comparator noise) at each rising clock edge n Ts. The retiming flip-flop moves v to the new level at n Ts + dac_rise_s when it rises and at n Ts + dac_fall_s when it falls, and v takes dac_high_fs or dac_low_fs. The input is held over each period.
+w1 and w2 are 2 pi times the poles in hertz. A negative p is a latched integrator. r is the resonator, which feeds y2 back into the first integrator with the DAC's sign. With a positive r, the two integrators form a local loop of negative feedback that rings at f0 = sqrt(r b_y) / (2 pi), and the loop's noise transfer has its zero pair there instead of at DC. A negative r is a resonator wired the wrong way round, and the local loop then has a pole pair in the right half-plane. The resonator's strength is given as g = r VFS / a_dac, the ratio of its gain into the first integrator to the first DAC's, both per volt. The comparator decides sign(y2 + comparator offset + comparator noise) at each rising clock edge n Ts. The retiming flip-flop moves v to the new level at n Ts + dac_rise_s when it rises and at n Ts + dac_fall_s when it falls, and v takes dac_high_fs or dac_low_fs. The input is held over each period. Each DAC edge lands dt later than that, with dt drawn per period from a normal distribution of rms dac_jitter_s, and right after each decision the comparator kicks y2 by comparator_kickback_v times the decision (+1 or -1), after which y2 returns to x2 at w2 as OTA2 restores its output.
 
-The system is linear between edges, so each period is integrated exactly with the matrix exponential of the augmented system [[A, B], [0, 0]]. The transitions for a held level, a rising edge and a falling edge are computed once per parameter set. Every state is clipped to plus or minus supply_v at the end of each period, because no OTA swings beyond its rails. An unstable loop therefore settles into a bounded limit cycle and gives a low SNDR rather than diverging.
+The system is linear between edges, so each period is integrated exactly with the matrix exponential of the augmented system [[A, B], [0, 0]]. The transitions for a held level, a rising edge and a falling edge are computed once per parameter set. The jitter enters to first order: an edge dt late holds the old level dt longer, which adds exp(A (Ts - d)) b (v_old - v_new) dt to the period's end state, where b is the DAC's column of B and d the edge's delay. Every state is clipped to plus or minus supply_v at the end of each period, because no OTA swings beyond its rails. An unstable loop therefore settles into a bounded limit cycle and gives a low SNDR rather than diverging.
 
 After reset the integrators start from zero, and the DAC holds the level that the comparator chooses on the reset state (the sign of its offset).
 
 ## Parameters
 
-A parameter file holds one `name = value` line per parameter, in SI units. A line that starts with `*` is a comment, and `#` starts a comment anywhere. No parameter has a default. A missing, unknown or repeated name, a value that is not a finite number, a clock, supply, input gain, DAC gain or pole that is not positive, a negative noise figure, a DAC edge outside the clock period, or a high level that is not above the low one, fails with a message that names the file and line.
+A parameter file holds one `name = value` line per parameter, in SI units. A line that starts with `*` is a comment, and `#` starts a comment anywhere. No parameter has a default, except dac_jitter_s and comparator_kickback_v, which came later. A file without them, such as one written before them or by the DC transfer's block runs, reads them as 0, and the model says so on stderr. A missing, unknown or repeated name, a value that is not a finite number, a clock, supply, input gain, DAC gain or pole that is not positive, a negative noise figure or jitter, a jitter of 1% of the clock period or more, a kickback beyond the supply, a DAC edge outside the clock period, or a high level that is not above the low one, fails with a message that names the file and line.
 
 | Name | Unit | Meaning | Block run |
 |---|---|---|---|
@@ -44,6 +44,8 @@ A parameter file holds one `name = value` line per parameter, in SI units. A lin
 | int1_noise_fs_rthz | FS/sqrt(Hz) | one-sided noise density of the first integrator, referred to u | filter: .noise from 500 Hz to 250 kHz |
 | int2_noise_v_rthz | V/sqrt(Hz) | one-sided noise density of the second integrator, referred to y1 | int2_noise: .noise from 500 Hz to 250 kHz |
 | comparator_noise_v | V rms | noise of one decision | comparator_noise: .noise of the input pair at its evaluation bias |
+| dac_jitter_s | s rms | jitter of each DAC edge, rising or falling | jitter: .noise of the retiming delay chain at each stage's threshold, over each stage's edge |
+| comparator_kickback_v | V | step of y2 per decision, positive towards the decision | kickback: integrator2 driving the comparator, the disturbance's area over a period times w2 |
 
 The first integrator's DC gain, which the sweeps print, is (a_in + a_dac) / (supply_v p1), the summing node's G / C over p1. tests/cases/model_tt.txt holds a synthetic typical set built from the values of an earlier design (Rin1 = Rdac1 = 104 kOhm, C1 = 1.8 pF, R2 = 125 kOhm, C2 = 1 pF, Rdac2 = 354 kOhm, 1.8 V), which give a_in = a_dac = 9.62e6 V/s per FS, b_y = 8e6 1/s and b_dac = 5.08e6 V/s per FS, or c = 0.35. It is for tests and examples, not from block runs. The built design has C1 = 2.48 pF and Rdac2 = 479 kOhm, so a_in and a_dac are 1.38 times smaller and c is 0.26, which keeps the loop's shape (see Resonator).
 
@@ -72,7 +74,7 @@ With C1 = 2.48 pF, c = 0.26, g = 0.032 and the matched DAC edges, the model benc
 
 ## Block runs
 
-tonebit/blocks.py measures every parameter at one corner and sample, through the corner header and netlist that signoff supplies, so that integrator1 is its extracted layout. The model bench (`signoff sim signoff/tonebit.toml model --corner tt`) runs it and then the model's sine. Its runs are plain ngspice decks, each with its log in the run's blocks folder:
+tonebit/blocks.py measures every parameter at one corner and sample, through the corner header and netlist that signoff supplies, so that integrator1 is its extracted layout. The model bench (`signoff sim signoff/tonebit.toml model --corner tt`) runs it and then the model's sine. Its runs are plain ngspice decks, each with its log in the run's blocks folder. The jitter and kickback decks are kept as files in benches/ and reach the corner, the netlist and the kit's standard cells through block_corner.spice, which the block runs write into that folder.
 
 | Run | Circuit | Gives |
 |---|---|---|
@@ -80,6 +82,8 @@ tonebit/blocks.py measures every parameter at one corner and sample, through the
 | edges | clock shifter, comparator and DAC with the clock through two kit inverters, both integrators in reset as the DAC's load | DAC edge delays from the clk pin and levels, comparator offset |
 | int2_noise | integrator2 from a 100 Ohm source | .noise of integrator2 referred to its input |
 | comparator_noise | the comparator's input pair and tail, as the netlist gives them, at the start of evaluation | the pair's white input density |
+| jitter (benches/block_jitter.sp) | one comparator per stage of the retiming delay chain with that stage's input held at its threshold, and one switching with the clock through the clock shifter, its DAC loaded as in the edges run | each stage's threshold, output noise density and edge slope |
+| kickback (benches/block_kickback.sp) | two copies of integrator2 with the resonator's load on y2, each held 5 mV from balance and driving the comparator as in the modulator, the clock through the clock shifter | the disturbance of y2 that follows the decision |
 
 In the filter run the resonator that feeds integrator1's taps is driven from its own test source, crossed as in the modulator, and a second resonator loads y2 into the mid-supply source. Driven from y2 itself, the resonator would close a DC path from y2 around integrator1 once the input servo opens, and every fit of integrator2 would fail (doc/notes/resonator-dc-path-in-benches.md). A servo on the input balances integrator1 and is then opened with that input held, so that OTA1's output resistance stays in series with R2 at DC, and a servo on the second DAC input keeps integrator2 balanced. Each transfer into y2 is divided by that servo's sensitivity, as int2_gain does. Each integrator's signal path is fitted to K / (s + p) times one pole: K from 1 MHz, p from K over the DC gain, and the pole from the excess phase at 16 MHz. Each DAC path, and the resonator's path into integrator1, is fitted with its integrator's pole, and the lag that it adds beyond that pole at 16 MHz is printed (dac1_path_lag_deg, dac2_path_lag_deg, resonator_path_lag_deg), because a long resistor adds its own distributed delay. The resonator's g is printed as resonator_ratio. Its lag of 12.1, 16.4 and 8.4 deg at 16 MHz at tt, ss_cold and ff_hot (model bench, CI run of ad4d162) is not modelled, because the path carries only 3% of the first DAC's weight and matters in band, where its lag is below 0.3 deg. The comparator's rms noise is the pair's density over a bandwidth of 1 / (2 t), where t is the earlier of the two DAC edge delays, by which every decision has been made. That is an estimate.
 
@@ -92,6 +96,54 @@ dc_transfer takes the model's DC transfer in its post, with the same corner head
 Noise enters as three seeded sequences, one value per period. The first integrator's noise is added to u and the second's to its input y1, each held over the period with variance S / (2 Ts), so that its one-sided in-band density is the parameter's S. The comparator's noise is added to each decision. The same seed gives the same bits.
 
 Note that these figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the integrators' densities come from .noise at the corner's operating point, and the comparator's rms figure comes from .noise at its evaluation bias, which does not hold for a clocked latch. Every figure that the model prints with noise repeats this caveat.
+
+## Retiming jitter and kickback
+
+The retiming flip-flop takes its clock from a chain of four long-channel inverters and two squaring inverters inside the comparator, and the slow edges of that chain turn device noise into jitter of every DAC edge. ngspice's devices are silent in transient, so the jitter deck estimates it from .noise. Each stage's input is first tied to its output, which settles it at its switching threshold, and is then held there by a noiseless source, so that the stage's output carries its own noise alone. A transient of the same chain, clocked as in the edges run, gives the slope S at which each stage's output crosses its threshold after a rising clock edge, the edge that starts both the rising and the falling DAC edge. A stage gathers its noise current on its load only while its edge lasts, about t = VDDA / |S|, so its output density is integrated from 1 / (2 pi^2 t) up to 100 GHz, where the density falls as 1/f as on a capacitive load. That rms voltage over |S| is the stage's jitter, and the six stages add in power. The static bound, dac_jitter_static_s, integrates from 250 kHz instead, as though every stage sat at its threshold. The clock shifter, the slave latch and the DAC drivers are left out, because their edges are sharp.
+
+The kickback deck runs two copies of integrator2 with the resonator's load on y2, each driving the comparator as in the modulator. A servo on each second DAC input holds one 5 mV above balance and the other 5 mV below, and is filtered over 10 ms, so that it sets the operating point and leaves the integrator free during the run. Half the difference of the two outputs' disturbances after a sampling edge is the part that follows the decision. At tt it is a spike of +0.14 mV about 0.4 ns after the sampling edge and one of -0.17 mV at the reset edge, each about 0.1 ns wide, a tail of -14 uV that decays within about 2 ns, and -0.07 uV left at the next sampling edge. The model takes comparator_kickback_v as the step of y2 whose decay at w2 has the same area over one period, so that the resonator takes the same charge from it.
+
+Note that both figures are estimates. The jitter deck biases each stage at its threshold, where at ss_cold both devices conduct only weakly, so its noise current there is lower than while the edge passes, and the ss_cold figure is the least certain. The kickback deck holds the first integrator's output as an ideal source.
+
+The table gives the model bench at each corner (hand runs of this version, integrator1 extracted, the other blocks from their schematics, seed 1, 65,536 points). jitter_snr_db is the tone over the in-band noise that the jitter alone adds, from its size and the rate of DAC transitions, so it does not depend on the loop's scatter.
+
+| Corner | dac_jitter_s (ps) | static bound (ps) | comparator_kickback_v (uV) | kickback peak (mV) | left at the next edge (uV) | jitter_snr_db | sndr_db | sndr_no_jitter_kickback_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.96 | 6.6 | -2.0 | -0.17 | -0.065 | 95.7 | 70.89 | 70.61 |
+| ss_cold | 0.38 | 5.0 | -1.5 | -0.17 | -0.009 | 103.8 | 69.34 | 69.86 |
+| ff_hot | 1.12 | 4.9 | -0.74 | +0.22 | +0.14 | 94.6 | 69.27 | 69.00 |
+
+Both terms are far below the other noise. The jitter's own noise lies 95 to 104 dB below the tone, and what the kickback leaves at the next decision is three orders below the comparator's noise of 0.11 to 0.16 mV rms. The SNDR of one seed with and without them differs by up to 0.5 dB, which is the loop's chaotic scatter, because any change to the loop moves every later decision. Even the static bound of 6.6 ps at tt puts the jitter's noise 79 dB below the tone, which would cost about 0.6 dB.
+
+## Sine scatter
+
+The sine bench converts one record of 2048 points on transistors, and the loop is chaotic, so each CI run is one draw. The scatter command runs the model's sine at the same record over many seeds, each with its own noise and jitter, and gives the chance of a draw under the specification's 62 dB.
+
+```
+python3 -m tonebit.scatter PARAMETERS_FILE [--seeds 200] [--first-seed 1] [--points 2048] [--tone-bin 5] [--settle 256] [--limit 62]
+```
+
+The defaults are the sine bench's record: tone in bin 5 of 2048 points after 256 periods. The model bench runs it with 200 seeds at each corner, in about 5 s of CPU, and no row judges it. Fewer than two seeds, a seed given twice, fewer than 1024 points, a tone outside the band or a negative settling time fails with a message.
+
+| Figure | Meaning |
+|---|---|
+| sine_scatter_seeds, sine_scatter_points | the draws and the record |
+| sine_scatter_mean_db, sine_scatter_sd_db | mean and standard deviation of the SNDR |
+| sine_scatter_lowest_db, sine_scatter_lowest_seed | the lowest draw and its seed |
+| sine_scatter_misses | the number of draws under the limit |
+| sine_miss_pct | the chance of a draw under the limit, from a normal fit of mean and standard deviation |
+| sine_miss_share_pct | the share of draws under the limit |
+
+| Corner | Parameters | mean (dB) | sd (dB) | lowest (dB) | misses of 200 | sine_miss_pct | share (%) |
+|---|---|---|---|---|---|---|---|
+| tt | CI run of 897e7b0 | 69.93 | 2.09 | 64.14 | 0 | 0.007 | 0 |
+| ss_cold | CI run of 897e7b0 | 66.39 | 2.17 | 61.15 | 1 | 2.2 | 0.5 |
+| ff_hot | CI run of 897e7b0 | 70.54 | 1.83 | 66.18 | 0 | 0.0002 | 0 |
+| tt | model bench, this version | 70.39 | 2.23 | 65.50 | 0 | 0.008 | 0 |
+| ss_cold | model bench, this version | 66.35 | 2.20 | 61.91 | 1 | 2.4 | 0.5 |
+| ff_hot | model bench, this version | 70.86 | 1.94 | 66.30 | 0 | 0.0003 | 0 |
+
+The first three rows take the parameter files of the CI run of 897e7b0, which hold no jitter or kickback, and the last three the hand runs of the model bench above (integrator1 extracted). At ss_cold about 2% of sine bench runs would read under 62 dB on a draw alone, while the 65,536-point SNDR stays near 69.5 dB. The short record's mean at ss_cold lies about 3 dB below the long one's, so a miss of the sine row at ss_cold on one run is expected about once in 40 runs and does not by itself show a fault.
 
 ## Running it
 
@@ -112,6 +164,10 @@ Progress goes to stderr, and figures go to stdout as `name = value` lines, with 
 | sndr_db | SNDR of the run with noise, the figure that the specification's SNDR row judges |
 | noise_snr_db | the tone over the in-band noise power that the noise adds |
 | noise_resolved | 0 when the noise was not resolved (see below) |
+| sndr_no_jitter_kickback_db | SNDR of the same seed without DAC edge jitter and kickback |
+| jitter_kickback_cost_db | sndr_no_jitter_kickback_db less sndr_db, mostly the loop's scatter |
+| dac_transitions | DAC transitions per period in the run with noise |
+| jitter_snr_db | the tone over the jitter's own in-band noise, printed when the jitter is not zero |
 
 The noise alone is the in-band noise and distortion power with noise less that without it. The loop is chaotic, so the two runs' quantization noise differs by its own scatter, a few per cent of its power at 65,536 points. A noise more than about 10 dB below the quantization noise is therefore only roughly measured, and when the difference is not positive, noise_snr_db is reported as sqnr_db, a lower bound, with noise_resolved = 0.
 
@@ -158,7 +214,7 @@ The model leaves out the following, which the transistor benches cover where the
 
 - the OTAs' and transconductors' nonlinearity and slewing, since each integrator is linear up to its clip at the supply
 - any dependence of the leak, pole or offset on the integrator's output swing, since each is one number per corner
-- jitter of the clock and of the DAC edges, and any dependence of the DAC edge on the comparator's decision time
+- jitter of the clock, the DAC edge jitter beyond the retiming delay chain's estimate, and any dependence of the DAC edge on the comparator's decision time
 - the DAC's finite on-resistance as a current error that follows the integrator's summing node
 - thermal noise that is not white in band (flicker noise), and the noise folded by the clocked comparator beyond its .noise estimate
 - the bias and common-mode loops, so wake settling and power-down are not modelled
