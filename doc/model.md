@@ -157,7 +157,7 @@ The defaults are the sine bench's record: tone in bin 5 of 2048 points after 256
 | ss_cold | model bench, this version | 66.35 | 2.20 | 61.91 | 1 | 2.4 | 0.5 |
 | ff_hot | model bench, this version | 70.86 | 1.94 | 66.30 | 0 | 0.0003 | 0 |
 
-The first three rows take the parameter files of the CI run of 897e7b0, which hold no jitter or kickback, and the last three the hand runs of the model bench above (integrator1 extracted). At ss_cold about 2% of sine bench runs would read under 62 dB on a draw alone, while the 65,536-point SNDR stays near 69.5 dB. The short record's mean at ss_cold lies about 3 dB below the long one's, so a miss of the sine row at ss_cold on one run is expected about once in 40 runs and does not by itself show a fault.
+The first three rows take the parameter files of the CI run of 897e7b0, which hold no jitter or kickback, and the last three the hand runs of the model bench above (integrator1 extracted). At ss_cold about 2% of sine bench runs would read under 62 dB on a draw alone, against at most 0.5%, and signoff/pending keeps that open. Most of the shortfall is the tone, not the record. With the parameters of the CI run of 897e7b0 at ss_cold, a 65,536-point record reads 69.86 dB at the model's own 39 kHz tone but 67.39 dB at 78 kHz and 66.66 dB at 79 kHz, near the sine bench's tone, whose third harmonic lies in band (seed 1, hand runs). At tt it reads 70.61 dB and 68.87 dB, and at ff_hot 69.00 dB and 68.95 dB. The 2048-point mean lies about 1 dB below the long record at the same tone. The sndr row is judged at 39 kHz, so the model's figure there overstates the margin at the sine bench's tone by about 2.5 dB at ss_cold.
 
 ## Running it
 
