@@ -12,7 +12,7 @@ In one 128-period window of the sine deck at tt (hand run, integrator1 extracted
 
 1. The stability bench swept both balance points over 1302 DC points and solved the operating point of each of its 12 AC runs from scratch, each time by gmin stepping. It now finds the balance by a search on `op` and starts every AC run from a nodeset of the balanced point (doc/notes/stability-bench-cost.md). Its 12 runs fell from 3203 to 72 s with every margin unchanged to the printed digit, so every loop is now judged at every crossing.
 2. The records were cut where the margin allows. dc_transfer holds power-down for 0.35 us instead of 1.05 us between its levels, and a mismatch sample converts both ends and zero, where its offset and gain error read in full, so a nominal run takes 1344 clock periods instead of 1434 and a sample 803. At tt the words moved by at most 18 LSB, the error read 0.3143% FS as before, and samples 1 and 2 read 0.8362% and 0.5615% FS (signoff sim, hand run). The wake windows end 4.55 us after each release instead of 6 us: on the waveforms of the CI run of 897e7b0 the judged settling times change by at most 0.01 us at every corner. The power bench averages 64 periods instead of 128 (0.9956 mW at tt against 0.995 mW over 128 periods, hand runs).
-3. The cost per period was tried again. Gear integration took 1.29 s per period against 0.88 s with trapezoidal integration, with 215 accepted timepoints against 152 (the same window, side by side). Retiming on a clock edge would remove the delay chain's two slow edges, about 30 timepoints in 200, which cannot halve the cost.
+3. The cost per period was tried again. Gear integration took 1.29 s per period against 0.88 s with trapezoidal integration, with 215 accepted timepoints against 152 (the same window, side by side). Retiming on a clock edge would remove the delay chain's two slow edges, about 30 timepoints in 200, which cannot halve the cost. It also costs margin. In the model with the parameters of the CI run of 897e7b0, DAC edges 0.1 ns after the falling clock edge read 63.0, 64.8 and 58.2 dB at tt, ss_cold and ff_hot (16,384 points, seed 1), against 70.5, 69.8 and 69.6 dB as built. Scaling the second DAC's weight c alone recovers at best 65.4, 65.4 and 64.3 dB (c 1.2 to 1.5 times the built value), so that retiming would also need a direct feedback path around the second integrator, which is not built.
 
 ## Why it is out of reach
 
