@@ -13,7 +13,7 @@ from . import model, spectrum
 # The sine bench's record and the specification's SNDR row
 POINTS = 2048
 TONE_BIN = 5
-SETTLE = 256
+SETTLE = spectrum.SETTLE_CYCLES
 SEEDS = 200
 LIMIT_DB = 62.0
 MINIMUM_POINTS = 1024
