@@ -129,7 +129,7 @@ The analysis times add up to 20089 s over 217 runs. The whole CI run took 71.0 m
 
 ## Crossings
 
-The three locked corners pair slow process with cold and low supply, and fast process with hot and high supply. signoff/crossings.toml holds the other crossings that the specification's ranges allow: ss and ff at -40 C and 125 C with their own passives and with the passives against the transistors (ss with res and cap low, ff with res and cap high), each at 1.62 V (ss_cold, ff_hot_rchigh) and at 1.98 V (ss_cold_1v98, ff_hot_rchigh_1v98), with the logic supply vddd equal to VDDA. Two more corners split the supplies at ff and 125 C with res and cap low: ff_hot_split_low_logic (VDDA 1.98 V, vddd 1.62 V) and ff_hot_split_high_logic (VDDA 1.62 V, vddd 1.98 V). Its rows judge only the crossings where a loop or a figure once fell short. You can run any bench at any of its corners by hand:
+The three locked corners pair slow process with cold and low supply, and fast process with hot and high supply. signoff/crossings.toml holds the other crossings that the specification's ranges allow: ss and ff at -40 C and 125 C with their own passives and with the passives against the transistors (ss with res and cap low, ff with res and cap high), each at 1.62 V (ss_cold, ff_hot_rchigh) and at 1.98 V (ss_cold_1v98, ff_hot_rchigh_1v98), with the logic supply vddd equal to VDDA. Two more corners split the supplies at ff and 125 C with res and cap low: ff_hot_split_low_logic (VDDA 1.98 V, vddd 1.62 V) and ff_hot_split_high_logic (VDDA 1.62 V, vddd 1.98 V). Its rows judge every loop at every crossing, and the other figures at the crossings where they once fell short. You can run any bench at any of its corners by hand:
 
 ```
 signoff sim signoff/crossings.toml stability --corner ff_cold_rchigh_1v98 -j 2
@@ -138,28 +138,28 @@ signoff sim signoff/crossings.toml powerdown wake int1_gain int2_gain --corner f
 
 ### Loop stability
 
-The table gives the phase margin of every loop of the stability bench at all sixteen crossings, from one hand run at each on nominal values (no mismatch), with integrator1 extracted and the other blocks from their schematics, on the second OTA of commit 07bc0a7. The limits are the specification's: at least 60 deg for each integrator's differential loop and at least 45 deg for each common-mode loop.
+The table gives the phase margin of every loop of the stability bench at all sixteen crossings, from the CI run of 863e207 (signoff/crossings.toml, nominal values, integrator1 extracted, the other blocks from their schematics). The rows ending in _every_crossing hold every loop at every crossing to the specification's limits: at least 60 deg for each integrator's differential loop and at least 45 deg for each common-mode loop. The two split-supply corners read the same as ff, 125 C, rc low at the same VDDA, because no loop runs from vddd.
 
-| Crossing | Supply (V) | int1, int2 (deg) | int1_cm, gmc1_cm (deg) | int2_cm, gmc2_cm (deg) | int2_cm unity gain (MHz) | Result |
-|---|---|---|---|---|---|---|
-| ss, -40 C, rc high | 1.62 | 92.3, 91.3 | 58.7, 67.6 | 78.0, 77.2 | 9.4 | pass |
-| ss, -40 C, rc high | 1.98 | 92.2, 91.1 | 49.6, 65.4 | 69.6, 76.1 | 14.3 | pass |
-| ss, 125 C, rc high | 1.62 | 92.4, 91.4 | 62.8, 66.4 | 80.6, 76.7 | 6.1 | pass |
-| ss, 125 C, rc high | 1.98 | 92.3, 91.2 | 50.7, 65.1 | 72.7, 76.5 | 10.1 | pass |
-| ff, -40 C, rc low | 1.62 | 92.3, 90.9 | 55.3, 69.6 | 71.6, 78.3 | 10.7 | pass |
-| ff, -40 C, rc low | 1.98 | 92.2, 90.6 | 48.3, 67.7 | 66.3, 77.3 | 15.4 | pass |
-| ff, 125 C, rc low | 1.62 | 92.6, 91.1 | 60.9, 69.2 | 75.8, 78.4 | 6.9 | pass |
-| ff, 125 C, rc low | 1.98 | 92.4, 90.9 | 50.3, 68.0 | 70.0, 78.4 | 11.2 | pass |
-| ss, -40 C, rc low | 1.62 | 92.4, 91.0 | 60.1, 70.6 | 75.2, 79.8 | 8.9 | pass |
-| ss, -40 C, rc low | 1.98 | 92.2, 90.7 | 48.2, 68.7 | 69.2, 79.1 | 15.9 | pass |
-| ss, 125 C, rc low | 1.62 | 92.6, 91.2 | 69.3, 69.0 | 84.4, 78.0 | 4.2 | pass |
-| ss, 125 C, rc low | 1.98 | 92.4, 90.9 | 51.0, 68.1 | 73.0, 78.9 | 10.6 | pass |
-| ff, -40 C, rc high | 1.62 | 92.2, 91.2 | 54.8, 66.9 | 73.1, 75.7 | 10.5 | pass |
-| ff, -40 C, rc high | 1.98 | 92.1, 91.0 | 49.7, 64.6 | 66.7, 74.3 | 13.6 | pass |
-| ff, 125 C, rc high | 1.62 | 92.4, 91.3 | 57.4, 67.0 | 76.1, 76.9 | 7.6 | pass |
-| ff, 125 C, rc high | 1.98 | 92.2, 91.2 | 50.6, 65.5 | 69.7, 76.3 | 10.3 | pass |
+| Crossing | Supply (V) | int1, int2 (deg) | int1_cm, gmc1_cm (deg) | int2_cm, gmc2_cm (deg) | int2_cm unity gain (MHz) |
+|---|---|---|---|---|---|
+| ss, -40 C, rc high | 1.62 | 91.6, 91.3 | 65.2, 65.6 | 77.2, 75.1 | 9.5 |
+| ss, -40 C, rc high | 1.98 | 91.4, 91.1 | 56.3, 63.2 | 68.2, 74.0 | 14.1 |
+| ss, 125 C, rc high | 1.62 | 91.7, 91.4 | 69.6, 64.2 | 80.1, 74.6 | 6.1 |
+| ss, 125 C, rc high | 1.98 | 91.6, 91.2 | 58.1, 62.9 | 71.0, 74.4 | 10.2 |
+| ff, -40 C, rc low | 1.62 | 91.6, 90.9 | 60.3, 68.1 | 71.0, 76.5 | 10.8 |
+| ff, -40 C, rc low | 1.98 | 91.4, 90.6 | 54.2, 66.0 | 65.0, 75.4 | 15.5 |
+| ff, 125 C, rc low | 1.62 | 91.8, 91.1 | 65.9, 67.6 | 75.5, 76.6 | 6.9 |
+| ff, 125 C, rc low | 1.98 | 91.6, 90.9 | 56.5, 66.4 | 68.7, 76.5 | 11.3 |
+| ss, -40 C, rc low | 1.62 | 91.6, 90.9 | 66.6, 69.0 | 74.9, 78.0 | 9.0 |
+| ss, -40 C, rc low | 1.98 | 91.4, 90.7 | 55.8, 67.0 | 67.8, 77.3 | 15.9 |
+| ss, 125 C, rc low | 1.62 | 91.8, 91.1 | 75.8, 67.3 | 85.2, 75.8 | 4.2 |
+| ss, 125 C, rc low | 1.98 | 91.6, 90.9 | 59.0, 66.4 | 71.7, 77.2 | 10.7 |
+| ff, -40 C, rc high | 1.62 | 91.6, 91.2 | 59.9, 64.8 | 72.1, 73.6 | 10.5 |
+| ff, -40 C, rc high | 1.98 | 91.4, 91.0 | 55.1, 62.4 | 65.4, 72.1 | 13.6 |
+| ff, 125 C, rc high | 1.62 | 91.7, 91.3 | 62.8, 64.9 | 75.2, 74.8 | 7.7 |
+| ff, 125 C, rc high | 1.98 | 91.6, 91.2 | 56.5, 63.4 | 68.3, 74.1 | 10.3 |
 
-Every loop keeps its margin at every crossing. The least margins are 48.2 deg for the first OTA's common-mode loop (ss, -40 C, rc low, 1.98 V), 64.6 deg for gmc1_cm and 66.3 deg for the second OTA's common-mode loop (ff, -40 C, rc low, 1.98 V). Before its load was split, the second OTA's common-mode loop kept 38.1 to 47.1 deg at 1.98 V and missed 45 deg at seven of the eight crossings there (doc/notes/ota2-common-mode-high-supply.md). The rows int2_cm_phase_margin_crossing and int1_cm_phase_margin_high_supply hold those seven crossings at 1.98 V.
+Every loop keeps its margin at every crossing. The least margins are 54.2 deg for the first OTA's common-mode loop and 65.0 deg for the second's (ff, -40 C, rc low, 1.98 V), and 62.4 deg for gmc1_cm (ff, -40 C, rc high, 1.98 V). Before its load was split, the second OTA's common-mode loop kept 38.1 to 47.1 deg at 1.98 V and missed 45 deg at seven of the eight crossings there (doc/notes/ota2-common-mode-high-supply.md). The rows int2_cm_phase_margin_crossing and int1_cm_phase_margin_high_supply hold those seven crossings at 1.98 V.
 
 The split load first failed the wake row at ff_hot (4.38 us, hand run), because the old comparator's unequal DAC edges kicked both output common modes at every transition and the split loop's lower gain let that kick through. With the matched DAC edges the same bench reads 0.83 us there (hand run, integrator1 extracted, doc/notes/wake-ff-hot-ota2-load-split.md).
 
