@@ -115,7 +115,7 @@ The transistor sine is one draw of a chaotic loop over 2048 points, and the mode
 | ss_cold | 66.35 | 2.20 | 61.91 | 1 of 200 | 2.4% | 65.02 |
 | ff_hot | 70.86 | 1.94 | 66.30 | 0 of 200 | 0.0003% | 70.94 |
 
-One CI run therefore reads the transistor sine under 62 dB at some corner with a chance of about 2.4%, against at most 0.5%, and signoff/pending keeps that open. The shortfall is at ss_cold near 78 kHz, whose third harmonic lies in band. There the model's 65,536-point sine reads 67.4 dB against 69.9 dB at its own 39 kHz tone (doc/model.md, section Sine scatter). The transistor sine reads 67.72, 65.02 and 70.94 dB, the same draws as the CI run of 897e7b0 to the last digit, because the extraction is sorted and the decks changed only where they print their CPU. The datasheet (doc/datasheet.md) gives the IP's characteristics, curves and limits.
+One CI run therefore reads the transistor sine under 62 dB at some corner with a chance of about 2.4%, against at most 0.5%, and signoff/pending keeps that open. The shortfall is at ss_cold near 78 kHz, whose third harmonic lies in band. There the model's 65,536-point sine reads 67.4 dB against 69.9 dB at its own 39 kHz tone (doc/model.md, section Sine scatter). The transistor sine reads 67.72, 65.02 and 70.94 dB, the same draws as the CI run of 897e7b0 to the last digit, because the extraction is sorted and the sine deck changed only in that it runs from a control section and prints its CPU. The datasheet (doc/datasheet.md) gives the IP's characteristics, curves and limits.
 
 Other figures, each from one hand run of its bench on the schematic at tt: the comparator decides 1 mV in 0.53 ns and retimes its output 1.88 ns after the edge at the clk pin, with the clock through the clock shifter (comparator bench), the sampling clock rises 0.10 ns after that edge and the DAC edge follows 2.04 ns after it (clock bench), and the DAC's on-resistance is at most 143 Ohm on the first outputs (dac bench).
 
@@ -262,10 +262,10 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | Bench | What it measures |
 |---|---|
 | sine | whole modulator, -6 dBFS coherent sine at 78.1 kHz (5 cycles in 2048 periods), 2048 cycles after 256, Hann window, SNDR from the bitstream |
-| dc_transfer | whole modulator from power-down at +0.75, -0.75, +0.375, -0.375 and 0 FS, the error of every valid sinc3 word within 256 cycles of pd release, and the model's gap to those words from its DC block runs at the same corner and sample |
+| dc_transfer | whole modulator from power-down at +0.75, -0.75, 0, +0.375 and -0.375 FS at each corner, and at +0.75, -0.75 and 0 FS in each mismatch sample, where its offset and gain error read in full, with 0.35 us of power-down before each level, the error of every valid sinc3 word within 256 cycles of pd release, and the model's gap to those words from its DC block runs at the same corner and sample |
 | model | block runs of both integrators (DC, AC and .noise), the comparator and DAC (edges, levels and offset), the comparator's input pair (.noise), the retiming delay chain (.noise at each stage's threshold, for the DAC edge jitter) and the comparator's kickback on integrator2's output, each a deck benches/block_*.sp, then the loop model's 65,536-point sine at -6 dBFS with and without the jitter and the kickback, and the scatter of the sine bench's 2048-point record over 200 seeds with the chance of a draw under 62 dB (doc/model.md) |
 | power, powerdown | VDDA power while converting, and in power-down with the clock running the IP's whole supply current (VDDA and its vddd pin, the logic on a source of its own) and each input pin's current at +0.75 FS |
-| wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS |
+| wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS, each wake-up judged over the 4.55 us after its release |
 | int1_gain, int2_gain | balance point with the integrator's DC path closed by a servo on its feedback source, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
 | int1_range | the swing per side of integrator1's output, held by the same servo, at which its DC gain with the transconductors on falls to 30 dB, found by bisection on each side of balance. sine and dc_transfer print y1_peak_v, the largest swing per side from vcm while the loop converts, and rows of the project's own hold both to 0.40 V |
 | stability | Tian-probe loop gain of each integrator's differential loop and of each OTA's and transconductor's common-mode loop, on a probed copy of the netlist, at the point where each integrator's outputs are equal, found by operating points on vin and then on vdac |
