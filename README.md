@@ -221,7 +221,7 @@ The bias figures below come from one hand run of startup and bias at each crossi
 
 ### Power-down current
 
-The powerdown bench holds the input at +0.75 FS with the clock running. idd_ua is VDDA and the IP's vddd pin together, with the logic and the pin drivers on a source of their own, and input_ua is the larger of the two input-pin currents. The table gives the CI run of 897e7b0 with integrator1 extracted, and the same bench on the version before the power-down repairs (commit 7d3e8cf, hand runs) for comparison. The specification's limit is 5 uA on idd_ua. The design targets are rows of the project's own: powerdown_target holds idd_ua to 2.5 uA at ff_hot and at both supply splits, and powerdown_input holds input_ua to 0.5 uA at every corner and at both splits.
+The powerdown bench holds the input at +0.75 FS with the clock running. idd_ua is VDDA and the IP's vddd pin together, with the logic and the pin drivers on a source of their own, and input_ua is the larger of the two input-pin currents. The table gives the CI run of 863e207 with integrator1 extracted, and the same bench on the version before the power-down repairs (commit 7d3e8cf, hand runs) for comparison. The specification's limit is 5 uA on idd_ua. The design targets are rows of the project's own: powerdown_target holds idd_ua to 2.5 uA at ff_hot and at both supply splits, and powerdown_input holds input_ua to 0.5 uA at every corner and at both splits.
 
 | Corner | VDDA (uA) | vddd (uA) | idd_ua (uA) | inp (uA) | inn (uA) | idd_ua before (uA) | input before (uA) |
 |---|---|---|---|---|---|---|---|
