@@ -148,9 +148,9 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R23
      - A 4096-point transistor sine of this chaotic loop scatters by about 1.4 dB rms, so at ss_cold about one CI run in 25 read below 62 dB on the draw alone.
      - high
-     - Margin: matched DAC edges (R22) and a resonator that sets a noise-transfer zero in band (R36), so that the model reads at least 68 dB at every corner. The record length and the chance of a miss belong to the CI work that follows.
-     - model at every corner, and the scatter over 200 seeds at the record length used.
-     - met in the model: 70.4, 69.8 and 69.0 dB at tt, ss_cold and ff_hot (model bench in the CI run of cd729a3, integrator1 extracted), and 68.6 to 70.9 dB (mean 69.9) over 30 samples at ss_cold (model bench, hand run of cd729a3). The transistor sine read 69.9, 68.2 and 70.4 dB in the same CI run. The transistor sine now converts 2048 points, and the model's 2048-point record over 200 seeds at each corner's parameters put no draw below 62 dB (lowest 64.2 dB at ss_cold, hand script, doc/notes/sine-record-2048.md); the chance of a miss per CI run is not yet printed by a model command. The first integrator swung 60 to 90 mV beyond its 30 dB range at ff_hot. T1 is now 258 ns with c and g scaled to keep the loop, and y1 peaks at 0.370 V at +-0.75 FS and 0.375 V at the -6 dBFS sine there, against a 0.423 V range (short whole-modulator runs and int1_range, integrator1 extracted, hand runs; rows int1_swing_sine, int1_swing_dc and int1_range_30db, doc/notes/int1-swing-ff-hot.md).
+     - Margin: matched DAC edges (R22) and a resonator that sets a noise-transfer zero in band (R36), so that the model reads at least 68 dB at every corner. The record stays at 2048 points, and the model bench prints the chance of a miss.
+     - model at every corner; the scatter over 200 seeds at the record length used, printed by the model bench.
+     - open: the model reads 70.9, 69.3 and 69.3 dB at tt, ss_cold and ff_hot with the DAC edge jitter and kickback (model bench, CI run of 863e207, integrator1 extracted). Over 200 seeds of the sine bench's record (2048 points, 78.1 kHz) the model scatters to 70.4, 66.4 and 70.9 dB mean with 2.2, 2.2 and 1.9 dB standard deviation, lowest 65.5, 61.9 and 66.3 dB, so one CI run misses 62 dB with a chance of about 2.4%, nearly all at ss_cold, against at most 0.5% (signoff/pending, sine_miss_chance). At ss_cold the model reads 67.4 dB at 78 kHz over 65,536 points against 69.9 dB at its 39 kHz tone, because the third harmonic of the sine bench's tone lies in band. The transistor sine read 67.7, 65.0 and 70.9 dB in that run. A shorter record scatters more (1024 points: 3.1 dB at ss_cold), so the record stays at 2048 points (doc/notes/ci-budget.md).
    * - R24
      - At ff, -40 C, res and cap high and 1.98 V the second OTA's common-mode loop kept 39.8 deg, with its load-gate pole below the crossover.
      - high
@@ -192,7 +192,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - medium
      - The model carries edge jitter from .noise of the delay chain and the kickback from the comparator bench.
      - the model's SNDR with and without both terms at every corner.
-     - open: belongs to the CI and model work that follows.
+     - met as an estimate: the DAC edge jitter is 0.96, 0.38 and 1.12 ps rms per edge at tt, ss_cold and ff_hot (static bound 6.6, 5.0 and 4.9 ps), its own in-band noise 95.7, 103.8 and 94.6 dB below the tone, and the kickback leaves a step of -2.0, -1.5 and -0.74 uV on y2. The model reads 70.9, 69.3 and 69.3 dB with both and 70.6, 69.9 and 69.0 dB without, the same seed, and the difference is the loop's scatter (model bench, CI run of 863e207, benches/block_jitter.sp and benches/block_kickback.sp, doc/model.md). The sndr row judges the figure with both.
    * - R31
      - q and qb from two flip-flop halves that capture separately would bring back both DAC outputs low for half a period near a zero input.
      - high
@@ -215,8 +215,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The CPU cap does not close: the shorter sines alone leave about 178 CPU-minutes before the new mode's benches.
      - high
      - A bench-by-bench budget with the cuts from the whole-circuit decks' cost per period and record length.
-     - .ci/run's CPU report and the README's table, side by side with b8206d4.
-     - open: belongs to the CI work that follows (signoff/pending, cpu_budget).
+     - .ci/run's CPU report (process CPU of every run, summed by bench) and the README's table, side by side with d79d2de.
+     - open: the CI run of 863e207 took 272.4 CPU-minutes and 60.6 minutes on 8 cores (344.0 and 71.0 for 897e7b0, 424.4 and 87.3 for d79d2de), against 120, 20 per run and 30. The three sines take 107.4 CPU-minutes (35 to 38 each) and dc_transfer 112.4. The README's table gives every bench, and doc/notes/ci-budget.md shows that even at the cost per period of 60ae26f the sines and dc_transfer alone would take about 145 CPU-minutes. The stability bench fell from 3203 s for 12 runs to 125 s for 21. Every bench has a time guard of about three times its longest run, at most 60 minutes, and the sine's 60 minutes is less than twice its time.
    * - R35
      - With the logic supply at 1.62 V and VDDA at 1.98 V at ff and 125 C, the power-down switches were only partly off and powerdown read 35 uA.
      - high
@@ -252,4 +252,4 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - The clock shifter gates the clock once on the logic side and drives the sampling clock itself (doc/notes/clock-path-cost.md), the comparator's pd gate and clock buffer are gone, and the tap load is drawn as two lines joined end to end without inner tracks. Every clock-path node carries a wire-load estimate, and the dummy inverter on qb drives a copy of the output buffer's second inverter.
      - one 128-period window of the sine deck at tt, old and new side by side by process CPU; benches/clock.sp for the delay from the pin; the CI's CPU report.
-     - open: 1.32 times the CPU per period of 60ae26f (781 against 737 iterations per period, hand runs side by side, integrator1 extracted), against at most 1.0. The sampling clock follows the pin by 0.10, 0.16 and 0.09 ns at tt, ss_cold and ff_hot, against 0.49, 0.76 and 0.37 ns before (benches/clock.sp, hand runs). The rest of the cost is the larger netlist's cost per iteration, and the CPU budget stays in signoff/pending.
+     - open: 1.32 times the CPU per period of 60ae26f (781 against 737 iterations per period, hand runs side by side, integrator1 extracted), against at most 1.0. In the CI run of 863e207 the sine took 0.89 to 0.99 s of CPU per period and dc_transfer 0.71 to 0.83. Timepoints gather in the 3 ns after each clock edge, about 80 after the rising and 60 after the falling edge out of 152 a period. Gear integration took 1.29 s per period against 0.88 s, and the model gives retiming on the falling edge 63.0, 64.8 and 58.2 dB with c re-tuned to at best 65.4 dB, so neither is taken (doc/notes/ci-budget.md). The sampling clock follows the pin by 0.10, 0.16 and 0.09 ns at tt, ss_cold and ff_hot (benches/clock.sp, hand runs). The CPU budget stays in signoff/pending.

@@ -14,6 +14,10 @@ In one 128-period window of the sine deck at tt (hand run, integrator1 extracted
 2. The records were cut where the margin allows. dc_transfer holds power-down for 0.35 us instead of 1.05 us between its levels, and a mismatch sample converts both ends and zero, where its offset and gain error read in full, so a nominal run takes 1344 clock periods instead of 1434 and a sample 803. At tt the words moved by at most 18 LSB, the error read 0.3143% FS as before, and samples 1 and 2 read 0.8362% and 0.5615% FS (signoff sim, hand run). The wake windows end 4.55 us after each release instead of 6 us: on the waveforms of the CI run of 897e7b0 the judged settling times change by at most 0.01 us at every corner. The power bench averages 64 periods instead of 128 (0.9956 mW at tt against 0.995 mW over 128 periods, hand runs).
 3. The cost per period was tried again. Gear integration took 1.29 s per period against 0.88 s with trapezoidal integration, with 215 accepted timepoints against 152 (the same window, side by side). Retiming on a clock edge would remove the delay chain's two slow edges, about 30 timepoints in 200, which cannot halve the cost. It also costs margin. In the model with the parameters of the CI run of 897e7b0, DAC edges 0.1 ns after the falling clock edge read 63.0, 64.8 and 58.2 dB at tt, ss_cold and ff_hot (16,384 points, seed 1), against 70.5, 69.8 and 69.6 dB as built. Scaling the second DAC's weight c alone recovers at best 65.4, 65.4 and 64.3 dB (c 1.2 to 1.5 times the built value), so that retiming would also need a direct feedback path around the second integrator, which is not built.
 
+## Result
+
+The CI run of 863e207 took 272.4 CPU-minutes and 60.6 minutes on 8 cores, against 344.0 and 71.0 for 897e7b0. The stability bench took 125 s of analysis time for 21 runs, and dc_transfer 112.4 CPU-minutes with its block runs, against about 130 for 897e7b0. The whole-modulator decks cost 0.71 to 0.99 s of CPU per clock period in that run, more than the 0.65 s of dc_transfer in the run of 897e7b0, so the shorter records saved less than their clock periods. The README, section Simulation cost, gives every bench.
+
 ## Why it is out of reach
 
 The sine cannot be shortened. Over 200 seeds at each corner's parameters (model bench, sine scatter), the 2048-point record at ss_cold already scatters by 2.2 dB rms around 66.4 dB, with a 2.4% chance of a draw under 62 dB against at most 0.5%. A 1024-point record scatters by 3.1 dB. The 256 settling cycles cannot be cut either: on the transistor bitstream of the CI run of 897e7b0 at ss_cold, the same 2048 points read 65.0 dB after 256 cycles and 63.9 dB after 128, because the start-up transient lasts about 200 cycles.
