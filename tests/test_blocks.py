@@ -388,6 +388,7 @@ def test_retiming_decks_include_the_corner_file(name):
     assert "finished" in text and "rusage all" in text
 
 
-def test_missing_deck_fails(tmp_path):
-    with pytest.raises(BlockError, match="no such deck"):
-        blocks.run_bench_deck(tmp_path, "absent")
+def test_missing_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "BENCHES", tmp_path)
+    with pytest.raises(BlockError, match="no deck"):
+        blocks.jitter_runs(tmp_path, 1.8)

@@ -57,10 +57,13 @@ def missing_includes(folder, text):
     return missing
 
 
-def corner_includes(folder, header, netlist):
-    """The corner header and the cells, as block_corner.inc and block_cells.inc."""
+def corner_includes(folder, header, netlist, kit_cells=None):
+    """The corner header and the cells, as block_corner.inc and block_cells.inc, and the kit's standard cells as
+    block_kit_cells.inc where given."""
     write_include(folder, "corner", "* models, temperature and supplies of this corner", f".include {header}")
     write_include(folder, "cells", "* the cells as signoff netlists them", f".include {netlist}")
+    if kit_cells is not None:
+        write_include(folder, "kit_cells", "* the kit's standard cells", f".include {kit_cells}")
 
 
 def gcen_lines(gcen):
@@ -476,8 +479,7 @@ def filter_runs(folder, header, netlist, supply, full, gcen):
 
 def edge_runs(folder, header, netlist, cells, supply):
     """DAC edges and levels, and the comparator's offset, from a short transient."""
-    corner_includes(folder, header, netlist)
-    write_include(folder, "kit_cells", "* the kit's standard cells", f".include {cells}")
+    corner_includes(folder, header, netlist, cells)
     write_include(folder, "edge_stimulus", *edge_stimulus_lines())
     run_deck(folder, "edges", block_deck("edges"))
     time, columns = read_real(Path(folder) / "edges.txt", ["v(clk)", "v(d1p,d1n)", "v(diff)"])
@@ -504,17 +506,8 @@ def noise_runs(folder, header, netlist, supply, dac_delay, gcen):
     return {"int2_noise_v_rthz": int2, "comparator_noise_v": density * math.sqrt(1 / (2 * dac_delay))}
 
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
 RETIMING_STAGES = 6
 JITTER_TOP_HZ = 100e9
-
-
-def run_bench_deck(folder, name):
-    """Run a plain deck from benches/ in the block folder, and return the figures that it echoed."""
-    deck = BENCHES / f"block_{name}.sp"
-    if not deck.is_file():
-        raise BlockError(f"{deck}: no such deck")
-    return run_deck(folder, name, deck.read_text())
 
 
 def stage_jitter(frequency, density, slope, supply, start=None):
@@ -567,7 +560,7 @@ def jitter_figures(stages, supply):
 def jitter_runs(folder, supply):
     """Estimate the rms jitter of each DAC edge from .noise of the retiming delay chain at each stage's threshold."""
     source = "block jitter"
-    figures = run_bench_deck(folder, "jitter")
+    figures = run_deck(folder, "jitter", block_deck("jitter"))
     stages = []
     for stage in range(1, RETIMING_STAGES + 1):
         threshold = need(figures, f"stage{stage}_threshold_v", source)
@@ -603,13 +596,12 @@ def kickback_figures(figures, pole_hz, source="block kickback"):
 
 def kickback_runs(folder, pole_hz):
     """The comparator's kickback on y2, driven by integrator2 as in the modulator."""
-    return kickback_figures(run_bench_deck(folder, "kickback"), pole_hz)
+    return kickback_figures(run_deck(folder, "kickback", block_deck("kickback")), pole_hz)
 
 
 def retiming_runs(folder, header, netlist, cells, supply, pole_hz):
     """DAC edge jitter and comparator kickback, from the plain decks block_jitter.sp and block_kickback.sp."""
-    corner_includes(folder, header, netlist)
-    write_include(folder, "kit_cells", "* the kit's standard cells", f".include {cells}")
+    corner_includes(folder, header, netlist, cells)
     parameters, report = jitter_runs(folder, supply)
     kick_parameters, kick_report = kickback_runs(folder, pole_hz)
     return parameters | kick_parameters, report | kick_report

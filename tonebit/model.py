@@ -443,6 +443,18 @@ class Sine:
     transitions: float
 
 
+def sine_record(points, tone=None, amplitude=SINE_AMPLITUDE):
+    """The tone bin of a sine record, after failing on a record that the spectrum cannot judge."""
+    if points < 1024:
+        raise ModelError(f"a sine needs at least 1024 points, not {points}")
+    tone = tone_bin(points) if tone is None else int(tone)
+    if not 2 <= tone <= spectrum.BAND_HZ * points / spectrum.CLOCK_HZ:
+        raise ModelError(f"tone bin {tone} lies outside the band of {points} points")
+    if not 0 < amplitude <= 1:
+        raise ModelError(f"sine amplitude {amplitude:g} FS must lie above 0 and at most 1")
+    return tone
+
+
 def measure_sine(parameters, seed, amplitude=SINE_AMPLITUDE, points=SINE_POINTS, tone=None, settle=SETTLE_PERIODS):
     """SNDR with noise, SQNR without, and the SNR of the noise alone, for a coherent sine.
 
@@ -453,13 +465,7 @@ def measure_sine(parameters, seed, amplitude=SINE_AMPLITUDE, points=SINE_POINTS,
     is reported as sqnr_db, a lower bound, with noise_resolved False. A collapsed loop gives a
     very low SNDR rather than an error.
     """
-    if points < 1024:
-        raise ModelError(f"a sine needs at least 1024 points, not {points}")
-    tone = tone_bin(points) if tone is None else int(tone)
-    if not 2 <= tone <= spectrum.BAND_HZ * points / spectrum.CLOCK_HZ:
-        raise ModelError(f"tone bin {tone} lies outside the band of {points} points")
-    if not 0 < amplitude <= 1:
-        raise ModelError(f"sine amplitude {amplitude:g} FS must lie above 0 and at most 1")
+    tone = sine_record(points, tone, amplitude)
     inputs = sine_input(amplitude, tone, points, settle)
 
     # Run with and without noise
@@ -494,7 +500,7 @@ def jitter_snr_db(parameters, signal_dbfs, transitions):
 
 def sine_sndr(parameters, seed, points=SINE_POINTS, tone=None, settle=SETTLE_PERIODS, amplitude=SINE_AMPLITUDE):
     """SNDR with noise of a coherent sine, the run alone that the specification's row judges."""
-    tone = tone_bin(points) if tone is None else int(tone)
+    tone = sine_record(points, tone, amplitude)
     inputs = sine_input(amplitude, tone, points, settle)
     return band(simulate(parameters, inputs, seed, noise=True)[settle:], tone).sndr_db
 

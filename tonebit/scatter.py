@@ -16,7 +16,6 @@ TONE_BIN = 5
 SETTLE = spectrum.SETTLE_CYCLES
 SEEDS = 200
 LIMIT_DB = 62.0
-MINIMUM_POINTS = 1024
 
 
 @dataclasses.dataclass(frozen=True)
@@ -66,10 +65,7 @@ def summarise(values, seeds, limit=LIMIT_DB):
 
 def check_record(points, tone, settle):
     """Fail on a record that the spectrum cannot judge."""
-    if points < MINIMUM_POINTS:
-        raise model.ModelError(f"a record needs at least {MINIMUM_POINTS} points, not {points}")
-    if not 2 <= tone <= spectrum.BAND_HZ * points / spectrum.CLOCK_HZ:
-        raise model.ModelError(f"tone bin {tone} lies outside the band of {points} points")
+    model.sine_record(points, tone)
     if settle < 0:
         raise model.ModelError(f"the settling time is {settle} periods, not zero or more")
 
@@ -100,8 +96,6 @@ def main(argv=None):
 
     try:
         parameters = model.read_parameters(arguments.parameters)
-        if arguments.seeds < 2:
-            raise model.ModelError(f"a scatter needs at least two seeds, not {arguments.seeds}")
         print(f"model: sine of {arguments.points} points, tone bin {arguments.tone_bin}, after {arguments.settle} periods, "
               f"seeds {arguments.first_seed} to {arguments.first_seed + arguments.seeds - 1}", file=sys.stderr)
         start = time.process_time()
