@@ -99,7 +99,7 @@ The table gives each locked row of the specification, and the project's own rows
 
 The power row counts VDDA (0.994 mW), the IP's vddd pin (0.0019 mW) and both input pins (under 0.01 uW), with the logic and the pin drivers on a source of their own. The decimator and flow rows hold at tt alone, because no SPICE corner bears on them; the flow runs its own slow and fast corners. The model's noise figures are estimates from .noise (doc/model.md). The model's stretch row is met at every corner, and wake's is not (1.63 us at ss_cold against 1 us). The model's 4.37 ps of DAC edge difference at ss_cold is the edges run's timestep: with reltol 1e-4 the same run reads 1.8 ps (doc/notes/clock-path-cost.md). Over 30 mismatch samples at ss_cold the model reads 68.9 to 70.6 dB (mean 69.8) with DAC edge differences of 0.02 to 12.7 ps (model bench, hand run with the clock shifter, before the jitter and kickback terms), against 68.6 to 70.9 dB and 0.03 to 14.5 ps before the clock shifter.
 
-The model's SNDR now carries the DAC edge jitter of the retiming delay chain, estimated from .noise, and the comparator's kickback on y2, from block runs at each corner (doc/model.md). The sndr row judges the figure with both. The same seed without them reads 70.6, 69.9 and 69.0 dB, and the difference of up to 0.5 dB either way is the loop's chaotic scatter, because the terms themselves are small.
+The model's SNDR now carries the DAC edge jitter of the retiming delay chain, estimated from .noise, and the comparator's kickback on y2, from block runs at each corner (doc/model.md). The sndr row judges the figure with both. The table gives the model bench of the CI run of 863e207, with integrator1 extracted and the other blocks from their schematics. The same seed without them reads 70.6, 69.9 and 69.0 dB, and the difference of up to 0.5 dB either way is the loop's chaotic scatter, because the terms themselves are small.
 
 | Corner | DAC edge jitter, rms (ps) | kickback step on y2 (uV) | SNDR with both (dB) | SNDR without (dB) | jitter's own noise below the tone (dB) |
 |---|---|---|---|---|---|
