@@ -109,8 +109,8 @@ RUN ?= build/signoff/tonebit
 plots: setup
 	$(PYTHON) -m tonebit.spectrum $(RUN)/spec/sine/tt/bits.txt --points 2048 --tone-bin 5 --plot doc/datasheet_spectrum.png \
 		--title "-6 dBFS sine at tt, transistors, integrator1 extracted"
-	$(PYTHON) -m tonebit.plots wake $(RUN)/spec/wake/tt/wake_out.txt $(RUN)/spec/wake/tt/release_zero.txt --out doc/datasheet_wake.png \
-		--title "Wake-up from power-down at tt, input 0, transistors, integrator1 extracted"
+	$(PYTHON) -m tonebit.plots wake $(RUN)/spec/wake/tt/wake_out.txt $(RUN)/spec/wake/tt/release_full.txt --out doc/datasheet_wake.png \
+		--title "Wake-up from a settled power-down at tt, input +0.75 FS, transistors, integrator1 extracted"
 	$(PYTHON) -m tonebit.plots boost build/mismatch/ss_cold.csv build/mismatch/tt.csv build/mismatch/ff_hot.csv --out doc/datasheet_boost.png \
 		--title "Gain boost of integrator1 over mismatch samples, int1_gain, integrator1 extracted"
 	cp build/sweeps/level_tt.png doc/datasheet_level.png

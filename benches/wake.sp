@@ -17,9 +17,9 @@ renable enable_source enable 100
 xlogic clock enable dout pd rst clk valid vddd 0 tonebit_logic
 xgcen 0 0 0 vddd vddd gcen sky130_fd_sc_hd__inv_2
 
-* input at zero for the first wake-up, then at +0.75 FS, changed in power-down
-vinp sp 0 pwl(0 {vdd/2} 5.3u {vdd/2} 5.31u {vdd/2+0.375*vdd})
-vinn sn 0 pwl(0 {vdd/2} 5.3u {vdd/2} 5.31u {vdd/2-0.375*vdd})
+* input at +0.75 FS for the first wake-up, from a settled power-down, then at zero after 1 us of power-down
+vinp sp 0 pwl(0 {vdd/2+0.375*vdd} 5.3u {vdd/2+0.375*vdd} 5.31u {vdd/2})
+vinn sn 0 pwl(0 {vdd/2-0.375*vdd} 5.3u {vdd/2-0.375*vdd} 5.31u {vdd/2})
 vhalf half 0 {vdd/2}
 rs1 sp inp 100
 rs2 sn inn 100
@@ -35,10 +35,10 @@ cdout dout 0 10f
 tran 0.5n 10.4u 0 1n
 
 * release times of both wake-ups
-meas tran release_zero when v(pd)=v(half) fall=1
-meas tran release_full when v(pd)=v(half) fall=2
-echo "$&release_zero" > release_zero.txt
+meas tran release_full when v(pd)=v(half) fall=1
+meas tran release_zero when v(pd)=v(half) fall=2
 echo "$&release_full" > release_full.txt
+echo "$&release_zero" > release_zero.txt
 
 * reference current and common modes
 let reference = v(xdut.xbias.rtop)-v(xdut.xbias.rbot)

@@ -1,5 +1,5 @@
 * gmc
-.subckt gmc p n vcm ibias en vdda vssa
+.subckt gmc p n vcm ibias en rst vdda vssa
 
 * cross-coupled pair
 xm1 n p tail vssa sky130_fd_pr__nfet_01v8_lvt W=1.1 L=5 ad=0.32 as=0.32 pd=2.78 ps=2.78
@@ -36,4 +36,10 @@ xm13 enb en vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2
 xm14 bn en ibias vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm15 bn enb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm16 pg en vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wake
+* pg rests near vdda in power-down and would slew about 1 V on the common-mode amplifier's sub-uA tail after
+* the bias starts. While the integrators are held in reset, this switch joins pg to the diode, so that the loads
+* mirror the diode's half of the tail, as at balance, and pg is near its working point when the reset opens.
+xm19 pg rst sense vssa sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: the regular device's threshold, with its source near 0.8 V at ss and 125 C, left it nearly off
 .ends gmc

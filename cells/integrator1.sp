@@ -85,7 +85,7 @@ xs6 outp pdb sumn vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4
 xota sump sumn outp outn vcm ibias pd vdda vssa ota1
 
 * leak compensation, three units for gc near 0.85 of 19.2 uS
-xgmc1 sump sumn vcm ibias gcen vdda vssa gmc
-xgmc2 sump sumn vcm ibias gcen vdda vssa gmc
-xgmc3 sump sumn vcm ibias gcen vdda vssa gmc
+xgmc1 sump sumn vcm ibias gcen rst vdda vssa gmc
+xgmc2 sump sumn vcm ibias gcen rst vdda vssa gmc
+xgmc3 sump sumn vcm ibias gcen rst vdda vssa gmc
 .ends integrator1

@@ -94,7 +94,7 @@ xinvert_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 
 xota sump sumn outp outn vcm ibias pd vdda vssa ota2
 
 * leak compensation, one unit against G2(0) of about 9.5 uS, where OTA1's output resistance is in series with R2
-xgmc1 sump sumn vcm ibias gcen vdda vssa gmc
+xgmc1 sump sumn vcm ibias gcen rst vdda vssa gmc
 
 * wire load estimate
 cw1 sump vssa 10f

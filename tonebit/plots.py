@@ -69,7 +69,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     wake = commands.add_parser("wake", help="wake-up waveform")
     wake.add_argument("record", help="wake bench's wake_out.txt")
-    wake.add_argument("release", help="file with the pd release time in seconds (release_zero.txt)")
+    wake.add_argument("release", help="file with the pd release time in seconds (release_full.txt)")
     boost = commands.add_parser("boost", help="gain boost over mismatch")
     boost.add_argument("tables", nargs="+", help="values.csv of each corner")
     for command in (wake, boost):

@@ -41,7 +41,7 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | integrator2 | cells/integrator2.sp | inp inn dacp dacn outp outn vcm ibias gcen rst pd vdda vssa | R2 = 125 kOhm, Rdac2 = 479 kOhm (c = 0.26), C2 = 1 pF, narrow resistors, reset switches, ota2, one gmc unit |
 | resonator | cells/resonator.sp | inp inn outp outn pd vdda vssa | 658 kOhm of narrow res_high_po per side from y2 into integrator1's taps, crossed like the first DAC, g = 0.032 (doc/model.md), each side opened at its y2 end by a transmission gate in power-down |
 | ota1, ota2 | cells/ota1.sp, cells/ota2.sp | inp inn outp outn vcm ibias pd vdda vssa | lvt NMOS pair, lvt PMOS current-source loads, res_high_po common-mode sense with bypass capacitors and power-down switches, 300 uA (ota1) and 100 uA (ota2) tails |
-| gmc | cells/gmc.sp | p n vcm ibias en vdda vssa | cross-coupled lvt pair at the reference density, tail, long PMOS loads, five-transistor common-mode loop |
+| gmc | cells/gmc.sp | p n vcm ibias en rst vdda vssa | cross-coupled lvt pair at the reference density, tail, long PMOS loads, five-transistor common-mode loop whose output joins its diode while rst is high |
 | comparator | cells/comparator.sp | inp inn clk pd q qb vdda vssa | StrongARM clocked by clk from the clock shifter and reset while it is low, NAND SR latch, master-slave retiming flip-flop on a 2 ns delayed clock whose master captures one bit, q and qb from the two nodes of its slave |
 | dac | cells/dac.sp | q qb pd d1p d1n d2p d2n vdda vssa | inverter drivers with separately driven gates, high impedance in pd |
 | bias | cells/bias.sp | pd ib1 ib2 vcm vdda vssa | beta multiplier with res_high_po, start-up, power-down, 9.6 uA (ib1) and 4.8 uA (ib2) outputs, switched vcm divider |
@@ -53,7 +53,7 @@ gcen enables every transconductor and is a test mode: with gcen low the integrat
 
 integrator1 is drawn by layout/integrator1.tcl, a Magic script that places the kit's device generators in one row at explicit coordinates and takes every terminal by a straight metal2 line to its net's metal3 track in a channel above or below the row. ota1's input and load pairs are split into A B B A halves between dummies, and Rin and Rdac are interleaved in one resistor array between dummies. Every inner net's track carries a label with its flat schematic name (xota_tail, xgmc1_tail, sump), so that benches can probe it. The input tap load is drawn as two lines of eight narrow units joined end to end by metal2 straps inside the row, so that only the lines' ends and the nodes of their power-down switches have tracks.
 
-layout/extract.tcl extracts the drawn cell with every capacitance Magic finds, one subcircuit per placed device generator, and tonebit.extraction flattens it into build/layout/integrator1.spice. The parallel fingers of each multi-finger device become one line with nf, their summed width and their summed drain and source areas, as the schematic writes them, so that every net carries the junction area that is drawn and every device draws the mismatch of its whole area. Single-finger devices stay one line each. The coupling that Magic finds between a MIM capacitor's own plates is dropped, because the kit's model already holds it. The lines are sorted, so that two builds of one layout write the same bytes and every CI run of one commit simulates the same matrix (doc/notes/extraction-merged-junction-area.md, doc/notes/extraction-order.md). The configurations simulate this netlist through their extracted key, and signoff matches it against the schematic. The build prints its count: 490 fingers written as 148 device lines, and 1294 capacitors. Written finger by finger, the whole modulator took three times as long to simulate.
+layout/extract.tcl extracts the drawn cell with every capacitance Magic finds, one subcircuit per placed device generator, and tonebit.extraction flattens it into build/layout/integrator1.spice. The parallel fingers of each multi-finger device become one line with nf, their summed width and their summed drain and source areas, as the schematic writes them, so that every net carries the junction area that is drawn and every device draws the mismatch of its whole area. Single-finger devices stay one line each. The coupling that Magic finds between a MIM capacitor's own plates is dropped, because the kit's model already holds it. The lines are sorted, so that two builds of one layout write the same bytes and every CI run of one commit simulates the same matrix (doc/notes/extraction-merged-junction-area.md, doc/notes/extraction-order.md). The configurations simulate this netlist through their extracted key, and signoff matches it against the schematic. The build prints its count: 493 fingers written as 151 device lines, and 1311 capacitors. Written finger by finger, the whole modulator took three times as long to simulate.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 

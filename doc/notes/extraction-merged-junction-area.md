@@ -12,6 +12,6 @@ Magic now writes the cell hierarchically, one subcircuit per placed device gener
 | sump | 2.48 | 2.07 | |
 | sumn | 2.39 | 2.07 | |
 
-The figures are from `python3 -m tonebit.extraction areas` on the two netlists of one build. On the layout of that time (C1 as one plate a side, a tap load of 22 units, no power-down switches on the tap load) the nf lines held 122 devices instead of 110 merged and 464 fingers, so the simulation cost stayed near that of the merged netlist. The build of today's layout prints 490 fingers written as 148 devices.
+The figures are from `python3 -m tonebit.extraction areas` on the two netlists of one build. On the layout of that time (C1 as one plate a side, a tap load of 22 units, no power-down switches on the tap load) the nf lines held 122 devices instead of 110 merged and 464 fingers, so the simulation cost stayed near that of the merged netlist. The build of today's layout prints 493 fingers written as 151 devices.
 
 int1_gain at tt over 30 mismatch samples gives an input-referred offset spread (sigma) of 3.33 mV with the merged lines, 4.19 mV with the nf lines and 3.68 mV on the schematic (signoff sim, one run each). The offset is dominated by the gmc pairs and the resistor ratio, which are single devices in every netlist, and 30 samples fix a sigma only to about 13%, so the three spreads do not differ beyond their sampling error. Each netlist assigns the seeded draws to its devices in its own order, so the samples cannot be compared one by one.
