@@ -57,8 +57,10 @@ The analog macro (cells/tonebit.sp) and the logic (rtl/tonebit_dig.sv) are joine
 | Temperature | -40 | 27 | 125 | C |
 | Clock | | 32 | | MHz |
 | Differential input for the DC accuracy below | -0.75 | | 0.75 | FS |
-| Input common mode | | VDDA/2 | | V |
-| Source impedance per side, as simulated | | 100 | | Ohm |
+| Input common mode | VDDA/2 | VDDA/2 | VDDA/2 | V |
+| Source impedance per side | | | 100 | Ohm |
+
+Each input drives 104 kOhm into a virtual ground, so a source impedance R per side adds a gain error of about R / 104 kOhm, and the DC accuracy is stated for at most 100 Ohm per side at a common mode of VDDA/2.
 
 The three corners are tt (1.8 V, 27 C), ss_cold (slow process, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast process, 1.98 V, 125 C, low resistors and capacitors).
 
