@@ -39,7 +39,8 @@ xm16 pg en vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 
 * wake
 * pg rests near vdda in power-down and would slew about 1 V on the common-mode amplifier's sub-uA tail after
-* the bias starts. While the integrators are held in reset, this switch joins pg to the diode, so that the loads
-* mirror the diode's half of the tail, as at balance, and pg is near its working point when the reset opens.
+* the bias starts, with the loads off and the tail pulling the summing nodes low. While rst is high, this switch
+* joins pg to the diode, so that each load mirrors half of the tail, about what it carries at balance, and pg
+* leaves the reset from the diode's voltage.
 xm19 pg rst sense vssa sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: the regular device's threshold, with its source near 0.8 V at ss and 125 C, left it nearly off
 .ends gmc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. A review of the landed design by short runs of its benches at single corners and by reading its netlists and layout script, and a reading of the plan for the margin, extraction and current-sense work, added R22 to R36, and a review of the margin work's landing added R37 to R40. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. A second reading of the plan later added the cases R13 to R15, and a reading of the plan for the remaining work, with simulations of the built schematics at crossings, added R16 to R21. A review of the landed design by short runs of its benches at single corners and by reading its netlists and layout script, and a reading of the plan for the margin, extraction and current-sense work, added R22 to R36, and a review of the margin work's landing added R37 to R40, and a wake-up run at a crossing added R41. Each row gives the failing case, its severity, the fix taken into the design, the run that covers it, and the status of that run. A status names the bench and corner that made its figure, and a figure comes from the schematic unless it names the extracted integrator1.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +253,9 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The clock shifter gates the clock once on the logic side and drives the sampling clock itself (doc/notes/clock-path-cost.md), the comparator's pd gate and clock buffer are gone, and the tap load is drawn as two lines joined end to end without inner tracks. Every clock-path node carries a wire-load estimate, and the dummy inverter on qb drives a copy of the output buffer's second inverter.
      - one 128-period window of the sine deck at tt, old and new side by side by process CPU; benches/clock.sp for the delay from the pin; the CI's CPU report.
      - open: 1.32 times the CPU per period of 60ae26f (781 against 737 iterations per period, hand runs side by side, integrator1 extracted), against at most 1.0. In the CI run of 863e207 the sine took 0.89 to 0.99 s of CPU per period and dc_transfer 0.71 to 0.83. Timepoints gather in the 3 ns after each clock edge, about 80 after the rising and 60 after the falling edge out of 152 a period. Gear integration took 1.29 s per period against 0.88 s, and the model gives retiming on the falling edge 63.0, 64.8 and 58.2 dB with c re-tuned to at best 65.4 dB, so neither is taken (doc/notes/ci-budget.md). The sampling clock follows the pin by 0.10, 0.16 and 0.09 ns at tt, ss_cold and ff_hot (benches/clock.sp, hand runs). The CPU budget stays in signoff/pending.
+   * - R41
+     - Wake at ss, 125 C, 1.62 V, rc low: output common modes settled in 2.12 us.
+     - medium
+     - While rst is high, each gmc's pg joins its diode (doc/notes).
+     - wake_passives_low_hot.
+     - met: 1.48 us (wake, hand run, integrator1 extracted).

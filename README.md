@@ -53,7 +53,7 @@ gcen enables every transconductor and is a test mode: with gcen low the integrat
 
 integrator1 is drawn by layout/integrator1.tcl, a Magic script that places the kit's device generators in one row at explicit coordinates and takes every terminal by a straight metal2 line to its net's metal3 track in a channel above or below the row. ota1's input and load pairs are split into A B B A halves between dummies, and Rin and Rdac are interleaved in one resistor array between dummies. Every inner net's track carries a label with its flat schematic name (xota_tail, xgmc1_tail, sump), so that benches can probe it. The input tap load is drawn as two lines of eight narrow units joined end to end by metal2 straps inside the row, so that only the lines' ends and the nodes of their power-down switches have tracks.
 
-layout/extract.tcl extracts the drawn cell with every capacitance Magic finds, one subcircuit per placed device generator, and tonebit.extraction flattens it into build/layout/integrator1.spice. The parallel fingers of each multi-finger device become one line with nf, their summed width and their summed drain and source areas, as the schematic writes them, so that every net carries the junction area that is drawn and every device draws the mismatch of its whole area. Single-finger devices stay one line each. The coupling that Magic finds between a MIM capacitor's own plates is dropped, because the kit's model already holds it. The lines are sorted, so that two builds of one layout write the same bytes and every CI run of one commit simulates the same matrix (doc/notes/extraction-merged-junction-area.md, doc/notes/extraction-order.md). The configurations simulate this netlist through their extracted key, and signoff matches it against the schematic. The build prints its count: 493 fingers written as 151 device lines, and 1311 capacitors. Written finger by finger, the whole modulator took three times as long to simulate.
+layout/extract.tcl extracts the drawn cell with every capacitance Magic finds, one subcircuit per placed device generator, and tonebit.extraction flattens it into build/layout/integrator1.spice. The parallel fingers of each multi-finger device become one line with nf, their summed width and their summed drain and source areas, as the schematic writes them, so that every net carries the junction area that is drawn and every device draws the mismatch of its whole area. Single-finger devices stay one line each. The coupling that Magic finds between a MIM capacitor's own plates is dropped, because the kit's model already holds it. The lines are sorted, so that two builds of one layout write the same bytes and every CI run of one commit simulates the same matrix (doc/notes/extraction-merged-junction-area.md, doc/notes/extraction-order.md). The configurations simulate this netlist through their extracted key, and signoff matches it against the schematic. The build prints its count: 493 fingers written as 151 device lines, and 1313 capacitors. Written finger by finger, the whole modulator took three times as long to simulate.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
@@ -265,7 +265,7 @@ The benches are plain ngspice decks in benches/, run by `signoff` at the corners
 | dc_transfer | whole modulator from power-down at +0.75, -0.75, 0, +0.375 and -0.375 FS at each corner, and at +0.75, -0.75 and 0 FS in each mismatch sample, where its offset and gain error read in full, with 0.35 us of power-down before each level, the error of every valid sinc3 word within 256 cycles of pd release, and the model's gap to those words from its DC block runs at the same corner and sample |
 | model | block runs of both integrators (DC, AC and .noise), the comparator and DAC (edges, levels and offset), the comparator's input pair (.noise), the retiming delay chain (.noise at each stage's threshold, for the DAC edge jitter) and the comparator's kickback on integrator2's output, each a deck benches/block_*.sp, then the loop model's 65,536-point sine at -6 dBFS with and without the jitter and the kickback, and the scatter of the sine bench's 2048-point record over 200 seeds with the chance of a draw under 62 dB (doc/model.md) |
 | power, powerdown | VDDA power while converting, and in power-down with the clock running the IP's whole supply current (VDDA and its vddd pin, the logic on a source of its own) and each input pin's current at +0.75 FS |
-| wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at 0 and +0.75 FS, each wake-up judged over the 4.55 us after its release |
+| wake | reference current and the summing and output common modes of both integrators to 1% after pd release, at +0.75 FS from a settled power-down and at 0 FS after 1 us of power-down, each wake-up judged over the 4.55 us after its release |
 | int1_gain, int2_gain | balance point with the integrator's DC path closed by a servo on its feedback source, DC gain with the measured integrator's gmc on and off (the other held on), net output conductance from the Norton current of the feedback path, offset and gmc tail Vds |
 | int1_range | the swing per side of integrator1's output, held by the same servo, at which its DC gain with the transconductors on falls to 30 dB, found by bisection on each side of balance. sine and dc_transfer print y1_peak_v, the largest swing per side from vcm while the loop converts, and rows of the project's own hold both to 0.40 V |
 | stability | Tian-probe loop gain of each integrator's differential loop and of each OTA's and transconductor's common-mode loop, on a probed copy of the netlist, at the point where each integrator's outputs are equal, found by operating points on vin and then on vdac |

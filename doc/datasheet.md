@@ -131,7 +131,7 @@ Each DC error is the worst first settled word over the five dc_transfer levels, 
 
 ![Wake-up](datasheet_wake.png)
 
-The wake-up waveform is the wake bench at tt with a zero input, on transistors with integrator1 extracted, from the CI run named above.
+The wake-up waveform is the wake bench at tt with +0.75 FS at the input, from a settled power-down, on transistors with integrator1 extracted, from the CI run named above.
 
 ![Gain boost over mismatch](datasheet_boost.png)
 
