@@ -39,10 +39,12 @@ build/layout/integrator1.gds: layout/integrator1.tcl layout/lib.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl </dev/null >build/layout/magic.log 2>&1
 	test -f $@
 
-# Extract the drawn integrator with its capacitances, then flatten it with each device's fingers merged
+# Extract the drawn integrator with its capacitances, then flatten it with each device's fingers merged. Magic
+# runs with address-space randomisation off, because its extracted capacitances otherwise differ in the last
+# printed digit from run to run
 build/layout/integrator1.spice: build/layout/integrator1.gds layout/extract.tcl tonebit/extraction.py
 	rm -f build/layout/integrator1_cells.spice
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
+	setarch $$(uname -m) -R magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
 	$(PYTHON) -m tonebit.extraction flatten build/layout/integrator1_cells.spice --top integrator1 --out $@
 
 # Render the integrator1 layout to the picture kept in doc/

@@ -125,6 +125,16 @@ def test_written_order_does_not_follow_the_input_order():
     assert "nf=6" in texts[0]
 
 
+def test_capacitor_sum_does_not_follow_the_input_order():
+    print("one pair's capacitors summed in either order give the same value, which plain addition does not")
+    values = [0.1e-15, 0.2e-15, 0.3e-15]
+    assert (values[0] + values[1]) + values[2] != (values[2] + values[1]) + values[0]
+    forward = extraction.merge_capacitors([("a", "b", value) for value in values])
+    backward = extraction.merge_capacitors([("b", "a", value) for value in reversed(values)])
+    assert forward == backward
+    assert forward[("a", "b")] == pytest.approx(0.6e-15, rel=1e-12)
+
+
 @pytest.mark.parametrize("text, message", [
     ("X0 a b c\n", "outside a subcircuit"),
     (".subckt cell a b\nX0 a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n", "nodes, not 4"),

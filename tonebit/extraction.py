@@ -1,6 +1,7 @@
 """Flat simulation netlist of a drawn cell from Magic's hierarchical extraction."""
 
 import argparse
+import math
 import re
 import sys
 from collections import defaultdict
@@ -204,10 +205,11 @@ def merge_fingers(devices):
 
 
 def merge_capacitors(capacitors):
-    """One capacitor per pair of nets, summed."""
-    totals = defaultdict(float)
+    """One capacitor per pair of nets, summed exactly, so that the sum does not depend on the input order."""
+    parts = defaultdict(list)
     for first, second, value in capacitors:
-        totals[tuple(sorted((first, second)))] += value
+        parts[tuple(sorted((first, second)))].append(value)
+    totals = {pair: math.fsum(values) for pair, values in parts.items()}
     return {pair: value for pair, value in totals.items() if value > 0}
 
 
