@@ -20,4 +20,4 @@ The wake bench's first wake-up starts from the operating point in power-down, an
 
 ## Result
 
-The wake bench reads 1.48 us at ss_hot_rclow and 1.10 us at tt (hand runs, integrator1 extracted). The 10 us wake-ups from a settled power-down at ss_hot_rclow read 1.58 to 1.60 us at the four inputs. Those runs used the switch added to the extracted netlist by hand, before the track order changed. The wake figures at every corner come from the CI run named in the README.
+The wake bench reads 1.48 us at ss_hot_rclow and 1.10 us at tt (hand runs, integrator1 extracted). The 10 us wake-ups from a settled power-down at ss_hot_rclow read 1.65 us at 0 FS and 1.66 us at +0.75 FS on the drawn switches and new track order, and 1.58 to 1.60 us at 0, +0.75, -0.75 and -0.375 FS with the switches added to the old extracted netlist by hand. The wake figures at every corner come from the CI run named in the README.
