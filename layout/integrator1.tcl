@@ -36,16 +36,14 @@ proc RN {inst ntop nbot} {
     set x [expr {[res $inst $x 0 $ntop $nbot 81.8 sky130_fd_pr__res_high_po_0p35] + $G}]
 }
 
-# ---- integrator: reset switches, the PMOS power-down shorts and bias diodes. The switches come first, so that
-# rst, which runs on to every gmc unit, takes the top channel's first track beside pd and away from ibias: beside
-# ibias its fall coupled 74 fF into the OTA's tail gate and kicked y1's common mode by 5% at tt.
+# ---- integrator: bias diodes, reset switches and the PMOS power-down shorts
+for {set i 1} {$i <= 8} {incr i} { M $N xd$i {ibias ibias vssa vssa} w 4 l 2 nf 1 }
 M $NL xs1 {outn rst sump vssa} w 0.42 l 1 nf 1
 M $NL xs3 {outn pd sump vssa} w 0.42 l 1 nf 1
 M $NL xs4 {outp pd sumn vssa} w 0.42 l 1 nf 1
 M $NL xs2 {outp rst sumn vssa} w 0.42 l 1 nf 1
 M $P  xs5 {outn pdb sump vdda} w 0.42 l 1 nf 1
 M $P  xs6 {outp pdb sumn vdda} w 0.42 l 1 nf 1
-for {set i 1} {$i <= 8} {incr i} { M $N xd$i {ibias ibias vssa vssa} w 4 l 2 nf 1 }
 
 # ---- ota1
 M $N  ota_m10 {o_pdb pd vssa vssa} w 0.42 l 0.18 nf 1
