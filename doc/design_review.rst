@@ -258,4 +258,4 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - medium
      - While rst is high, each gmc's pg joins its diode (doc/notes).
      - wake_passives_low_hot.
-     - met: 1.48 us (wake, hand run, integrator1 extracted).
+     - met: 1.57 us (wake, hand run, integrator1 extracted).

@@ -4,4 +4,4 @@ Two CI runs of the same circuit, on commits a8df427 and b8206d4, which differ on
 
 tonebit.extraction now writes the flat netlist with its device and capacitor lines sorted by their nets and values and numbered in that order, so that every build of one layout writes the same bytes. tests/test_extraction.py builds the layout twice from scratch and compares the two netlists byte for byte.
 
-Sorting did not cover the values themselves. After the reset switches were moved ahead of the bias diodes in integrator1's layout, two builds of one layout wrote ibias to sump as 8.38932 fF and 8.38933 fF, and the byte-for-byte test failed in CI. Magic's own extraction of one GDS gave a different file in each of four runs. With address-space randomisation off (`setarch -R`), three runs gave the same file, so the Makefile runs the extraction that way. tonebit.extraction also sums the capacitors of one pair of nets with math.fsum, whose result does not depend on their order.
+Sorting did not cover the values themselves. On a layout of integrator1 with the reset switches ahead of the bias diodes, two builds of one layout wrote ibias to sump as 8.38932 fF and 8.38933 fF, and the byte-for-byte test failed in CI. Magic's own extraction of one GDS gave a different file in each of four runs. With address-space randomisation off (`setarch -R`), three runs gave the same file, so the Makefile runs the extraction that way. tonebit.extraction also sums the capacitors of one pair of nets with math.fsum, whose result does not depend on their order.

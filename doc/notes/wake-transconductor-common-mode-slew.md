@@ -12,7 +12,7 @@ A switch in each gmc unit (xm19, lvt, W = 1 um, L = 0.15 um) joins pg to the amp
 
 A regular-threshold switch of minimum size (W = 0.42 um) stayed nearly off. Its source sat near 0.8 V, and body effect at ss took its threshold close to its 0.8 V of gate drive. pg then stayed 0.1 to 0.3 V above the diode through the reset, and y1 settled in 1.69 us.
 
-The switch sends rst to every gmc unit, and in integrator1's layout the rst track then ran beside ibias along the whole of ota1. Its fall coupled 74 fF into the OTA's tail gate, and at tt it kicked y1's common mode by 5% for one clock period, which took the wake at tt from 1.12 to 1.62 us. The reset switches are now placed before the bias diodes, so that rst takes the top channel's first track, beside pd, with 0.7 fF to ibias. The new track order also removed two unequal couplings of the old layout: ibias to sump (104 fF against 1.5 fF to sumn), and sumn to outn (104 fF against 1.4 fF from sump to outp).
+The switch sends rst to every gmc unit, and in integrator1's layout the rst track runs beside ibias along the whole of ota1, with 74 fF between them. At rst's fall that coupling kicks y1's common mode by about 5% for one clock period at tt, which takes the wake at tt from 1.12 us to 1.62 us (hand runs), still under 2 us. Placing the reset switches before the bias diodes gave rst the top channel's first track, beside pd, with 0.7 fF to ibias, and the wake at tt read 1.10 us. That order was left out. It also moved the summing and output nets' couplings (ibias to sump 104 fF against 1.5 fF to sumn, and sumn to outn 104 fF against 1.4 fF from sump to outp, both gone), so the model bench at ss_cold read integrator1's DAC and input rates 1.8% lower. The sine scatter's chance of a miss then rose from 2.4% to 3.21% over 200 seeds (CI run of 4e474f1), and from 2.68% to 3.58% over seeds 201 to 1200 (hand runs). That is a listed miss in signoff/pending made worse by over a tenth. With the old order and the switches drawn, the model bench at ss_cold reads 4.672e6 per second against 4.673e6 before, and a 2.31% chance of a miss (hand run).
 
 ## Bench
 
@@ -20,4 +20,4 @@ The wake bench's first wake-up starts from the operating point in power-down, an
 
 ## Result
 
-The wake bench reads 1.48 us at ss_hot_rclow and 1.10 us at tt (hand runs, integrator1 extracted). The 10 us wake-ups from a settled power-down at ss_hot_rclow read 1.65 us at 0 FS and 1.66 us at +0.75 FS on the drawn switches and new track order, and 1.58 to 1.60 us at 0, +0.75, -0.75 and -0.375 FS with the switches added to the old extracted netlist by hand. The wake figures at every corner come from the CI run named in the README.
+With the old track order and the switches drawn, the wake bench reads 1.57 us at ss_hot_rclow and 1.62 us at tt (hand runs, integrator1 extracted). The 10 us wake-ups from a settled power-down at ss_hot_rclow read 1.58 to 1.60 us at 0, +0.75, -0.75 and -0.375 FS. Those runs had the switches added to the old extracted netlist by hand, without the drawn rst wiring. The wake figures at every corner come from the CI run named in the README.
