@@ -158,39 +158,43 @@ signoff sim signoff/crossings.toml powerdown wake int1_gain int2_gain --corner f
 
 ### Loop stability
 
-The table gives the phase margin of every loop of the stability bench at all sixteen crossings, from the CI run of 863e207 (signoff/crossings.toml, nominal values, integrator1 extracted, the other blocks from their schematics). The rows ending in _every_crossing hold every loop at every crossing to the specification's limits: at least 60 deg for each integrator's differential loop and at least 45 deg for each common-mode loop. The two split-supply corners read the same as ff, 125 C, rc low at the same VDDA, because no loop runs from vddd.
+The table gives the phase margin of every loop of the stability bench at all sixteen crossings, from the CI run of e48832f (signoff/crossings.toml, nominal values, integrator1 extracted, the other blocks from their schematics). The rows ending in _every_crossing hold every loop at every crossing to the specification's limits: at least 60 deg for each integrator's differential loop and at least 45 deg for each common-mode loop. The two split-supply corners read the same as ff, 125 C, rc low at the same VDDA, because no loop runs from vddd.
 
 | Crossing | Supply (V) | int1, int2 (deg) | int1_cm, gmc1_cm (deg) | int2_cm, gmc2_cm (deg) | int2_cm unity gain (MHz) |
 |---|---|---|---|---|---|
-| ss, -40 C, rc high | 1.62 | 91.6, 91.3 | 65.2, 65.6 | 77.2, 75.1 | 9.5 |
-| ss, -40 C, rc high | 1.98 | 91.4, 91.1 | 56.3, 63.2 | 68.2, 74.0 | 14.1 |
-| ss, 125 C, rc high | 1.62 | 91.7, 91.4 | 69.6, 64.2 | 80.1, 74.6 | 6.1 |
-| ss, 125 C, rc high | 1.98 | 91.6, 91.2 | 58.1, 62.9 | 71.0, 74.4 | 10.2 |
-| ff, -40 C, rc low | 1.62 | 91.6, 90.9 | 60.3, 68.1 | 71.0, 76.5 | 10.8 |
-| ff, -40 C, rc low | 1.98 | 91.4, 90.6 | 54.2, 66.0 | 65.0, 75.4 | 15.5 |
-| ff, 125 C, rc low | 1.62 | 91.8, 91.1 | 65.9, 67.6 | 75.5, 76.6 | 6.9 |
-| ff, 125 C, rc low | 1.98 | 91.6, 90.9 | 56.5, 66.4 | 68.7, 76.5 | 11.3 |
-| ss, -40 C, rc low | 1.62 | 91.6, 90.9 | 66.6, 69.0 | 74.9, 78.0 | 9.0 |
-| ss, -40 C, rc low | 1.98 | 91.4, 90.7 | 55.8, 67.0 | 67.8, 77.3 | 15.9 |
-| ss, 125 C, rc low | 1.62 | 91.8, 91.1 | 75.8, 67.3 | 85.2, 75.8 | 4.2 |
-| ss, 125 C, rc low | 1.98 | 91.6, 90.9 | 59.0, 66.4 | 71.7, 77.2 | 10.7 |
-| ff, -40 C, rc high | 1.62 | 91.6, 91.2 | 59.9, 64.8 | 72.1, 73.6 | 10.5 |
-| ff, -40 C, rc high | 1.98 | 91.4, 91.0 | 55.1, 62.4 | 65.4, 72.1 | 13.6 |
-| ff, 125 C, rc high | 1.62 | 91.7, 91.3 | 62.8, 64.9 | 75.2, 74.8 | 7.7 |
-| ff, 125 C, rc high | 1.98 | 91.6, 91.2 | 56.5, 63.4 | 68.3, 74.1 | 10.3 |
+| ss, -40 C, rc high | 1.62 | 91.6, 91.3 | 65.2, 65.7 | 77.2, 75.1 | 9.5 |
+| ss, -40 C, rc high | 1.98 | 91.4, 91.1 | 56.3, 63.4 | 68.2, 74.0 | 14.1 |
+| ss, 125 C, rc high | 1.62 | 91.7, 91.4 | 69.6, 64.4 | 80.1, 74.6 | 6.1 |
+| ss, 125 C, rc high | 1.98 | 91.6, 91.2 | 58.0, 63.0 | 71.0, 74.4 | 10.2 |
+| ff, -40 C, rc low | 1.62 | 91.6, 90.9 | 60.3, 68.2 | 71.0, 76.5 | 10.8 |
+| ff, -40 C, rc low | 1.98 | 91.4, 90.6 | 54.1, 66.1 | 65.0, 75.4 | 15.5 |
+| ff, 125 C, rc low | 1.62 | 91.8, 91.1 | 65.8, 67.7 | 75.5, 76.6 | 6.9 |
+| ff, 125 C, rc low | 1.98 | 91.6, 90.9 | 56.5, 66.5 | 68.7, 76.5 | 11.3 |
+| ss, -40 C, rc low | 1.62 | 91.6, 90.9 | 66.6, 69.1 | 74.9, 78.0 | 9.0 |
+| ss, -40 C, rc low | 1.98 | 91.4, 90.7 | 55.7, 67.1 | 67.8, 77.3 | 15.9 |
+| ss, 125 C, rc low | 1.62 | 91.8, 91.1 | 75.8, 67.4 | 85.2, 75.8 | 4.2 |
+| ss, 125 C, rc low | 1.98 | 91.6, 90.9 | 59.0, 66.5 | 71.7, 77.2 | 10.7 |
+| ff, -40 C, rc high | 1.62 | 91.6, 91.2 | 59.8, 65.0 | 72.1, 73.6 | 10.5 |
+| ff, -40 C, rc high | 1.98 | 91.4, 91.0 | 55.1, 62.5 | 65.4, 72.1 | 13.6 |
+| ff, 125 C, rc high | 1.62 | 91.7, 91.3 | 62.8, 65.0 | 75.2, 74.9 | 7.7 |
+| ff, 125 C, rc high | 1.98 | 91.6, 91.2 | 56.5, 63.5 | 68.2, 74.1 | 10.3 |
 
-Every loop keeps its margin at every crossing. The least margins are 54.2 deg for the first OTA's common-mode loop and 65.0 deg for the second's (ff, -40 C, rc low, 1.98 V), and 62.4 deg for gmc1_cm (ff, -40 C, rc high, 1.98 V). Before its load was split, the second OTA's common-mode loop kept 38.1 to 47.1 deg at 1.98 V and missed 45 deg at seven of the eight crossings there (doc/notes/ota2-common-mode-high-supply.md). The rows int2_cm_phase_margin_crossing and int1_cm_phase_margin_high_supply hold those seven crossings at 1.98 V.
+Every loop keeps its margin at every crossing. The least margins are 54.1 deg for the first OTA's common-mode loop and 65.0 deg for the second's (ff, -40 C, rc low, 1.98 V), and 62.5 deg for gmc1_cm (ff, -40 C, rc high, 1.98 V). Before its load was split, the second OTA's common-mode loop kept 38.1 to 47.1 deg at 1.98 V and missed 45 deg at seven of the eight crossings there (doc/notes/ota2-common-mode-high-supply.md). The rows int2_cm_phase_margin_crossing and int1_cm_phase_margin_high_supply hold those seven crossings at 1.98 V.
 
 The split load first failed the wake row at ff_hot (4.38 us, hand run), because the old comparator's unequal DAC edges kicked both output common modes at every transition and the split loop's lower gain let that kick through. With the matched DAC edges the same bench reads 0.83 us there (hand run, integrator1 extracted, doc/notes/wake-ff-hot-ota2-load-split.md).
 
+### Wake-up at ss, 125 C with low passives
+
+At ss, 125 C and 1.62 V with res and cap low, the output common modes once took up to 2.46 us to settle after pd release, in 10 us wake-ups from a settled power-down, and the wake bench read 2.12 us there (hand runs, integrator1 extracted). Each transconductor's common-mode output rested near vdda in power-down and slewed about 1 V once the bias was up, with its loads off. Each gmc unit now joins that output to its diode while rst is high (doc/notes/wake-transconductor-common-mode-slew.md). The row wake_passives_low_hot holds this crossing to 2 us and reads 1.57 us in the CI run of e48832f (wake bench, integrator1 extracted). rst now runs to the gmc units beside ibias in integrator1's layout, and its fall kicks y1's common mode for a clock period, so the wake-ups at tt and with the supplies split end 0.1 to 0.15 us after rst falls, at 1.62 to 1.64 us.
+
 ### Split supplies
 
-Every digital input reaches the IP through a shifter into the VDDA domain: pd, rst and gcen through a level shifter (cells/level_shifter.sp), and clk through the clock shifter (cells/clock_shifter.sp), which holds it low on the logic side in power-down. The gain benches take pd, rst and gcen through the same shifters. The table gives the CI run of 863e207 (signoff/crossings.toml), with integrator1 extracted, whose wake-ups end 4.55 us after each release instead of 6 us. The limits are the specification's: powerdown at most 5 uA, wake at most 2 us, boost at least 10 dB and g_net above 0. The design targets of 2.5 uA for VDDA and vddd together and 0.5 uA per input pin are rows of the project's own (powerdown_target_split_supply, powerdown_input_split_supply).
+Every digital input reaches the IP through a shifter into the VDDA domain: pd, rst and gcen through a level shifter (cells/level_shifter.sp), and clk through the clock shifter (cells/clock_shifter.sp), which holds it low on the logic side in power-down. The gain benches take pd, rst and gcen through the same shifters. The table gives the CI run of e48832f (signoff/crossings.toml), with integrator1 extracted, whose wake-ups end 4.55 us after each release instead of 6 us. The limits are the specification's: powerdown at most 5 uA, wake at most 2 us, boost at least 10 dB and g_net above 0. The design targets of 2.5 uA for VDDA and vddd together and 0.5 uA per input pin are rows of the project's own (powerdown_target_split_supply, powerdown_input_split_supply).
 
 | Corner | VDDA, vddd (V) | powerdown idd, VDDA and vddd (uA) | powerdown input (uA) | wake (us) | int1 boost (dB) | int1 g_net (nS) | int2 g_net (nS) | Result |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_split_low_logic | 1.98, 1.62 | 1.34 | 0.40 | 0.85 | 15.2 | 92 | 121 | pass |
-| ff_hot_split_high_logic | 1.62, 1.98 | 1.01 | 0.42 | 0.97 | 13.8 | 115 | 136 | pass |
+| ff_hot_split_low_logic | 1.98, 1.62 | 1.34 | 0.40 | 1.62 | 15.2 | 92 | 121 | pass |
+| ff_hot_split_high_logic | 1.62, 1.98 | 1.01 | 0.42 | 1.64 | 13.8 | 115 | 136 | pass |
 
 The gain figures come from runs in which gcen also passed a shifter. The gain benches now drive gcen at VDDA level, because between two operating points ngspice settled the shifter on gcen in a false state in one mismatch sample of int2_gain at ss_cold.
 
@@ -239,9 +243,9 @@ vcm rests at vssa in power-down. The wake_vcm bench wakes the modulator twice, o
 
 | Corner | wake_vcm settle (us) | vcm settle (us) | vcm at release (V) | Result |
 |---|---|---|---|---|
-| ss_cold | 1.64 | 1.30 | 0.00, 1.61 | pass |
+| ss_cold | 1.60 | 1.52 | 0.00, 1.61 | pass |
 
-The figures are from the CI run of 863e207 (signoff/crossings.toml, integrator1 extracted).
+The figures are from the CI run of e48832f (signoff/crossings.toml, integrator1 extracted).
 
 ## Mismatch
 
