@@ -105,7 +105,7 @@ Drive enable high to convert. Counted in clock edges from the edge at which pd f
 | 248 | the first settled word, with valid high for one cycle |
 | 248 + 64 n | every later word |
 
-valid stays low for the two unsettled words at edges 120 and 184, so you can take the first word with valid high. The bias and the output common modes settle to 1% within 1.12 us of pd falling at tt, 1.63 us at ss_cold and 0.85 us at ff_hot (wake bench, CI run above). At ss_cold this is 0.1 us after rst falls, so the first words of a wake-up at ss_cold start while the common modes still move, and the first settled word at edge 248 (7.75 us) is judged by dc_transfer. A word that completes on the edge at which pd rises is still presented with valid high for that one cycle, because it was made from samples taken while awake.
+valid stays low for the two unsettled words at edges 120 and 184, so you can take the first word with valid high. The bias and the output common modes settle to 1% within 1.62 us of pd falling at tt (wake bench, CI run of e48832f), and within 1.63 us at ss_cold and 0.85 us at ff_hot (CI run above, before the transconductors' wake switches, which made the wake at ss, 125 C, 1.62 V with low passives 1.57 us against 2.12 us). rst's fall kicks the output common modes for one clock period, so at tt and ss_cold the settling ends about 0.1 us after rst falls, so the first words of a wake-up at ss_cold start while the common modes still move, and the first settled word at edge 248 (7.75 us) is judged by dc_transfer. A word that completes on the edge at which pd rises is still presented with valid high for that one cycle, because it was made from samples taken while awake.
 
 ## Curves
 
