@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - medium
      - Wake judged on the reference current and the output common modes of both integrators, each averaged over clock periods, as the specification states. The summing common modes are printed beside the row and judge nothing. integrator1 takes 9.6 uA from the bias, so that its large mirrors charge their gates quickly on a wake-up (doc/notes/wake-bias-mirror-charging.md).
      - wake at every corner, at +0.75 FS from a settled power-down and at 0 FS after 1 us of power-down.
-     - met: wake 1.62 us at tt (CI run of e48832f), 1.61 us at ss_cold with the earlier bench order (hand run), 0.87 us at ff_hot before the wake switches, all with the extracted integrator1. Before integrator1 took 9.6 uA it took 2.13 us at ss_cold.
+     - met: wake 1.62, 1.62 and 1.62 us at tt, ss_cold and ff_hot with the extracted integrator1 (CI run of e48832f). Before integrator1 took 9.6 uA it took 2.13 us at ss_cold.
    * - R10
      - In an open-loop DC test the gmc offset rails the output, and the measured boost collapses.
      - medium

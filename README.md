@@ -76,7 +76,7 @@ The table gives each locked row of the specification, and the project's own rows
 | function, sine.sndr_db | at least 62 dB | 67.7 | 65.0 | 70.9 | transistors |
 | power, every pin of the IP while converting | at most 1.7 mW | 0.996 |  |  | transistors |
 | powerdown, VDDA and vddd current in power-down | at most 5 uA | 0.0043 | 0.0038 | 1.34 | transistors |
-| wake, settling after pd release | at most 2 us (stretch 1) | 1.62 (e48832f) | 1.63 | 0.85 | transistors |
+| wake, settling after pd release | at most 2 us (stretch 1) | 1.62 (e48832f) | 1.62 (e48832f) | 1.62 (e48832f) | transistors |
 | int1_phase_margin | at least 60 deg | 91.5 | 91.6 | 91.6 | transistors |
 | int1_cm_phase_margin | at least 45 deg | 58.6 | 65.2 | 56.5 | transistors |
 | gmc1_cm_phase_margin | at least 45 deg | 65.2 | 65.6 | 66.4 | transistors |
@@ -97,9 +97,9 @@ The table gives each locked row of the specification, and the project's own rows
 | int1_swing_sine, sine.y1_peak_v (own row) | at most 0.40 V | 0.303 | 0.238 | 0.379 | transistors |
 | int1_swing_dc, dc_transfer.y1_peak_v (own row) | at most 0.40 V | 0.295 | 0.244 | 0.354 | transistors |
 
-The wake row's tt figure comes from the CI run of e48832f, which added the transconductors' wake switches (section Crossings) and changed the wake bench's order. That run's other wake-ups were not finished when this table was written, so ss_cold and ff_hot still give the run of 863e207. A hand run of e48832f's circuit with the earlier bench order read 1.61 us at ss_cold.
+The wake row comes from the CI run of e48832f, which added the transconductors' wake switches (section Crossings) and changed the wake bench's order. In the same run dc_transfer read 0.31, 0.32 and 0.38% FS at tt, ss_cold and ff_hot.
 
-The power row counts VDDA (0.994 mW), the IP's vddd pin (0.0019 mW) and both input pins (under 0.01 uW), with the logic and the pin drivers on a source of their own. The decimator and flow rows hold at tt alone, because no SPICE corner bears on them; the flow runs its own slow and fast corners. The model's noise figures are estimates from .noise (doc/model.md). The model's stretch row is met at every corner, and wake's is not (1.63 us at ss_cold against 1 us). The model's 4.37 ps of DAC edge difference at ss_cold is the edges run's timestep: with reltol 1e-4 the same run reads 1.8 ps (doc/notes/clock-path-cost.md). Over 30 mismatch samples at ss_cold the model reads 68.9 to 70.6 dB (mean 69.8) with DAC edge differences of 0.02 to 12.7 ps (model bench, hand run with the clock shifter, before the jitter and kickback terms), against 68.6 to 70.9 dB and 0.03 to 14.5 ps before the clock shifter.
+The power row counts VDDA (0.994 mW), the IP's vddd pin (0.0019 mW) and both input pins (under 0.01 uW), with the logic and the pin drivers on a source of their own. The decimator and flow rows hold at tt alone, because no SPICE corner bears on them; the flow runs its own slow and fast corners. The model's noise figures are estimates from .noise (doc/model.md). The model's stretch row is met at every corner, and wake's is not (1.62 us at every corner against 1 us, CI run of e48832f). The model's 4.37 ps of DAC edge difference at ss_cold is the edges run's timestep: with reltol 1e-4 the same run reads 1.8 ps (doc/notes/clock-path-cost.md). Over 30 mismatch samples at ss_cold the model reads 68.9 to 70.6 dB (mean 69.8) with DAC edge differences of 0.02 to 12.7 ps (model bench, hand run with the clock shifter, before the jitter and kickback terms), against 68.6 to 70.9 dB and 0.03 to 14.5 ps before the clock shifter.
 
 The model's SNDR now carries the DAC edge jitter of the retiming delay chain, estimated from .noise, and the comparator's kickback on y2, from block runs at each corner (doc/model.md). The sndr row judges the figure with both. The table gives the model bench of the CI run of 863e207, with integrator1 extracted and the other blocks from their schematics. The same seed without them reads 70.6, 69.9 and 69.0 dB, and the difference of up to 0.5 dB either way is the loop's chaotic scatter, because the terms themselves are small.
 

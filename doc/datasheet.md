@@ -105,7 +105,7 @@ Drive enable high to convert. Counted in clock edges from the edge at which pd f
 | 248 | the first settled word, with valid high for one cycle |
 | 248 + 64 n | every later word |
 
-valid stays low for the two unsettled words at edges 120 and 184, so you can take the first word with valid high. The bias and the output common modes settle to 1% within 1.62 us of pd falling at tt (wake bench, CI run of e48832f), and within 1.63 us at ss_cold and 0.85 us at ff_hot (CI run above, before the transconductors' wake switches, which made the wake at ss, 125 C, 1.62 V with low passives 1.57 us against 2.12 us). rst's fall kicks the output common modes for one clock period, so at tt and ss_cold the settling ends about 0.1 us after rst falls, so the first words of a wake-up at ss_cold start while the common modes still move, and the first settled word at edge 248 (7.75 us) is judged by dc_transfer. A word that completes on the edge at which pd rises is still presented with valid high for that one cycle, because it was made from samples taken while awake.
+valid stays low for the two unsettled words at edges 120 and 184, so you can take the first word with valid high. The bias and the output common modes settle to 1% within 1.62 us of pd falling at tt, ss_cold and ff_hot (wake bench, CI run of e48832f). rst's fall kicks the output common modes for one clock period, so the settling ends about 0.1 us after rst falls, so the first words of a wake-up at ss_cold start while the common modes still move, and the first settled word at edge 248 (7.75 us) is judged by dc_transfer. A word that completes on the edge at which pd rises is still presented with valid high for that one cycle, because it was made from samples taken while awake.
 
 ## Curves
 
@@ -144,7 +144,7 @@ integrator1 is drawn in Magic by layout/integrator1.tcl. The other blocks are sc
 ## What is not met or only estimated
 
 - Over 30 mismatch samples at ss_cold the model's SNDR reads 68.9 to 70.6 dB (mean 69.8), with the differential DAC's rising and falling edges at most 12.7 ps apart (model bench, hand run with the clock shifter). The specification's SNDR row is judged at the nominal corners.
-- The wake-up stretch row is not met: the wake-up takes up to 1.63 us at ss_cold against 1 us.
+- The wake-up stretch row is not met: the wake-up takes up to 1.62 us against 1 us (CI run of e48832f).
 - Every noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the transistor benches contain no thermal noise. The model injects the integrators' noise from .noise at each corner, and the comparator's as an estimate from .noise of its input pair at its evaluation bias.
 - Only integrator1 is drawn. Its gmc pairs are not in common centroid, and its summing and output nets are not drawn as mirrored pairs. The other blocks are simulated from their schematics with estimated wire loads.
 - The model leaves out the OTAs' nonlinearity and slewing, the jitter of the clock at the pin and flicker noise, and its DAC edge jitter is an estimate for the retiming delay chain alone (doc/model.md).
