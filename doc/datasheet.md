@@ -105,7 +105,7 @@ Drive enable high to convert. Counted in clock edges from the edge at which pd f
 | 248 | the first settled word, with valid high for one cycle |
 | 248 + 64 n | every later word |
 
-valid stays low for the two unsettled words at edges 120 and 184, so you can take the first word with valid high. The bias and the output common modes settle to 1% within 1.62 us of pd falling at tt, ss_cold and ff_hot (wake bench, CI run of e48832f). rst's fall kicks the output common modes for one clock period, so the settling ends about 0.1 us after rst falls, so the first words of a wake-up at ss_cold start while the common modes still move, and the first settled word at edge 248 (7.75 us) is judged by dc_transfer. A word that completes on the edge at which pd rises is still presented with valid high for that one cycle, because it was made from samples taken while awake.
+valid stays low for the two unsettled words at edges 120 and 184, so you can take the first word with valid high. The bias and the output common modes settle to 1% within 1.62 us of pd falling at tt, ss_cold and ff_hot (wake bench, CI run of e48832f). rst's fall kicks the output common modes for one clock period, so the settling ends about 0.1 us after rst falls, and the first words of a wake-up start while the common modes still move, and the first settled word at edge 248 (7.75 us) is judged by dc_transfer. A word that completes on the edge at which pd rises is still presented with valid high for that one cycle, because it was made from samples taken while awake.
 
 ## Curves
 
