@@ -7,13 +7,15 @@ int2_gain: DC gain and net conductance of the second integrator
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* pd and rst from the logic supply through the IP's level shifters
+* pd from the logic supply through the IP's level shifter
 * gcen is switched between operating points, where ngspice can settle a shifter's cross-coupled pair in a false
-* state, so it is driven at VDDA level as the shifter's output would be.
+* state, so it is driven at VDDA level as the shifter's output would be. rst is driven low at VDDA level for the
+* same reason: with rst through a shifter, the operating point of a latched second integrator (three gmc units)
+* failed at ss_cold in three mismatch samples once each gmc unit had its reset switch, as gmin and source stepping
+* stopped on a singular matrix inside the gmc units.
 vpd pd_logic 0 0
-vrst rst_logic 0 0
 xshift_pd pd_logic pd vddd vdda 0 level_shifter
-xshift_rst rst_logic rst vddd vdda 0 level_shifter
+vrst rst 0 0
 vgc1 gcen1 0 {vdd}
 vgc2 gcen2 0 {vdd}
 xbias pd ib1 ib2 vcm vdda 0 bias
