@@ -147,7 +147,7 @@ Every deck prints the user and system CPU of its own ngspice process at its end,
 
 The ngspice runs took 263.2 CPU-minutes in 254 runs, and the whole CI run 272.4 CPU-minutes (user and system time of .ci/run and its children) and 60.6 minutes, against 344.0 CPU-minutes and 71.0 minutes for commit 897e7b0 and 424.4 CPU-minutes and 87.3 minutes for commit d79d2de. The stability bench took 3203 s of analysis time for 12 runs in the CI run of 897e7b0 and 125 s for 21 runs in this one, so every loop is now judged at every crossing (doc/notes/stability-bench-cost.md). dc_transfer converts three levels in each mismatch sample and holds power-down for 0.35 us between levels, and the wake and power windows are shorter, but the whole-modulator decks cost 0.71 to 0.99 s of CPU per clock period in this run, against about 0.65 for dc_transfer in that of 897e7b0.
 
-This is not within the budget of 120 CPU-minutes, 20 CPU-minutes for one run and 30 minutes on 8 cores, and signoff/pending keeps it open. The three sines and the eight dc_transfer runs take 220 CPU-minutes, each sine run 35 to 38, and doc/notes/ci-budget.md shows why their records cannot be shortened. A machine with 2 cores of this machine's speed would need at least 136 minutes, past CI's limit of 120, and one more than about 1.5 times slower stops the sines at their 60-minute guard: the landing CI run of e48832f, on a machine that took 2.1 times this machine's CPU for the same runs, stopped all three there.
+This is not within the budget of 120 CPU-minutes, 20 CPU-minutes for one run and 30 minutes on 8 cores, and signoff/pending keeps it open. The three sines and the eight dc_transfer runs take 220 CPU-minutes, each sine run 35 to 38, and doc/notes/ci-budget.md shows why their records cannot be shortened. A machine with 2 cores of this machine's speed would need at least 136 minutes, past CI's limit of 120, and the landing CI run of e48832f, on a machine that took 2.1 times this machine's CPU for the same runs, stopped all three sines at their 60-minute guard. The sine deck now runs with device bypass, 27% less CPU with the DAC edges unchanged (doc/notes/klu-bypass-powerdown.md), so it fits a machine about 2 times slower than this one. The table above predates that.
 
 ## Crossings
 

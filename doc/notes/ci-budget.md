@@ -24,4 +24,4 @@ The sine cannot be shortened. Over 200 seeds at each corner's parameters (model 
 
 Even at the cost per period of 60ae26f (0.58 s of CPU at tt), the three sines (3 x 2304 periods) and dc_transfer (3 x 1344 and 5 x 803 periods) alone would take about 145 CPU-minutes. A sine run takes 30 to 40 CPU-minutes, above the 20 allowed for one run. The time guards are set at about three times each run's measured time, at most 60 minutes, and the sine's guard of 60 minutes is less than twice its time, so a machine of half this machine's speed would stop it.
 
-That happened in the landing CI run of e48832f. Its machine took 2.1 times this machine's CPU for the same runs (dc_transfer's longest run 37.1 CPU-minutes against 17.8, all of dc_transfer 224.9 against 112.4), so all three sines reached their 60-minute guard before the end of their records, and the tonebit configuration failed with 102 minutes of the 120 gone. The guard stays at 60 minutes, the most that the architecture's budget allows, so the sine needs a machine at most about 1.5 times slower than this one until the cost per clock period falls.
+That happened in the landing CI run of e48832f. Its machine took 2.1 times this machine's CPU for the same runs (dc_transfer's longest run 37.1 CPU-minutes against 17.8, all of dc_transfer 224.9 against 112.4), so all three sines reached their 60-minute guard before the end of their records, and the tonebit configuration failed with 102 minutes of the 120 gone. The guard stays at 60 minutes, the most that the architecture's budget allows. The sine deck now runs with device bypass, which cuts its CPU by 27% with the DAC edges unchanged (doc/notes/klu-bypass-powerdown.md), so it fits a machine about 2 times slower than this one; beyond that only a lower cost per clock period helps.
