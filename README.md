@@ -123,24 +123,24 @@ Other figures, each from one hand run of its bench on the schematic at tt: the c
 
 ## Simulation cost
 
-Every deck prints the user and system CPU of its own ngspice process at its end, and `python3 -m tonebit.cputime build/signoff`, which .ci/run calls before it prints its own CPU, sums them by bench beside ngspice's total analysis time. The analysis time counts elapsed time, so on a loaded machine it overstates the CPU (doc/notes/ci-budget.md). The table gives the CI run of 863e207 on this project's 8-core machine. Clock periods are those that one run of a whole-modulator deck simulates. The guard is the bench's time limit in the configuration, about three times its longest run and never above 60 minutes.
+Every deck prints the user and system CPU of its own ngspice process at its end, and `python3 -m tonebit.cputime build/signoff`, which .ci/run calls before it prints its own CPU, sums them by bench beside ngspice's total analysis time. The analysis time counts elapsed time, so on a loaded machine it overstates the CPU (doc/notes/ci-budget.md). The table gives the CI run of 863e207 on this project's 8-core machine. Clock periods are those that one run of a whole-modulator deck simulates. The guard is the bench's time limit in the configuration, never above 60 minutes. The guards were raised after the landing CI run of e48832f, whose machine took 2.1 times this machine's CPU, so that each simulation guard but the sine's stands at least 1.5 times above that run's longest run of its bench. The sine, which reached its 60 minutes there, would take about 56 minutes on that machine with the device bypass that its deck now has.
 
 | Configuration | Bench | Runs | Clock periods per run | CPU, all runs (min) | Longest run (CPU-min) | Guard (min) |
 |---|---|---|---|---|---|---|
-| tonebit | dc_transfer, with its model block runs | 8, and 16 block runs | 1344 nominal, 803 per mismatch sample | 112.4 | 17.8 | 50 |
+| tonebit | dc_transfer, with its model block runs | 8, and 16 block runs | 1344 nominal, 803 per mismatch sample | 112.4 | 17.8 | 60 |
 | tonebit | sine | 3 | 2320 | 107.4 | 38.3 | 60 |
-| tonebit | wake | 3 | 333 | 9.1 | 3.3 | 11 |
-| crossings | wake | 2 | 333 | 6.1 | 3.1 | 11 |
-| tonebit | model (block runs) | 18 block runs | | 5.0 | 1.1 | 10 |
-| tonebit | fault rdac2_ten_times (model at three corners) | 19 | | 5.0 | 1.2 | 10 |
-| crossings | wake_vcm | 1 | 333 | 2.8 | 2.8 | 10 |
+| tonebit | wake | 3 | 333 | 9.1 | 3.3 | 20 |
+| crossings | wake | 2 | 333 | 6.1 | 3.1 | 20 |
+| tonebit | model (block runs) | 18 block runs | | 5.0 | 1.1 | 20 |
+| tonebit | fault rdac2_ten_times (model at three corners) | 19 | | 5.0 | 1.2 | 20 |
+| crossings | wake_vcm | 1 | 333 | 2.8 | 2.8 | 15 |
 | crossings | stability | 18, each with a balance run | | 2.3 | 0.1 | 1 |
-| tonebit | int1_range | 3 | | 2.3 | 1.4 | 5 |
+| tonebit | int1_range | 3 | | 2.3 | 1.4 | 10 |
 | integrator1 | int1_gain | 30 | | 2.1 | 0.1 | 1 |
-| tonebit | power | 1 | 192 | 1.8 | 1.8 | 6 |
+| tonebit | power | 1 | 192 | 1.8 | 1.8 | 12 |
 | tonebit | int1_gain, int2_gain | 60 | | 2.7 | 0.1 | 1 |
 | tonebit | fault gmc2_like_gmc1 (int2_gain) | 31 | | 1.4 | 0.1 | 1 |
-| tonebit, crossings | powerdown | 5 | 96 | 2.1 | 0.5 | 2 |
+| tonebit, crossings | powerdown | 5 | 96 | 2.1 | 0.5 | 4 |
 | tonebit | stability | 3, each with a balance run | | 0.3 | 0.1 | 1 |
 | all | the rest of ngspice (crossings gain runs, startup, the other faults) | 17 | | 0.4 | 0.1 | 1 |
 | all | outside ngspice (pytest, layout and extraction, the flow, Icarus, Python post-processing and the model) | | | 9.2 | | |
