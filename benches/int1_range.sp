@@ -108,4 +108,8 @@ shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).rea
 
 * Report ngspice's analysis time for the CI summary
 .options acct
+
+* Solve with KLU, as int2_gain does. With the sparse solver, one of the sweep's operating points at ss_cold failed
+* after gmin and source stepping once each gmc unit had its reset switch (doc/notes/int2-gain-latched-operating-point.md).
+.options klu
 .end

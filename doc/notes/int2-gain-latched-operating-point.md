@@ -20,3 +20,7 @@ Attempts, each on the decks of ss_cold samples 4 and 6 with signoff's own start-
 5. rst driven low at VDDA level by a source, as gcen is: every run converges without stepping.
 
 Kept: attempt 5. With the fault, int2_gain reads -214 to -256 nS at tt, -162 to -212 nS at ss_cold and -260 to -293 nS at ff_hot over 10 samples each; without it, 98.1 to 129.6, 100.1 to 139.3 and 109.6 to 133.6 nS (signoff sim int2_gain, hand runs on the schematic). The samples are new draws, because the shifter's devices no longer take their share of the random sequence, so the fault-free ranges moved by a few nS at each end.
+
+## int1_range at ss_cold
+
+The same change left int1_range without a value at ss_cold: in the CI run of e742dd0, one operating point of its bisection failed after gmin and source stepping with the sparse solver. Driving rst low at VDDA level did not help there (the same failure, hand run with signoff's start-up file). With KLU, as int2_gain solves, the sweep converges and reads 0.520 V at ss_cold, and 0.486 and 0.423 V at tt and ff_hot, the figures of the CI run of 863e207 (signoff sim int1_range, hand run on the schematic with integrator1 extracted). int1_range keeps its rst shifter and solves with KLU.
