@@ -72,8 +72,8 @@ The table gives each locked row of the specification, and the project's own rows
 | dc_transfer, worst error of a valid sinc3 word | at most 2% FS | 0.31 | 0.33 | 0.35 | transistors |
 | dc_transfer_mismatch | at most 2% FS | 0.46 to 0.84 (5) |  |  | transistors, at +0.75, -0.75 and 0 FS |
 | model_agreement, dc_transfer.model_gap_pct | at most 1.5% FS | 0.083 | 0.085 | 0.088 | model and transistors |
-| function_typical, sine.sndr_db | at least 62 dB | 67.7 |  |  | transistors |
-| function, sine.sndr_db | at least 62 dB | 67.7 | 65.0 | 70.9 | transistors |
+| function_typical, sine.sndr_db | at least 62 dB | 70.6 (e742dd0) |  |  | transistors |
+| function, sine.sndr_db | at least 62 dB | 70.6 (e742dd0) | 65.1 (e742dd0) | 69.4 (e742dd0) | transistors |
 | power, every pin of the IP while converting | at most 1.7 mW | 0.996 |  |  | transistors |
 | powerdown, VDDA and vddd current in power-down | at most 5 uA | 0.0043 | 0.0038 | 1.34 | transistors |
 | wake, settling after pd release | at most 2 us (stretch 1) | 1.62 (e48832f) | 1.62 (e48832f) | 1.62 (e48832f) | transistors |
@@ -94,10 +94,10 @@ The table gives each locked row of the specification, and the project's own rows
 | powerdown_input, powerdown.input_ua (own row) | at most 0.5 uA | 0.0007 | 0.0004 | 0.40 | transistors |
 | powerdown_target, powerdown.idd_ua (own row) | at most 2.5 uA | | | 1.34 | transistors |
 | int1_range_30db, int1_range.range_30db_v (own row) | at least 0.40 V | 0.486 | 0.520 | 0.423 | transistors |
-| int1_swing_sine, sine.y1_peak_v (own row) | at most 0.40 V | 0.303 | 0.238 | 0.379 | transistors |
+| int1_swing_sine, sine.y1_peak_v (own row) | at most 0.40 V | 0.305 (e742dd0) | 0.241 (e742dd0) | 0.386 (e742dd0) | transistors |
 | int1_swing_dc, dc_transfer.y1_peak_v (own row) | at most 0.40 V | 0.295 | 0.244 | 0.354 | transistors |
 
-The wake row comes from the CI run of e48832f, which added the transconductors' wake switches (section Crossings) and changed the wake bench's order. In the same run dc_transfer read 0.31, 0.32 and 0.38% FS at tt, ss_cold and ff_hot.
+The sine rows come from the CI run of e742dd0, the first with the transconductors' wake switches and the sine deck's device bypass; the run of 863e207 read 67.7, 65.0 and 70.9 dB. The run of e742dd0 failed only int1_range_30db at ss_cold, whose operating point the bench now solves with KLU. The wake row comes from the CI run of e48832f, which added the transconductors' wake switches (section Crossings) and changed the wake bench's order. In the same run dc_transfer read 0.31, 0.32 and 0.38% FS at tt, ss_cold and ff_hot.
 
 The power row counts VDDA (0.994 mW), the IP's vddd pin (0.0019 mW) and both input pins (under 0.01 uW), with the logic and the pin drivers on a source of their own. The decimator and flow rows hold at tt alone, because no SPICE corner bears on them; the flow runs its own slow and fast corners. The model's noise figures are estimates from .noise (doc/model.md). The model's stretch row is met at every corner, and wake's is not (1.62 us at every corner against 1 us, CI run of e48832f). The model's 4.37 ps of DAC edge difference at ss_cold is the edges run's timestep: with reltol 1e-4 the same run reads 1.8 ps (doc/notes/clock-path-cost.md). Over 30 mismatch samples at ss_cold the model reads 68.9 to 70.6 dB (mean 69.8) with DAC edge differences of 0.02 to 12.7 ps (model bench, hand run with the clock shifter, before the jitter and kickback terms), against 68.6 to 70.9 dB and 0.03 to 14.5 ps before the clock shifter.
 
