@@ -216,7 +216,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - high
      - A bench-by-bench budget with the cuts from the whole-circuit decks' cost per period and record length.
      - .ci/run's CPU report (process CPU of every run, summed by bench) and the README's table, side by side with d79d2de.
-     - open: the CI run of 863e207 took 272.4 CPU-minutes and 60.6 minutes on 8 cores (344.0 and 71.0 for 897e7b0, 424.4 and 87.3 for d79d2de), against 120, 20 per run and 30. The three sines take 107.4 CPU-minutes (35 to 38 each) and dc_transfer 112.4. The README's table gives every bench, and doc/notes/ci-budget.md shows that even at the cost per period of 60ae26f the sines and dc_transfer alone would take about 145 CPU-minutes. The stability bench fell from 3203 s for 12 runs to 125 s for 21. Every bench has a time guard of at most 60 minutes. In the landing CI run of e48832f, on a machine that took 2.1 times the CPU, all three sines reached theirs; the guards now stand at least 1.5 times above that run's longest runs, and the sine deck's device bypass cuts its CPU by 27% (first 8 us, hand runs), about 56 minutes there.
+     - open: the CI run of 863e207 took 272.4 CPU-minutes and 60.6 minutes on 8 cores (344.0 and 71.0 for 897e7b0, 424.4 and 87.3 for d79d2de), against 120, 20 per run and 30. The three sines take 107.4 CPU-minutes (35 to 38 each) and dc_transfer 112.4. The README's table gives every bench, and doc/notes/ci-budget.md shows that even at the cost per period of 60ae26f the sines and dc_transfer alone would take about 145 CPU-minutes. The stability bench fell from 3203 s for 12 runs to 125 s for 21. Every bench has a time guard of at most 60 minutes. In the landing CI run of e48832f, on a machine that took 2.1 times the CPU, all three sines reached theirs; every other simulation guard now stands at least 1.5 times above that run's longest run of its bench, and the sine deck's device bypass cuts its CPU by 27% (first 8 us, hand runs), an estimated 56 minutes on that machine against its 60.
    * - R35
      - With the logic supply at 1.62 V and VDDA at 1.98 V at ff and 125 C, the power-down switches were only partly off and powerdown read 35 uA.
      - high
